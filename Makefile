@@ -1,0 +1,63 @@
+JOBS := $(shell nproc)
+MAKEFLAGS += --jobs=$(JOBS) --output-sync=target
+PYTHON ?= python3
+ELVT ?= elvt
+BUILD := build
+CORNER := tt_025C_1v80
+HD := sky130_fd_sc_hd
+HD_CELLS := tests/cases/first_cells.txt
+HD_NAMES := $(shell cat $(HD_CELLS))
+HD_CELL_FILES := $(foreach cell,$(HD_NAMES),$(BUILD)/cells/$(HD)/$(CORNER)/$(cell).lib)
+HD_LIB := $(BUILD)/lib/$(HD)__$(CORNER).lib
+SOURCES := $(wildcard src/elvt/*.py src/elvt/decks/*.sp src/elvt/decks/*.py)
+
+.PHONY: all lib ci test sta yosys signoff pending sample clean
+.DELETE_ON_ERROR:
+
+all: lib sta yosys signoff
+
+lib: $(HD_LIB)
+
+# one cell a target and one worker a target, so that make's own -j fans the cells out
+$(BUILD)/cells/$(HD)/$(CORNER)/%.lib: $(SOURCES)
+	$(ELVT) --build $(BUILD) leak --kit sky130hd --cell $* --jobs 1
+
+$(HD_LIB): $(HD_CELL_FILES) $(HD_CELLS)
+	$(ELVT) --build $(BUILD) merge --kit sky130hd --cells $(HD_CELLS) --output $@
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+sta: $(HD_LIB)
+	@mkdir -p $(BUILD)/sta
+	ELVT_LIBERTY="$(HD_LIB)" sta -no_splash -exit sta/read_libs.tcl > $(BUILD)/sta/read_libs.log 2>&1 \
+		|| { cat $(BUILD)/sta/read_libs.log; exit 1; }
+	@cat $(BUILD)/sta/read_libs.log
+	@if grep -Ei 'warning|error' $(BUILD)/sta/read_libs.log; then echo "OpenSTA: the library reads with warnings"; exit 1; fi
+
+yosys: $(HD_LIB)
+	@mkdir -p $(BUILD)/yosys
+	ln -sf ../lib/$(notdir $(HD_LIB)) $(BUILD)/yosys/cells.lib
+	yosys -q -l $(BUILD)/yosys/map.log -s yosys/map.ys
+	@if grep -Ei '^warning|error' $(BUILD)/yosys/map.log; then echo "Yosys: warnings while mapping"; exit 1; fi
+	ELVT_LIBERTY="$(HD_LIB)" ELVT_NETLIST=$(BUILD)/yosys/design.v \
+		sta -no_splash -exit sta/time_design.tcl > $(BUILD)/yosys/time_design.log 2>&1 \
+		|| { cat $(BUILD)/yosys/time_design.log; exit 1; }
+	@cat $(BUILD)/yosys/time_design.log
+	@if grep -Ei 'warning|error|unconstrained|no paths' $(BUILD)/yosys/time_design.log; then \
+		echo "OpenSTA: the mapped design does not time cleanly"; exit 1; fi
+
+signoff: $(HD_LIB)
+	signoff run signoff/hd.toml
+
+sample: $(HD_LIB)
+	@mkdir -p liberty
+	cp $(HD_LIB) liberty/$(notdir $(HD_LIB))
+
+pending:
+	@cat signoff/pending
+
+ci: test lib sta yosys pending
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,163 @@
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+from elvt import decks, kit, leakage, liberty, netlist, pool, proof, states, timing
+from elvt.engine import Cache, EngineError
+
+DEFAULT_KIT = "sky130hd"
+
+
+def corner_name(header) -> str:
+    return header.operating_conditions
+
+
+def cell_folder(build: Path, library: kit.Library, header) -> Path:
+    return build / "cells" / library.name / corner_name(header)
+
+
+def netlist_file(build: Path, library: kit.Library, cell) -> Path:
+    path = build / "netlists" / library.name / f"{cell.name}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    if not path.exists() or path.read_text() != cell.text:
+        path.write_text(cell.text)
+    return path.resolve()
+
+
+def drive(cell_name: str) -> float:
+    match = re.search(r"_(\d+)$", cell_name)
+    if not match:
+        raise kit.KitError(f"{cell_name}: no drive strength in the name")
+    return max(1.0, float(match.group(1)))
+
+
+def characterise_cell(job, folder: Path):
+    """One cell in one worker: direct leakage of every state, then every arc in one loaded circuit."""
+    kit_name, cell_name, build, pdk_root = job
+    build = Path(build)
+    library = kit.resolve(kit_name, pdk_root)
+    header = kit.read_header(library.liberty)
+    models, section = kit.models(pdk_root)
+    cell = netlist.read_cell(library, cell_name)
+    setting = decks.kit_setting(models, section, netlist_file(build, library, cell), header.temperature,
+                                header.voltage)
+    cache = Cache(build / "cache")
+    states_power = leakage.direct(cell, setting, folder / "state", cache)
+    (output,) = cell.outputs
+    runner = timing.ArcRunner(cell, output, setting, header, folder / "arc", cache)
+    arcs = []
+    capacitance = {}
+    for arc in states.arcs(cell):
+        sides = [dict(side) for side in arc.side_states]
+        for side in sides:
+            when = states.when(side) if len(sides) > 1 else ""
+            tables = timing.characterise(runner, arc.pin, side, when, arc.sense, drive(cell.name))
+            arcs.append(tables)
+            rise, fall = capacitance.get(arc.pin, (0.0, 0.0))
+            capacitance[arc.pin] = (max(rise, tables.rise_capacitance), max(fall, tables.fall_capacitance))
+    model = liberty.CellModel(cell.name, kit.area(library, cell.name), cell.inputs, output,
+                              netlist.function(cell), states_power, arcs, capacitance)
+    text = liberty.write_cell(model, header)
+    target = cell_folder(build, library, header) / f"{cell.name}.lib"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    partial = target.with_suffix(".partial")
+    partial.write_text(text)
+    partial.replace(target)
+    worst = {name: max(arc.between_error.get(name, 0.0) for arc in arcs) for name in timing.TABLES}
+    return cell.name, target, len(states_power), len(arcs), worst
+
+
+def command_leak(arguments) -> int:
+    library = kit.resolve(arguments.kit, arguments.pdk_root)
+    header = kit.read_header(library.liberty)
+    kit.models(arguments.pdk_root)
+    if arguments.cell:
+        name = kit.full_name(library, arguments.cell)
+        if name not in kit.netlist_cells(library):
+            raise kit.KitError(f"{name} is not in {library.netlist}")
+        cells = [name]
+    else:
+        cells = kit.read_cell_list(arguments.cells, library)
+    # read and check every cell before any simulation, so that a bad list writes nothing
+    for name in cells:
+        cell = netlist.read_cell(library, name)
+        if len(cell.outputs) != 1:
+            raise kit.KitError(f"{name}: elvt characterises cells with one output, this has {cell.outputs}")
+        netlist.check_function(cell, library)
+        kit.area(library, name)
+    build = Path(arguments.build)
+    jobs = [(arguments.kit, name, str(build.resolve()), arguments.pdk_root) for name in cells]
+    for name, target, state_count, arc_count, worst in pool.run(characterise_cell, jobs, build, arguments.jobs):
+        between = ", ".join(f"{key} {value * 1000:.2f} ps" for key, value in worst.items())
+        print(f"{name}: {state_count} states, {arc_count} arcs, worst between points {between} -> {target}")
+    return 0
+
+
+def command_merge(arguments) -> int:
+    library = kit.resolve(arguments.kit, arguments.pdk_root)
+    header = kit.read_header(library.liberty)
+    folder = cell_folder(Path(arguments.build), library, header)
+    names = kit.read_cell_list(arguments.cells, library) if arguments.cells else None
+    files = sorted(folder.glob("*.lib")) if names is None else [folder / f"{name}.lib" for name in names]
+    missing = [str(path) for path in files if not path.exists()]
+    if missing or not files:
+        raise kit.KitError(f"no cell Liberty at {', '.join(missing) or folder}")
+    name = f"{library.name}__{corner_name(header)}"
+    text = liberty.merge_files(header, name, files)
+    target = Path(arguments.output) if arguments.output else Path(arguments.build) / "lib" / f"{name}.lib"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
+    print(f"{len(files)} cells -> {target}")
+    return 0
+
+
+def command_proof(arguments) -> int:
+    if arguments.what == "states":
+        return proof.states_command(arguments)
+    raise kit.KitError(f"proof {arguments.what} is not built yet; see signoff/pending")
+
+
+def parser() -> argparse.ArgumentParser:
+    top = argparse.ArgumentParser(prog="elvt", description="Threshold, leakage and timing characterisation")
+    top.add_argument("--pdk-root", default=None, help="default: $PDK_ROOT")
+    top.add_argument("--build", default="build", help="build folder (default: build)")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    leak = commands.add_parser("leak", help="per-state leakage and NLDM timing of a cell list, one Liberty a cell")
+    chosen = leak.add_mutually_exclusive_group(required=True)
+    chosen.add_argument("--cells", help="cell list, one cell a line")
+    chosen.add_argument("--cell", help="one cell")
+    leak.add_argument("--kit", default=DEFAULT_KIT)
+    leak.add_argument("--jobs", type=int, default=None, help="worker processes (default: the core count)")
+    leak.set_defaults(run=command_leak)
+
+    merge = commands.add_parser("merge", help="merge the cells' Liberty with the header read from the kit")
+    merge.add_argument("--kit", default=DEFAULT_KIT)
+    merge.add_argument("--cells", default=None, help="cell list (default: every cell file)")
+    merge.add_argument("--output", default=None)
+    merge.set_defaults(run=command_merge)
+
+    check = commands.add_parser("proof", help="compare written figures with fresh ngspice runs")
+    check.add_argument("what", choices=["states"])
+    check.add_argument("--cell", required=True)
+    check.add_argument("--liberty", required=True)
+    check.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    check.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    check.add_argument("--jobs", type=int, default=None)
+    check.set_defaults(run=command_proof)
+    return top
+
+
+def main(argv=None) -> int:
+    arguments = parser().parse_args(argv)
+    try:
+        return arguments.run(arguments)
+    except (kit.KitError, EngineError, proof.ProofError, ValueError) as error:
+        print(f"elvt: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,35 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+FOLDER = Path(__file__).parent
+SUPPLIES = ("VPWR", "VPB", "VGND", "VNB")
+
+
+@dataclass(frozen=True)
+class Setting:
+    """Where the models and the cell come from: elvt's own kit paths, or the files signoff hands a bench."""
+
+    models: str
+    netlist: Path
+    temp: float
+    vdd: float
+
+
+def kit_setting(models: Path, section: str, netlist: Path, temp: float, vdd: float) -> Setting:
+    return Setting(f".lib {models} {section}", Path(netlist), temp, vdd)
+
+
+def header_setting(header: Path, netlist: Path, temp: float, vdd: float) -> Setting:
+    return Setting(f".include {header}", Path(netlist), temp, vdd)
+
+
+def render(template: str, **fields) -> str:
+    return (FOLDER / template).read_text().format(**fields)
+
+
+def supply_level(port: str, vdd: float) -> float:
+    return vdd if port in ("VPWR", "VPB") else 0.0
+
+
+def parameter(pin: str, kind: str) -> str:
+    return f"{kind}_{pin.lower()}"

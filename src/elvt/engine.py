@@ -1,0 +1,320 @@
+import ctypes
+import ctypes.util
+import hashlib
+import json
+import os
+import re
+import threading
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+# one ngspice thread a run: OpenMP reads this when the library loads
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+
+class EngineError(Exception):
+    pass
+
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [
+        ("v_name", ctypes.c_char_p),
+        ("v_type", ctypes.c_int),
+        ("v_flags", ctypes.c_short),
+        ("v_realdata", ctypes.POINTER(ctypes.c_double)),
+        ("v_compdata", ctypes.c_void_p),
+        ("v_length", ctypes.c_int),
+    ]
+
+
+_SendChar = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_SendStat = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_ControlledExit = ctypes.CFUNCTYPE(
+    ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p
+)
+_SendData = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_int, ctypes.c_void_p)
+_SendInitData = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
+_BackgroundRunning = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+LIBRARY_NAMES = ("libngspice.so.0", "libngspice.so")
+
+# ngspice prints these on stderr for a deck it could not build or a run that stopped
+ERROR_PATTERNS = re.compile(
+    r"error|no internal deck|could not find|unknown subckt|unable to find|"
+    r"singular matrix|timestep too small|simulation\(s\) aborted|cannot|fatal",
+    re.IGNORECASE,
+)
+# lines on stderr that are not faults
+BENIGN_PATTERNS = re.compile(
+    r"^note:|^warning:|using spice|supplies reduced|gmin stepping|source stepping|"
+    r"trying gmin|trying source|^\s*$",
+    re.IGNORECASE,
+)
+
+
+@dataclass
+class Point:
+    params: dict
+    vectors: dict = field(default_factory=dict)
+    failed: bool = False
+    message: str = ""
+    cached: bool = False
+
+
+class Ngspice:
+    _instance = None
+
+    def __init__(self, library: str | None = None):
+        path = library or os.environ.get("ELVT_LIBNGSPICE") or self._find()
+        try:
+            self.lib = ctypes.CDLL(path)
+        except OSError as error:
+            raise EngineError(f"libngspice: cannot load {path}: {error}") from None
+        self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.lib.ngSpice_Command.restype = ctypes.c_int
+        self.lib.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
+        self.lib.ngSpice_Circ.restype = ctypes.c_int
+        self.lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.lib.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+        self.lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        self.output: list[str] = []
+        self.errors: list[str] = []
+        self.exited = False
+        self._lock = threading.Lock()
+        self._callbacks = (
+            _SendChar(self._on_char),
+            _SendStat(lambda text, ident, user: 0),
+            _ControlledExit(self._on_exit),
+            _SendData(lambda data, count, ident, user: 0),
+            _SendInitData(lambda data, ident, user: 0),
+            _BackgroundRunning(lambda running, ident, user: 0),
+        )
+        status = self.lib.ngSpice_Init(*self._callbacks, None)
+        if status != 0:
+            raise EngineError(f"libngspice: ngSpice_Init returned {status}")
+        self.command("set num_threads=1")
+        self.version = self._read_version()
+
+    @classmethod
+    def get(cls) -> "Ngspice":
+        if cls._instance is None:
+            cls._instance = cls()
+        return cls._instance
+
+    @staticmethod
+    def _find() -> str:
+        for name in LIBRARY_NAMES:
+            for folder in ("/usr/local/lib", "/usr/lib/x86_64-linux-gnu", "/usr/lib"):
+                candidate = Path(folder) / name
+                if candidate.exists():
+                    return str(candidate)
+        found = ctypes.util.find_library("ngspice")
+        if found:
+            return found
+        raise EngineError("libngspice: not found in /usr/local/lib or /usr/lib; install ngspice with its shared library")
+
+    def _on_char(self, text, ident, user):
+        line = text.decode(errors="replace")
+        with self._lock:
+            self.output.append(line)
+            if line.startswith("stderr "):
+                body = line[len("stderr "):]
+                if ERROR_PATTERNS.search(body) and not BENIGN_PATTERNS.search(body):
+                    self.errors.append(body.strip())
+        return 0
+
+    def _on_exit(self, status, immediate, quit_requested, ident, user):
+        self.exited = True
+        self.errors.append(f"ngspice asked to exit with status {status}")
+        return 0
+
+    def command(self, text: str) -> int:
+        if self.exited:
+            raise EngineError("libngspice: the simulator has exited; start a new process")
+        return self.lib.ngSpice_Command(text.encode())
+
+    def _read_version(self) -> str:
+        start = len(self.output)
+        self.command("version -f")
+        text = " ".join(self.output[start:])
+        match = re.search(r"ngspice-(\S+)", text)
+        if not match:
+            raise EngineError(f"libngspice: cannot read the version from {text[:200]!r}")
+        return match.group(1)
+
+    def take_errors(self) -> list[str]:
+        with self._lock:
+            errors, self.errors = self.errors, []
+            self.output.clear()
+        return errors
+
+    def load(self, lines: list[str]) -> None:
+        array = (ctypes.c_char_p * (len(lines) + 1))()
+        for index, line in enumerate(lines):
+            array[index] = line.encode()
+        array[len(lines)] = None
+        self.lib.ngSpice_Circ(array)
+
+    def vector(self, name: str) -> np.ndarray:
+        info = self.lib.ngGet_Vec_Info(name.encode())
+        if not info:
+            raise EngineError(f"ngspice: no vector {name} in plot {self.current_plot()}")
+        length = info.contents.v_length
+        if not info.contents.v_realdata:
+            raise EngineError(f"ngspice: vector {name} is complex or empty")
+        return np.ctypeslib.as_array(info.contents.v_realdata, shape=(length,)).copy()
+
+    def current_plot(self) -> str:
+        plot = self.lib.ngSpice_CurPlot()
+        return plot.decode() if plot else ""
+
+
+def expand(deck: str, folder: Path, seen: tuple = ()) -> str:
+    """The deck with every .include and .lib file written out in place, for the cache key."""
+    pieces = []
+    for line in deck.splitlines():
+        match = re.match(r"\s*\.(include|inc|lib)\s+(\S+)(?:\s+(\S+))?", line, re.IGNORECASE)
+        # a .lib line with one word opens a section; with two it includes one
+        if not match or (match.group(1).lower() == "lib" and match.group(3) is None):
+            pieces.append(line)
+            continue
+        name = match.group(2).strip("'\"")
+        path = Path(name) if Path(name).is_absolute() else folder / name
+        if not path.is_file():
+            raise EngineError(f"deck includes {path}, which does not exist")
+        resolved = path.resolve()
+        pieces.append(line)
+        if resolved in seen:
+            continue
+        pieces.append(expand(_read_text(resolved), resolved.parent, seen + (resolved,)))
+    return "\n".join(pieces)
+
+
+_text_cache: dict = {}
+
+
+def _read_text(path: Path) -> str:
+    stat = path.stat()
+    key = (path, stat.st_mtime_ns, stat.st_size)
+    if key not in _text_cache:
+        _text_cache[key] = path.read_text(errors="replace")
+    return _text_cache[key]
+
+
+class Cache:
+    def __init__(self, folder: Path | str | None):
+        self.folder = Path(folder) if folder else None
+        self.hits = 0
+        self.misses = 0
+
+    def _path(self, key: str) -> Path:
+        return self.folder / key[:2] / f"{key}.npz"
+
+    def get(self, key: str) -> dict | None:
+        if self.folder is None:
+            return None
+        path = self._path(key)
+        if not path.exists():
+            self.misses += 1
+            return None
+        with np.load(path) as stored:
+            self.hits += 1
+            return {name: stored[name] for name in stored.files}
+
+    def put(self, key: str, vectors: dict) -> None:
+        if self.folder is None:
+            return
+        path = self._path(key)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        partial = path.with_suffix(f".{os.getpid()}.tmp.npz")
+        np.savez(partial, **vectors)
+        partial.replace(path)
+
+
+class Session:
+    """One loaded circuit; points move between parameter values with alterparam and reset."""
+
+    def __init__(self, deck: str, folder: Path | str, cache: Cache | None = None):
+        self.deck = deck
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.cache = cache or Cache(None)
+        self.engine = Ngspice.get()
+        self.loaded = False
+        self.loads = 0
+        self.simulations = 0
+        self._key_base = None
+
+    def key_base(self) -> str:
+        if self._key_base is None:
+            digest = hashlib.sha256()
+            digest.update(self.engine.version.encode())
+            digest.update(b"\0")
+            digest.update(expand(self.deck, self.folder).encode())
+            self._key_base = digest.hexdigest()
+        return self._key_base
+
+    def key(self, params: dict, analysis: str, vectors: list[str]) -> str:
+        point = json.dumps({"params": {k: repr(float(v)) for k, v in sorted(params.items())},
+                            "analysis": analysis, "vectors": list(vectors)}, sort_keys=True)
+        return hashlib.sha256((self.key_base() + point).encode()).hexdigest()
+
+    def _load(self) -> list[str]:
+        os.chdir(self.folder)
+        self.engine.take_errors()
+        self.engine.command("remcirc")
+        self.engine.take_errors()
+        self.engine.load(self.deck.splitlines() + [".end"] if not self.deck.rstrip().lower().endswith(".end") else self.deck.splitlines())
+        self.loads += 1
+        errors = self.engine.take_errors()
+        self.loaded = not errors
+        return errors
+
+    def run(self, params: dict, analysis: str, vectors: list[str]) -> Point:
+        key = self.key(params, analysis, vectors)
+        stored = self.cache.get(key)
+        if stored is not None:
+            return Point(dict(params), stored, cached=True)
+        point = self.simulate(params, analysis, vectors)
+        if not point.failed:
+            self.cache.put(key, point.vectors)
+        return point
+
+    def simulate(self, params: dict, analysis: str, vectors: list[str]) -> Point:
+        if not self.loaded:
+            errors = self._load()
+            if errors:
+                return self._fail(params, errors)
+        os.chdir(self.folder)
+        for name, value in params.items():
+            self.engine.command(f"alterparam {name}={value!r}")
+        if params:
+            self.engine.command("reset")
+        errors = self.engine.take_errors()
+        if errors:
+            return self._fail(params, errors)
+        self.engine.command(analysis)
+        self.simulations += 1
+        errors = self.engine.take_errors()
+        if errors:
+            return self._fail(params, errors)
+        try:
+            values = {name: self.engine.vector(name) for name in vectors}
+        except EngineError as error:
+            self.engine.command("destroy all")
+            return self._fail(params, [str(error)])
+        # a kept plot costs about 3.5 MB a transient point
+        self.engine.command("destroy all")
+        self.engine.take_errors()
+        return Point(dict(params), values)
+
+    def _fail(self, params: dict, errors: list[str]) -> Point:
+        # after a failed parse ngspice holds no deck, so the next point loads it again
+        self.loaded = False
+        self.engine.command("destroy all")
+        self.engine.take_errors()
+        return Point(dict(params), failed=True, message="; ".join(errors))

@@ -1,0 +1,46 @@
+import multiprocessing
+import os
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+_worker_folder: Path | None = None
+
+
+def _start(folders) -> None:
+    global _worker_folder
+    _worker_folder = Path(folders.get())
+    _worker_folder.mkdir(parents=True, exist_ok=True)
+    os.environ["OMP_NUM_THREADS"] = "1"
+
+
+def _call(task):
+    function, argument = task
+    return function(argument, _worker_folder)
+
+
+def default_jobs() -> int:
+    return len(os.sched_getaffinity(0))
+
+
+def run(function, jobs_list: list, build: Path, jobs: int | None = None) -> list:
+    """Runs function(job, run_folder) for each job, one worker process a core and one run folder a worker.
+
+    Jobs go out in list order and results come back in that order, so they do not depend on the
+    number of workers. A worker's exception stops the run with its message.
+    """
+    jobs = jobs or default_jobs()
+    jobs = max(1, min(jobs, len(jobs_list))) if jobs_list else 1
+    if jobs == 1:
+        folder = Path(build) / "run" / "0"
+        folder.mkdir(parents=True, exist_ok=True)
+        return [function(job, folder) for job in jobs_list]
+    context = multiprocessing.get_context("spawn")
+    manager = context.Manager()
+    folders = manager.Queue()
+    for index in range(jobs):
+        folders.put(str(Path(build).resolve() / "run" / str(index)))
+    with ProcessPoolExecutor(max_workers=jobs, mp_context=context, initializer=_start,
+                             initargs=(folders,)) as executor:
+        results = list(executor.map(_call, [(function, job) for job in jobs_list]))
+    manager.shutdown()
+    return results

@@ -1,0 +1,157 @@
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from elvt import decks, leakage, liberty, pool, states
+from elvt.engine import EngineError, Session
+
+# the specification's bound on each state
+STATE_PCT = 5.0
+STATE_FLOOR_W = 1e-12
+# own tighter floor, far above the run-to-run noise of the direct run (see doc/method.rst)
+NOISE_FLOOR_W = 1e-15
+
+
+class ProofError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Comparison:
+    when: str
+    pin: str
+    written: float  # watts
+    direct: float  # watts
+
+    @property
+    def error(self) -> float:
+        return abs(self.written - self.direct)
+
+    def excess(self, floor: float) -> float:
+        return self.error - max(STATE_PCT / 100 * abs(self.direct), floor)
+
+    @property
+    def error_pct(self) -> float:
+        if self.direct == 0:
+            return float("inf") if self.written else 0.0
+        return 100 * self.error / abs(self.direct)
+
+
+@dataclass(frozen=True)
+class Subcircuit:
+    name: str
+    ports: list
+
+
+def read_subcircuit(path: Path, cell: str) -> Subcircuit:
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ProofError(f"{path}: {error.strerror}") from None
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return Subcircuit(cell, words[2:])
+    raise ProofError(f"{path}: no .subckt {cell}")
+
+
+def compare(written: list, direct: dict) -> list[Comparison]:
+    """Pairs each state's written leakage_power groups with the fresh run, pin by pin.
+
+    written holds (when, related_pg_pin, watts); direct maps each when string to watts by supply pin.
+    A pin that draws power in the fresh run but has no group counts as written 0, and a group for a
+    state or pin that the fresh run does not have is an error.
+    """
+    table = {}
+    for when, pin, value in written:
+        if when not in direct:
+            raise ProofError(f"the Liberty has a state {when!r} that the cell does not have")
+        if pin not in decks.SUPPLIES:
+            raise ProofError(f"state {when}: related_pg_pin {pin} is not a supply pin")
+        if (when, pin) in table:
+            raise ProofError(f"state {when}: two leakage_power groups for {pin}")
+        table[(when, pin)] = value
+    comparisons = []
+    for when, powers in direct.items():
+        pins = {pin for (state, pin) in table if state == when} | {p for p, v in powers.items() if v > 0}
+        if not pins:
+            raise ProofError(f"state {when}: no supply draws power and the Liberty has no group")
+        for pin in sorted(pins):
+            comparisons.append(Comparison(when, pin, table.get((when, pin), 0.0), max(powers.get(pin, 0.0), 0.0)))
+    return comparisons
+
+
+def worst(comparisons: list[Comparison], floor: float) -> Comparison:
+    if not comparisons:
+        raise ProofError("nothing to compare")
+    return max(comparisons, key=lambda item: item.excess(floor))
+
+
+def _state_job(job, folder: Path):
+    cell_name, ports, inputs, state, header, netlist, temp, vdd = job
+    cell = _Ports(cell_name, ports, inputs)
+    setting = decks.header_setting(Path(header), Path(netlist), temp, vdd)
+    # each state in its own deck and no cache, so that nothing of the characterisation run is reused
+    session = Session(leakage.state_deck(cell, setting), folder / f"proof_{states.when(state)}")
+    point = session.run(leakage.state_parameters(cell, state), "op",
+                        [f"v{pin.lower()}#branch" for pin in decks.SUPPLIES])
+    if point.failed:
+        raise EngineError(f"{cell_name} state {states.when(state)}: {point.message}")
+    return states.when(state), leakage.supply_power(point.vectors, vdd)
+
+
+@dataclass(frozen=True)
+class _Ports:
+    name: str
+    ports: list
+    inputs: list
+
+
+def environment_number(name: str) -> float:
+    value = os.environ.get(name)
+    if value is None:
+        raise ProofError(f"${name} is not set; run under signoff or set it")
+    try:
+        return float(value)
+    except ValueError:
+        raise ProofError(f"${name} = {value!r} does not parse") from None
+
+
+def states_command(arguments) -> int:
+    if not arguments.header or not arguments.netlist:
+        raise ProofError("no SPICE header or netlist: set $SIGNOFF_HEADER and $SIGNOFF_NETLIST or give "
+                         "--header and --netlist")
+    for path in (arguments.header, arguments.netlist, arguments.liberty):
+        if not Path(path).is_file():
+            raise ProofError(f"{path} does not exist")
+    vdd = environment_number("SIGNOFF_VDD")
+    temp = environment_number("SIGNOFF_TEMP")
+    try:
+        written = liberty.read_cell_leakage(Path(arguments.liberty), arguments.cell)
+    except liberty.LibertyError as error:
+        raise ProofError(str(error)) from None
+    circuit = read_subcircuit(Path(arguments.netlist), arguments.cell)
+    unknown = [pin for pin in written.inputs if pin not in circuit.ports]
+    if unknown:
+        raise ProofError(f"{arguments.cell}: Liberty inputs {unknown} are not ports of the netlist")
+    inputs = [port for port in circuit.ports if port in written.inputs]
+    cell = _Ports(arguments.cell, circuit.ports, inputs)
+    jobs = [(cell.name, cell.ports, cell.inputs, state, str(Path(arguments.header).resolve()),
+             str(Path(arguments.netlist).resolve()), temp, vdd) for state in states.input_states(cell)]
+    folder = Path(os.environ.get("SIGNOFF_DIR", Path(arguments.build) / "proof" / arguments.cell))
+    direct = dict(pool.run(_state_job, jobs, folder, arguments.jobs))
+    comparisons = compare(written.groups, direct)
+    print(f"{'state':<16} {'pin':<5} {'written pW':>12} {'direct pW':>12} {'error %':>9}")
+    for item in comparisons:
+        print(f"{item.when:<16} {item.pin:<5} {item.written * 1e12:12.6f} {item.direct * 1e12:12.6f} "
+              f"{item.error_pct:9.4f}")
+    spec = worst(comparisons, STATE_FLOOR_W)
+    strict = worst(comparisons, NOISE_FLOOR_W)
+    largest = max(comparisons, key=lambda item: item.error_pct)
+    print(f"worst against 5% or 1 pW: {spec.when} {spec.pin}; against 5% or 1 fW: {strict.when} {strict.pin}")
+    print(f"states_compared = {len(direct)}")
+    print(f"state_worst_error_pct = {largest.error_pct:.6g}")
+    print(f"state_worst_excess = {max(0.0, spec.excess(STATE_FLOOR_W)) * 1e12:.6g}")
+    print(f"state_worst_excess_fw = {max(0.0, strict.excess(NOISE_FLOOR_W)) * 1e15:.6g}")
+    return 0

@@ -1,0 +1,272 @@
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from elvt import decks
+from elvt.engine import Cache, EngineError, Session
+
+SLEWS_NS = (0.01, 0.0175, 0.03, 0.053, 0.092, 0.16, 0.28, 0.49, 0.86, 1.5)
+LOADS_PF_DRIVE_1 = (0.0005, 0.00095, 0.0018, 0.0034, 0.0065, 0.0123, 0.023, 0.044, 0.083, 0.15)
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+ENERGIES = ("rise_power", "fall_power")
+# own bound between grid points, half of signoff's 5% or 2 ps so that its own pick has room
+BETWEEN_PCT = 2.5
+BETWEEN_PS = 1.0
+REFINE_ROUNDS = 3
+SETTLE_TRIES = 5
+
+
+@dataclass(frozen=True)
+class Thresholds:
+    input_rise: float
+    input_fall: float
+    output_rise: float
+    output_fall: float
+    lower_rise: float
+    upper_rise: float
+    lower_fall: float
+    upper_fall: float
+    derate: float
+
+    @classmethod
+    def from_header(cls, header) -> "Thresholds":
+        return cls(
+            header.input_threshold_pct_rise / 100, header.input_threshold_pct_fall / 100,
+            header.output_threshold_pct_rise / 100, header.output_threshold_pct_fall / 100,
+            header.slew_lower_threshold_pct_rise / 100, header.slew_upper_threshold_pct_rise / 100,
+            header.slew_lower_threshold_pct_fall / 100, header.slew_upper_threshold_pct_fall / 100,
+            header.slew_derate_from_library,
+        )
+
+    def ramp(self, slew: float, rising: bool) -> float:
+        """Full swing time of a straight ramp whose measured transition is slew."""
+        span = (self.upper_rise - self.lower_rise) if rising else (self.upper_fall - self.lower_fall)
+        return slew * self.derate / span
+
+
+@dataclass
+class ArcTables:
+    pin: str
+    output: str
+    sense: str
+    when: str
+    slews: list  # library time unit
+    loads: list  # library capacitance unit
+    tables: dict = field(default_factory=dict)  # name -> 2-D array, library units
+    rise_capacitance: float = 0.0
+    fall_capacitance: float = 0.0
+    between_error: dict = field(default_factory=dict)
+
+
+def crossing(time: np.ndarray, wave: np.ndarray, level: float, rising: bool, after: float = 0.0) -> float:
+    """The first time after `after` that wave crosses level in the given direction, linearly interpolated."""
+    start = int(np.searchsorted(time, after))
+    if start >= len(time) - 1:
+        raise ValueError(f"no samples after {after:g} s")
+    values = wave[start:]
+    if rising:
+        hits = np.nonzero((values[:-1] < level) & (values[1:] >= level))[0]
+    else:
+        hits = np.nonzero((values[:-1] > level) & (values[1:] <= level))[0]
+    if hits.size == 0:
+        raise ValueError(f"wave never {'rises' if rising else 'falls'} through {level:g} after {after:g} s")
+    index = start + hits[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def edge(time, source, output, vdd, thresholds: Thresholds, input_rising: bool, output_rising: bool, after: float):
+    """Delay and transition of one output edge, in seconds."""
+    input_level = (thresholds.input_rise if input_rising else thresholds.input_fall) * vdd
+    output_level = (thresholds.output_rise if output_rising else thresholds.output_fall) * vdd
+    t_in = crossing(time, source, input_level, input_rising, after)
+    t_out = crossing(time, output, output_level, output_rising, after)
+    if output_rising:
+        t_low = crossing(time, output, thresholds.lower_rise * vdd, True, after)
+        t_high = crossing(time, output, thresholds.upper_rise * vdd, True, after)
+        transition = (t_high - t_low) / thresholds.derate
+    else:
+        t_high = crossing(time, output, thresholds.upper_fall * vdd, False, after)
+        t_low = crossing(time, output, thresholds.lower_fall * vdd, False, after)
+        transition = (t_low - t_high) / thresholds.derate
+    return t_out - t_in, transition
+
+
+def bilinear(xs, ys, table, x: float, y: float) -> float:
+    """Table lookup as OpenSTA does it: linear in each index, extrapolated linearly past the ends."""
+    xs, ys, table = np.asarray(xs, float), np.asarray(ys, float), np.asarray(table, float)
+    if table.shape != (len(xs), len(ys)):
+        raise ValueError(f"table is {table.shape}, index is {len(xs)} x {len(ys)}")
+    i = int(np.clip(np.searchsorted(xs, x) - 1, 0, len(xs) - 2))
+    j = int(np.clip(np.searchsorted(ys, y) - 1, 0, len(ys) - 2))
+    u = (x - xs[i]) / (xs[i + 1] - xs[i])
+    v = (y - ys[j]) / (ys[j + 1] - ys[j])
+    return float((1 - u) * (1 - v) * table[i, j] + u * (1 - v) * table[i + 1, j]
+                 + (1 - u) * v * table[i, j + 1] + u * v * table[i + 1, j + 1])
+
+
+def arc_deck(cell, output: str, setting: decks.Setting) -> str:
+    parameters = "\n".join(
+        f".param {decks.parameter(pin, 'level')}=0 {decks.parameter(pin, 'switch')}=0" for pin in cell.inputs
+    )
+    lines = []
+    for pin in cell.inputs:
+        low = f"{decks.parameter(pin, 'level')}*{setting.vdd}"
+        high = f"({decks.parameter(pin, 'level')}+{decks.parameter(pin, 'switch')})*{setting.vdd}"
+        lines.append(
+            f"v{pin.lower()} {pin} 0 pwl(0 {{{low}}} {{start}} {{{low}}} {{start+ramp_rise}} {{{high}}}"
+            f" {{start+ramp_rise+settle}} {{{high}}} {{start+ramp_rise+settle+ramp_fall}} {{{low}}})"
+        )
+    deck = decks.render(
+        "arc.sp", cell=cell.name, models=setting.models, temp=setting.temp, netlist=setting.netlist,
+        parameters=parameters, ports=" ".join(cell.ports), vdd=setting.vdd, inputs="\n".join(lines),
+        output=output,
+    )
+    return deck.replace(".param ramp=50p", ".param ramp_rise=50p ramp_fall=50p")
+
+
+class ArcRunner:
+    """Simulates points of the arcs of one cell in one loaded circuit."""
+
+    def __init__(self, cell, output, setting: decks.Setting, header, folder: Path, cache: Cache | None = None):
+        self.cell = cell
+        self.output = output
+        self.setting = setting
+        self.vdd = setting.vdd
+        self.thresholds = Thresholds.from_header(header)
+        self.time_unit = header.time_seconds
+        self.capacitance_unit = header.capacitance_farads
+        self.energy_unit = header.capacitance_farads * header.voltage_volts ** 2
+        self.session = Session(arc_deck(cell, output, setting), folder, cache)
+
+    def point(self, pin: str, side: dict, slew: float, load: float) -> dict:
+        """One ramp up and down on pin at slew (library time unit) into load (library capacitance unit)."""
+        ramp_rise = self.thresholds.ramp(slew * self.time_unit, True)
+        ramp_fall = self.thresholds.ramp(slew * self.time_unit, False)
+        load_farads = load * self.capacitance_unit
+        settle = max(1e-9, 3 * max(ramp_rise, ramp_fall) + 2e4 * load_farads)
+        for _ in range(SETTLE_TRIES):
+            result = self._try(pin, side, ramp_rise, ramp_fall, load_farads, settle)
+            if result is not None:
+                return result
+            settle *= 2
+        raise EngineError(f"{self.cell.name} {pin}->{self.output} at slew {slew:g} load {load:g}: "
+                          f"output not settled after {SETTLE_TRIES} tries")
+
+    def _try(self, pin, side, ramp_rise, ramp_fall, load_farads, settle):
+        start = 0.1e-9
+        params = {"ramp_rise": ramp_rise, "ramp_fall": ramp_fall, "load": load_farads, "start": start,
+                  "settle": settle}
+        for other in self.cell.inputs:
+            params[decks.parameter(other, "level")] = float(side.get(other, 0)) if other != pin else 0.0
+            params[decks.parameter(other, "switch")] = 1.0 if other == pin else 0.0
+        middle = start + ramp_rise + settle
+        step = min(max(ramp_rise, ramp_fall) / 20, 5e-12)
+        # end a few steps past a round figure: ngspice can stall on its last step when tstop is not one
+        stop = float(f"{middle + ramp_fall + settle + 20 * step:.4g}")
+        names = ["time", pin.lower(), self.output.lower(), f"v{pin.lower()}#branch", "vvpwr#branch", "vvpb#branch"]
+        point = self.session.run(params, f"tran {step:.4g} {stop:.4g} 0 {2 * step:.4g}", names)
+        if point.failed:
+            raise EngineError(f"{self.cell.name} {pin}->{self.output}: {point.message}")
+        vectors = point.vectors
+        time, source, output = vectors["time"], vectors[pin.lower()], vectors[self.output.lower()]
+        before = float(np.interp(start, time, output))
+        at_middle = float(np.interp(middle, time, output))
+        at_end = float(output[-1])
+        # settle to 0.1% of the swing, since the energy takes off the leakage read at the window's end
+        rail = 0.001 * self.vdd
+        settled = [abs(v - round(v / self.vdd) * self.vdd) < rail for v in (before, at_middle, at_end)]
+        if not all(settled[1:]):
+            return None
+        output_high_first = at_middle > self.vdd / 2
+        if (before > self.vdd / 2) == output_high_first:
+            raise EngineError(f"{self.cell.name}: {self.output} does not switch with {pin} under {side}")
+        first = edge(time, source, output, self.vdd, self.thresholds, True, output_high_first, start)
+        second = edge(time, source, output, self.vdd, self.thresholds, False, not output_high_first, middle)
+        charge_rise = _integrate(time, -vectors[f"v{pin.lower()}#branch"], start, middle)
+        charge_fall = _integrate(time, vectors[f"v{pin.lower()}#branch"], middle, stop)
+        supply = -self.vdd * (vectors["vvpwr#branch"] + vectors["vvpb#branch"])
+        energy_first = _integrate(time, supply, start, middle) - supply[np.searchsorted(time, middle) - 1] * (middle - start)
+        energy_second = _integrate(time, supply, middle, stop) - supply[-1] * (stop - middle)
+        load_energy = load_farads * self.vdd ** 2
+        if output_high_first:
+            energy_first -= load_energy
+        else:
+            energy_second -= load_energy
+        results = {}
+        for (delay, transition), energy, rising in ((first, energy_first, output_high_first),
+                                                    (second, energy_second, not output_high_first)):
+            word = "rise" if rising else "fall"
+            results[f"cell_{word}"] = delay / self.time_unit
+            results[f"{word}_transition"] = transition / self.time_unit
+            results[f"{word}_power"] = energy / self.energy_unit
+        results["rise_capacitance"] = charge_rise / self.vdd / self.capacitance_unit
+        results["fall_capacitance"] = charge_fall / self.vdd / self.capacitance_unit
+        return results
+
+
+def _integrate(time, values, start, stop) -> float:
+    mask = (time >= start) & (time <= stop)
+    return float(np.trapezoid(values[mask], time[mask]))
+
+
+def within(table_value: float, simulated: float, time_unit: float) -> float:
+    """How far a table value lies past the bound between points; 0 or less is inside."""
+    bound = max(BETWEEN_PCT / 100 * abs(simulated), BETWEEN_PS * 1e-12 / time_unit)
+    return abs(table_value - simulated) - bound
+
+
+def misses(slews, loads, tables, point, simulated, time_unit, worst) -> bool:
+    missed = False
+    for name in TABLES:
+        looked_up = bilinear(slews, loads, tables[name], *point)
+        if name in worst:
+            worst[name] = max(worst[name], abs(looked_up - simulated[name]))
+        missed |= within(looked_up, simulated[name], time_unit) > 0
+    return missed
+
+
+def characterise(runner: ArcRunner, pin: str, side: dict, when: str, sense: str, drive: float) -> ArcTables:
+    slews = list(SLEWS_NS)
+    loads = [load * drive for load in LOADS_PF_DRIVE_1]
+    points: dict = {}
+
+    def simulate(slew, load):
+        key = (round(slew, 9), round(load, 9))
+        if key not in points:
+            points[key] = runner.point(pin, side, slew, load)
+        return points[key]
+
+    worst: dict = {}
+    for _ in range(REFINE_ROUNDS + 1):
+        grid = {(s, c): simulate(s, c) for s in slews for c in loads}
+        tables = {name: np.array([[grid[(s, c)][name] for c in loads] for s in slews])
+                  for name in TABLES + ENERGIES}
+        new_slews, new_loads = set(), set()
+        worst = {name: 0.0 for name in TABLES}
+        for i in range(len(slews) - 1):
+            for j in range(len(loads) - 1):
+                centre = ((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
+                simulated = simulate(*centre)
+                if not misses(slews, loads, tables, centre, simulated, runner.time_unit, worst):
+                    continue
+                # refine only the axis that bends, so that one curved row does not double the grid
+                along_slew = any(misses(slews, loads, tables, (centre[0], load), simulate(centre[0], load),
+                                        runner.time_unit, {}) for load in loads[j:j + 2])
+                along_load = any(misses(slews, loads, tables, (slew, centre[1]), simulate(slew, centre[1]),
+                                        runner.time_unit, {}) for slew in slews[i:i + 2])
+                if along_slew or not along_load:
+                    new_slews.add(centre[0])
+                if along_load or not along_slew:
+                    new_loads.add(centre[1])
+        if not new_slews and not new_loads:
+            break
+        slews = sorted(set(slews) | new_slews)
+        loads = sorted(set(loads) | new_loads)
+    else:
+        raise EngineError(f"{runner.cell.name} {pin}->{runner.output}: tables still miss between points "
+                          f"after {REFINE_ROUNDS} refinements")
+    capacitance_point = simulate(slews[len(slews) // 2], loads[0])
+    return ArcTables(pin, runner.output, sense, when, slews, loads, tables,
+                     capacitance_point["rise_capacitance"], capacitance_point["fall_capacitance"], worst)
