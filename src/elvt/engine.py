@@ -207,7 +207,7 @@ def _read_text(path: Path) -> str:
 
 class Cache:
     def __init__(self, folder: Path | str | None):
-        self.folder = Path(folder) if folder else None
+        self.folder = Path(folder).resolve() if folder else None
         self.hits = 0
         self.misses = 0
 
@@ -240,7 +240,7 @@ class Session:
 
     def __init__(self, deck: str, folder: Path | str, cache: Cache | None = None):
         self.deck = deck
-        self.folder = Path(folder)
+        self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.cache = cache or Cache(None)
         self.engine = Ngspice.get()

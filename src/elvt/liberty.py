@@ -50,12 +50,14 @@ def write_cell(model: CellModel, header) -> str:
     lines = [f'cell ("{model.name}") {{', f"    area : {number(model.area)};"]
     mean = sum(state.total for state in model.leakage) / len(model.leakage)
     lines.append(f"    cell_leakage_power : {number(mean / scale)};")
+    # one group a state on VPWR, holding the n-well's share too: the library's tap cells tie VPB to VPWR,
+    # and OpenSTA 3.1 leaves out a group whose related_pg_pin is an nwell pin (tests/test_sta.py)
     for state in model.leakage:
-        for pin, power in state.drawing().items():
+        if state.total > 0:
             lines += ["    leakage_power () {",
                       f'        when : "{state.when}";',
-                      f'        related_pg_pin : "{pin}";',
-                      f"        value : {number(power / scale)};",
+                      '        related_pg_pin : "VPWR";',
+                      f"        value : {number(state.total / scale)};",
                       "    }"]
     for pin, kind, bias in PG_PINS:
         lines += [f'    pg_pin ("{pin}") {{', f'        voltage_name : "{pin}";', f"        pg_type : {kind};"]

@@ -9,8 +9,8 @@ from elvt.engine import EngineError, Session
 # the specification's bound on each state
 STATE_PCT = 5.0
 STATE_FLOOR_W = 1e-12
-# own tighter floor, far above the run-to-run noise of the direct run (see doc/method.rst)
-NOISE_FLOOR_W = 1e-15
+# own floor, four times the largest change that tighter solver tolerances made (doc/leakage.rst)
+NOISE_FLOOR_W = 1e-16
 
 
 class ProofError(Exception):
@@ -20,9 +20,9 @@ class ProofError(Exception):
 @dataclass(frozen=True)
 class Comparison:
     when: str
-    pin: str
-    written: float  # watts
-    direct: float  # watts
+    written: float  # watts, summed over the state's leakage_power groups
+    direct: float  # watts, summed over the supply pins that draw power in the fresh run
+    pins: str
 
     @property
     def error(self) -> float:
@@ -57,28 +57,30 @@ def read_subcircuit(path: Path, cell: str) -> Subcircuit:
 
 
 def compare(written: list, direct: dict) -> list[Comparison]:
-    """Pairs each state's written leakage_power groups with the fresh run, pin by pin.
+    """Each state's written leakage against the fresh run, as totals over the supply pins.
 
     written holds (when, related_pg_pin, watts); direct maps each when string to watts by supply pin.
-    A pin that draws power in the fresh run but has no group counts as written 0, and a group for a
-    state or pin that the fresh run does not have is an error.
+    A state with no group counts as written 0; a group for a state the cell lacks, a pin that is not
+    a supply, or a second group for one state and pin is an error.
     """
-    table = {}
+    totals = {when: 0.0 for when in direct}
+    seen = set()
     for when, pin, value in written:
         if when not in direct:
             raise ProofError(f"the Liberty has a state {when!r} that the cell does not have")
         if pin not in decks.SUPPLIES:
             raise ProofError(f"state {when}: related_pg_pin {pin} is not a supply pin")
-        if (when, pin) in table:
+        if (when, pin) in seen:
             raise ProofError(f"state {when}: two leakage_power groups for {pin}")
-        table[(when, pin)] = value
+        seen.add((when, pin))
+        totals[when] += value
     comparisons = []
     for when, powers in direct.items():
-        pins = {pin for (state, pin) in table if state == when} | {p for p, v in powers.items() if v > 0}
-        if not pins:
-            raise ProofError(f"state {when}: no supply draws power and the Liberty has no group")
-        for pin in sorted(pins):
-            comparisons.append(Comparison(when, pin, table.get((when, pin), 0.0), max(powers.get(pin, 0.0), 0.0)))
+        drawing = {pin: value for pin, value in powers.items() if value > 0}
+        if not drawing:
+            raise ProofError(f"state {when}: no supply draws power in the fresh run")
+        pins = " ".join(f"{pin} {value * 1e12:.6f}" for pin, value in sorted(drawing.items()))
+        comparisons.append(Comparison(when, totals[when], sum(drawing.values()), pins))
     return comparisons
 
 
@@ -142,14 +144,14 @@ def states_command(arguments) -> int:
     folder = Path(os.environ.get("SIGNOFF_DIR", Path(arguments.build) / "proof" / arguments.cell))
     direct = dict(pool.run(_state_job, jobs, folder, arguments.jobs))
     comparisons = compare(written.groups, direct)
-    print(f"{'state':<16} {'pin':<5} {'written pW':>12} {'direct pW':>12} {'error %':>9}")
+    print(f"{'state':<16} {'written pW':>12} {'direct pW':>12} {'error %':>9}  direct by pin, pW")
     for item in comparisons:
-        print(f"{item.when:<16} {item.pin:<5} {item.written * 1e12:12.6f} {item.direct * 1e12:12.6f} "
-              f"{item.error_pct:9.4f}")
+        print(f"{item.when:<16} {item.written * 1e12:12.6f} {item.direct * 1e12:12.6f} {item.error_pct:9.4f}  "
+              f"{item.pins}")
     spec = worst(comparisons, STATE_FLOOR_W)
     strict = worst(comparisons, NOISE_FLOOR_W)
     largest = max(comparisons, key=lambda item: item.error_pct)
-    print(f"worst against 5% or 1 pW: {spec.when} {spec.pin}; against 5% or 1 fW: {strict.when} {strict.pin}")
+    print(f"worst state against 5% or 1 pW: {spec.when}; against 5% or 0.1 fW: {strict.when}")
     print(f"states_compared = {len(direct)}")
     print(f"state_worst_error_pct = {largest.error_pct:.6g}")
     print(f"state_worst_excess = {max(0.0, spec.excess(STATE_FLOOR_W)) * 1e12:.6g}")

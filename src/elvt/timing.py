@@ -17,6 +17,10 @@ REFINE_ROUNDS = 3
 SETTLE_TRIES = 5
 
 
+class StalledStep(EngineError):
+    pass
+
+
 @dataclass(frozen=True)
 class Thresholds:
     input_rise: float
@@ -146,13 +150,22 @@ class ArcRunner:
         ramp_fall = self.thresholds.ramp(slew * self.time_unit, False)
         load_farads = load * self.capacitance_unit
         settle = max(1e-9, 3 * max(ramp_rise, ramp_fall) + 2e4 * load_farads)
+        messages = []
         for _ in range(SETTLE_TRIES):
-            result = self._try(pin, side, ramp_rise, ramp_fall, load_farads, settle)
+            try:
+                result = self._try(pin, side, ramp_rise, ramp_fall, load_farads, settle)
+            except StalledStep as error:
+                # ngspice 45 can stall on a step of 1e-23 s at a breakpoint of a settled circuit; a longer
+                # window moves the breakpoints and leaves the measured edges as they were
+                messages.append(str(error))
+                settle *= 1.17
+                continue
             if result is not None:
                 return result
+            messages.append("output not settled")
             settle *= 2
         raise EngineError(f"{self.cell.name} {pin}->{self.output} at slew {slew:g} load {load:g}: "
-                          f"output not settled after {SETTLE_TRIES} tries")
+                          f"no clean run in {SETTLE_TRIES} tries: {'; '.join(messages)}")
 
     def _try(self, pin, side, ramp_rise, ramp_fall, load_farads, settle):
         start = 0.1e-9
@@ -163,11 +176,14 @@ class ArcRunner:
             params[decks.parameter(other, "switch")] = 1.0 if other == pin else 0.0
         middle = start + ramp_rise + settle
         step = min(max(ramp_rise, ramp_fall) / 20, 5e-12)
-        # end a few steps past a round figure: ngspice can stall on its last step when tstop is not one
+        # end a few steps past a round figure; tmax is left to ngspice, which takes tstep, because an
+        # explicit tmax made ngspice 45 stall on a last step of 1e-23 s at tstop on some points
         stop = float(f"{middle + ramp_fall + settle + 20 * step:.4g}")
         names = ["time", pin.lower(), self.output.lower(), f"v{pin.lower()}#branch", "vvpwr#branch", "vvpb#branch"]
-        point = self.session.run(params, f"tran {step:.4g} {stop:.4g} 0 {2 * step:.4g}", names)
+        point = self.session.run(params, f"tran {step:.4g} {stop:.4g}", names)
         if point.failed:
+            if "timestep too small" in point.message.lower():
+                raise StalledStep(point.message)
             raise EngineError(f"{self.cell.name} {pin}->{self.output}: {point.message}")
         vectors = point.vectors
         time, source, output = vectors["time"], vectors[pin.lower()], vectors[self.output.lower()]

@@ -1,0 +1,212 @@
+import re
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from elvt import kit
+from elvt.engine import Cache, EngineError, Session, expand
+
+LENGTH_DECK = """* one nfet whose length moves between points
+.lib {models} {section}
+.param length=0.15
+.option gmin=1e-15
+.temp 25
+xm d 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l={{length}}
+vd d 0 1.8
+"""
+
+# 400 resistor nodes make a kept plot big (~0.8 MB of 214 samples each) while the
+# simulation stays cheap: kept, 190 points grew the process by ~160 MB; freed, by < 1 MB
+LADDER_NODES = 400
+INVERTER_DECK = """* inverter into a load, with a resistor ladder on the supply
+.lib {models} {section}
+.param load=1f
+.temp 25
+xp out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+xn out in 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+vdd vdd 0 1.8
+vin in 0 pwl(0 0 20p 0 40p 1.8)
+cload out 0 {{load}}
+vladder n0 0 1.8
+{ladder}
+"""
+POINTS = 200
+# the design review measured ~3.5 MB a transient point with plots kept (~700 MB for 200
+# points); 50 MB lies far below either that or this deck's kept plots and far above noise
+RSS_GROWTH_BOUND = 50e6
+
+SUBCIRCUIT = """.subckt inverter in out vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w={width} l=0.15
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends
+"""
+INCLUDING_DECK = """* inverter from an included netlist
+.include inverter.sp
+xinv in out vdd 0 inverter
+vdd vdd 0 1.8
+vin in 0 0
+"""
+
+
+@pytest.fixture(scope="module")
+def models():
+    return kit.models()
+
+
+@pytest.fixture(scope="module")
+def cache_folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("cache")
+
+
+@pytest.fixture(scope="module")
+def nfet(models, cache_folder, tmp_path_factory):
+    path, section = models
+    deck = LENGTH_DECK.format(models=path, section=section)
+    return Session(deck, tmp_path_factory.mktemp("nfet"), Cache(cache_folder))
+
+
+def resident_bytes() -> int:
+    with open("/proc/self/status") as status:
+        for line in status:
+            if line.startswith("VmRSS:"):
+                return int(line.split()[1]) * 1024
+    raise AssertionError("no VmRSS in /proc/self/status")
+
+
+def stored(folder, key) -> list:
+    return list(folder.rglob(f"{key}*"))
+
+
+# failed points
+
+def test_failed_point_reloads_and_is_not_cached(nfet, cache_folder):
+    first = nfet.run({"length": 0.15}, "op", ["vd#branch"])
+    assert not first.failed, first.message
+    assert first.vectors["vd#branch"].shape == (1,)
+    loads = nfet.loads
+
+    # sky130 bins nfet_01v8 lengths from 0.15 um
+    failed = nfet.run({"length": 0.10}, "op", ["vd#branch"])
+    assert failed.failed
+    assert "could not find a valid modelname" in failed.message
+    assert failed.vectors == {}
+    assert stored(cache_folder, nfet.key({"length": 0.10}, "op", ["vd#branch"])) == []
+
+    again = nfet.run({"length": 0.18}, "op", ["vd#branch"])
+    assert not again.failed, again.message
+    assert nfet.loads == loads + 1
+    assert again.vectors["vd#branch"][0] != first.vectors["vd#branch"][0]
+    assert len(stored(cache_folder, nfet.key({"length": 0.18}, "op", ["vd#branch"]))) == 1
+
+
+def test_numpy_parameter_simulates_like_a_float(tmp_path):
+    script = f"""
+import numpy as np
+from elvt.engine import Session
+deck = "* divider\\n.param resistance=1k\\nv1 a 0 1\\nr1 a b {{resistance}}\\nr2 b 0 1k\\n"
+session = Session(deck, {str(tmp_path)!r})
+for value in (2000.0, np.float64(2000.0)):
+    point = session.run({{"resistance": value}}, "op", ["b"])
+    print(point.failed, round(float(point.vectors["b"][0]), 6))
+"""
+    result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr[-2000:]
+    assert result.stdout.split() == ["False", "0.333333", "False", "0.333333"]
+
+
+# cache
+
+def test_second_session_reads_the_cache(nfet, cache_folder):
+    first = nfet.run({"length": 0.16}, "op", ["vd#branch"])
+    assert not first.failed, first.message
+    second = Session(nfet.deck, nfet.folder, Cache(cache_folder))
+    point = second.run({"length": 0.16}, "op", ["vd#branch"])
+    assert point.cached
+    assert second.simulations == 0
+    assert second.loads == 0
+    assert np.array_equal(point.vectors["vd#branch"], first.vectors["vd#branch"])
+
+
+def test_same_deck_same_key(nfet):
+    other = Session(nfet.deck, nfet.folder)
+    assert other.key({"length": 0.16}, "op", ["vd#branch"]) == nfet.key({"length": 0.16}, "op", ["vd#branch"])
+
+
+def test_key_follows_point(nfet):
+    base = nfet.key({"length": 0.16}, "op", ["vd#branch"])
+    assert nfet.key({"length": 0.17}, "op", ["vd#branch"]) != base
+    assert nfet.key({"length": 0.16}, "tran 1p 10p", ["vd#branch"]) != base
+    assert nfet.key({"length": 0.16}, "op", ["d"]) != base
+
+
+def test_changed_deck_misses(nfet, cache_folder):
+    assert not nfet.run({"length": 0.16}, "op", ["vd#branch"]).failed
+    cache = Cache(cache_folder)
+    assert cache.get(nfet.key({"length": 0.16}, "op", ["vd#branch"])) is not None
+    changed = Session(nfet.deck.replace(".temp 25", ".temp 26"), nfet.folder, cache)
+    key = changed.key({"length": 0.16}, "op", ["vd#branch"])
+    assert key != nfet.key({"length": 0.16}, "op", ["vd#branch"])
+    assert cache.get(key) is None
+    assert stored(cache_folder, key) == []
+
+
+def test_changed_include_misses(tmp_path):
+    netlist = tmp_path / "inverter.sp"
+    netlist.write_text(SUBCIRCUIT.format(width=1))
+    before = Session(INCLUDING_DECK, tmp_path).key({}, "op", ["out"])
+    assert Session(INCLUDING_DECK, tmp_path).key({}, "op", ["out"]) == before
+    netlist.write_text(SUBCIRCUIT.format(width=2))
+    assert Session(INCLUDING_DECK, tmp_path).key({}, "op", ["out"]) != before
+
+
+# resident memory
+
+def test_resident_memory_stays_flat(models, tmp_path):
+    path, section = models
+    ladder = "\n".join(f"r{node} n{node} n{node + 1} 1k" for node in range(LADDER_NODES))
+    ladder += f"\nr{LADDER_NODES} n{LADDER_NODES} 0 1k"
+    deck = INVERTER_DECK.format(models=path, section=section, ladder=ladder)
+    session = Session(deck, tmp_path, Cache(None))
+    for number in range(1, POINTS + 1):
+        point = session.run({"load": 1e-15 + number * 1e-17}, "tran 1p 200p", ["time", "out"])
+        assert not point.failed, point.message
+        if number == 10:
+            early = resident_bytes()
+    growth = resident_bytes() - early
+    assert session.simulations == POINTS
+    assert session.loads == 1
+    assert growth < RSS_GROWTH_BOUND, f"grew {growth / 1e6:.1f} MB over {POINTS - 10} points"
+
+
+# expand
+
+def test_expand_missing_include(tmp_path):
+    missing = tmp_path / "absent.sp"
+    with pytest.raises(EngineError, match=re.escape(str(missing))):
+        expand("* deck\n.include absent.sp\n", tmp_path)
+
+
+def test_expand_lib_file_section(tmp_path):
+    (tmp_path / "corners.lib").write_text(".lib tt\n.param corner_speed=1\n.endl tt\n")
+    text = expand("* deck\n.lib corners.lib tt\n", tmp_path)
+    assert ".param corner_speed=1" in text
+
+
+def test_expand_missing_lib_file(tmp_path):
+    with pytest.raises(EngineError, match=re.escape(str(tmp_path / "corners.lib"))):
+        expand("* deck\n.lib corners.lib tt\n", tmp_path)
+
+
+def test_expand_lib_section_is_not_an_include(tmp_path):
+    deck = "* corners\n.lib tt\n.param corner_speed=1\n.endl tt\n"
+    assert expand(deck, tmp_path).splitlines() == deck.splitlines()
+
+
+def test_expand_nested_include_from_its_own_folder(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "top.sp").write_text(".include inner.sp\n")
+    (tmp_path / "cells" / "inner.sp").write_text("r1 a b 1k\n")
+    text = expand("* deck\n.include cells/top.sp\n", tmp_path)
+    assert "r1 a b 1k" in text

@@ -1,0 +1,176 @@
+from pathlib import Path
+
+import pytest
+
+from elvt import liberty, proof
+from elvt.liberty import LibertyError
+from elvt.proof import NOISE_FLOOR_W, STATE_FLOOR_W, Comparison, ProofError
+
+CASES = Path(__file__).parent / "cases"
+CELL = "sky130_fd_sc_hd__nand2_1"
+PW = 1e-12
+FLOORS = [STATE_FLOOR_W, NOISE_FLOOR_W]
+
+
+def single(written, direct, floor):
+    comparisons = proof.compare([("A", "VPWR", written)], {"A": {"VPWR": direct, "VPB": 0.0, "VGND": 0.0, "VNB": 0.0}})
+    assert len(comparisons) == 1
+    return comparisons[0].excess(floor)
+
+
+# boundaries against 5% or each floor, in units of the floor
+
+@pytest.mark.parametrize("floor", FLOORS)
+def test_just_past_five_percent(floor):
+    # at 100 units the 5% bound is 5 units, well over the floor of 1
+    assert single(105.1 * floor, 100 * floor, floor) > 0
+    assert single(94.9 * floor, 100 * floor, floor) > 0
+
+
+@pytest.mark.parametrize("floor", FLOORS)
+def test_just_inside_five_percent(floor):
+    assert single(104.9 * floor, 100 * floor, floor) <= 0
+    assert single(95.1 * floor, 100 * floor, floor) <= 0
+
+
+@pytest.mark.parametrize("floor", FLOORS)
+def test_just_past_floor(floor):
+    # at 2 units 5% is 0.1, so the floor of 1 governs
+    assert single(3.1 * floor, 2 * floor, floor) > 0
+    assert single(0.9 * floor, 2 * floor, floor) > 0
+
+
+@pytest.mark.parametrize("floor", FLOORS)
+def test_just_inside_floor(floor):
+    assert single(2.9 * floor, 2 * floor, floor) <= 0
+    assert single(1.1 * floor, 2 * floor, floor) <= 0
+    assert single(2 * floor, 2 * floor, floor) <= 0
+
+
+def test_floors_in_order():
+    assert NOISE_FLOOR_W < STATE_FLOOR_W == 1 * PW
+
+
+def test_noise_floor_catches_what_the_state_floor_lets_through():
+    # 0.5 pW off at 2 pW: inside 1 pW, outside 5% (0.1 pW) over the tighter floor
+    assert single(2.5 * PW, 2 * PW, STATE_FLOOR_W) <= 0
+    assert single(2.5 * PW, 2 * PW, NOISE_FLOOR_W) > 0
+
+
+# pairing per state and pin
+
+def test_compare_pairs_state_and_pin():
+    written = [("!A", "VPWR", 10 * PW), ("!A", "VPB", 1 * PW), ("A", "VPWR", 3 * PW)]
+    direct = {"!A": {"VPWR": 10.2 * PW, "VPB": 1.1 * PW, "VGND": 0.0, "VNB": -0.0},
+              "A": {"VPWR": 3.3 * PW, "VPB": -2e-15, "VGND": 0.0, "VNB": 0.0}}
+    found = proof.compare(written, direct)
+    assert [(item.when, item.pin) for item in found] == [("!A", "VPB"), ("!A", "VPWR"), ("A", "VPWR")]
+    assert found[0].written == 1 * PW and found[0].direct == 1.1 * PW
+    assert found[1].written == 10 * PW and found[1].direct == 10.2 * PW
+    assert found[2].written == 3 * PW and found[2].direct == 3.3 * PW
+
+
+def test_missing_group_counts_as_written_zero():
+    direct = {"!A": {"VPWR": 10 * PW, "VPB": 0.0, "VGND": 0.0, "VNB": 0.0},
+              "A": {"VPWR": 3 * PW, "VPB": 4 * PW, "VGND": 0.0, "VNB": 0.0}}
+    found = proof.compare([("!A", "VPWR", 10 * PW), ("A", "VPWR", 3 * PW)], direct)
+    missing = [item for item in found if item.pin == "VPB"]
+    assert missing == [Comparison("A", "VPB", 0.0, 4 * PW)]
+    for floor in (STATE_FLOOR_W, NOISE_FLOOR_W):
+        caught = proof.worst(found, floor)
+        assert (caught.when, caught.pin) == ("A", "VPB")
+        assert caught.excess(floor) > 0
+
+
+def test_group_where_the_run_draws_nothing():
+    direct = {"A": {"VPWR": 3 * PW, "VPB": -1e-15, "VGND": 0.0, "VNB": 0.0}}
+    found = proof.compare([("A", "VPWR", 3 * PW), ("A", "VPB", 2 * PW)], direct)
+    extra = [item for item in found if item.pin == "VPB"]
+    assert extra == [Comparison("A", "VPB", 2 * PW, 0.0)]
+    assert proof.worst(found, STATE_FLOOR_W).excess(STATE_FLOOR_W) > 0
+
+
+# worst
+
+def test_worst_in_either_order():
+    direct = {"!A": {"VPWR": 100 * PW}, "A": {"VPWR": 2 * PW}, "B": {"VPWR": 50 * PW}}
+    written = [("!A", "VPWR", 103 * PW), ("A", "VPWR", 3.5 * PW), ("B", "VPWR", 51 * PW)]
+    found = proof.compare(written, direct)
+    # excesses: -2 pW, +0.5 pW and -1.5 pW against 5% or 1 pW
+    for order in (found, list(reversed(found))):
+        assert proof.worst(order, STATE_FLOOR_W).when == "A"
+
+
+def test_worst_by_excess_not_by_error():
+    direct = {"!A": {"VPWR": 1000 * PW}, "A": {"VPWR": 2 * PW}}
+    written = [("!A", "VPWR", 1040 * PW), ("A", "VPWR", 3.2 * PW)]
+    found = proof.compare(written, direct)
+    for order in (found, list(reversed(found))):
+        assert proof.worst(order, STATE_FLOOR_W).when == "A"
+
+
+def test_worst_of_nothing_raises():
+    with pytest.raises(ProofError):
+        proof.worst([], STATE_FLOOR_W)
+
+
+# written groups that cannot pair
+
+def test_state_the_cell_lacks():
+    with pytest.raises(ProofError, match="B"):
+        proof.compare([("B", "VPWR", PW)], {"A": {"VPWR": PW}, "!A": {"VPWR": PW}})
+
+
+def test_pin_that_is_not_a_supply():
+    with pytest.raises(ProofError, match="VDD"):
+        proof.compare([("A", "VDD", PW)], {"A": {"VPWR": PW}})
+
+
+def test_two_groups_for_one_state_and_pin():
+    with pytest.raises(ProofError, match="VPWR"):
+        proof.compare([("A", "VPWR", PW), ("A", "VPWR", 2 * PW)], {"A": {"VPWR": PW}})
+
+
+# reading the written leakage back
+
+def test_read_cell_leakage():
+    found = liberty.read_cell_leakage(CASES / "leakage_small.lib", CELL)
+    assert found.name == CELL
+    assert found.inputs == ["A", "B"]
+    expected = [("!A&!B", "VPWR", 1.5 * PW), ("!A&!B", "VPB", 0.25 * PW), ("!A&B", "VPWR", 3.0 * PW),
+                ("A&!B", "VPWR", 2.5 * PW), ("A&B", "VPWR", 10.75 * PW)]
+    assert [(when, pin) for when, pin, _ in found.groups] == [(when, pin) for when, pin, _ in expected]
+    for (_, _, value), (_, _, watts) in zip(found.groups, expected):
+        assert value == pytest.approx(watts, rel=1e-12)
+    assert found.cell_leakage == pytest.approx(4.5 * PW, rel=1e-12)
+
+
+def test_read_value_that_does_not_parse():
+    with pytest.raises(LibertyError) as error:
+        liberty.read_cell_leakage(CASES / "leakage_garbled_value.lib", CELL)
+    assert CELL in str(error.value)
+    assert "!A&B" in str(error.value)
+
+
+def test_read_group_without_related_pg_pin():
+    with pytest.raises(LibertyError) as error:
+        liberty.read_cell_leakage(CASES / "leakage_no_pg_pin.lib", CELL)
+    assert CELL in str(error.value)
+    assert "A&!B" in str(error.value)
+
+
+def test_read_missing_cell():
+    with pytest.raises(LibertyError, match="sky130_fd_sc_hd__nor2_1"):
+        liberty.read_cell_leakage(CASES / "leakage_small.lib", "sky130_fd_sc_hd__nor2_1")
+
+
+@pytest.mark.parametrize("name", ["leakage_garbled_unit.lib", "leakage_dot_unit.lib"])
+def test_read_garbled_leakage_power_unit(name):
+    with pytest.raises(LibertyError, match="leakage_power_unit"):
+        liberty.read_cell_leakage(CASES / name, CELL)
+
+
+def test_read_missing_file(tmp_path):
+    missing = tmp_path / "absent.lib"
+    with pytest.raises(LibertyError, match="absent.lib"):
+        liberty.read_cell_leakage(missing, CELL)

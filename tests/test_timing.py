@@ -1,0 +1,203 @@
+import numpy as np
+import pytest
+
+from elvt import timing
+from elvt.timing import Thresholds
+
+VDD = 1.8
+NS = 1e-9
+
+# a 3x4 table of 1 + 2x + 3y + 5xy with distinct offsets 0.01 .. 0.12, so no two corners agree
+XS = [1.0, 2.0, 4.0]
+YS = [0.5, 1.0, 2.0, 4.0]
+TABLE = [
+    [7.01, 11.02, 19.03, 35.04],
+    [11.55, 18.06, 31.07, 57.08],
+    [20.59, 32.10, 55.11, 101.12],
+]
+
+
+def thresholds(derate=1.0, lower_rise=0.2, upper_rise=0.8, lower_fall=0.2, upper_fall=0.8):
+    return Thresholds(0.5, 0.5, 0.5, 0.5, lower_rise, upper_rise, lower_fall, upper_fall, derate)
+
+
+def ramp(time, start, stop, low, high):
+    return np.interp(time, [start, stop], [low, high])
+
+
+# crossing
+
+def test_rising_crossing_interpolates():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    wave = np.array([0.0, 0.4, 1.2, 1.0, 0.2])
+    assert timing.crossing(time, wave, 0.8, True) == pytest.approx(1.5)
+
+
+def test_falling_crossing_interpolates():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    wave = np.array([0.0, 0.4, 1.2, 1.0, 0.2])
+    assert timing.crossing(time, wave, 0.6, False) == pytest.approx(3.5)
+
+
+def test_after_skips_earlier_crossing():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    wave = np.array([0.0, 1.0, 0.0, 1.0])
+    assert timing.crossing(time, wave, 0.5, True) == pytest.approx(0.5)
+    assert timing.crossing(time, wave, 0.5, True, after=1.5) == pytest.approx(2.5)
+
+
+def test_crossing_in_interval_holding_after():
+    # the crossing at 1.5 comes after 1.2, though the sample before it does not
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    wave = np.array([0.0, 0.0, 1.0, 1.0])
+    assert timing.crossing(time, wave, 0.5, True, after=1.2) == pytest.approx(1.5)
+
+
+def test_no_crossing_raises():
+    time = np.array([0.0, 1.0, 2.0])
+    wave = np.array([0.0, 0.3, 0.4])
+    with pytest.raises(ValueError):
+        timing.crossing(time, wave, 0.5, True)
+    with pytest.raises(ValueError):
+        timing.crossing(time, wave, 0.2, False)
+
+
+# edge
+
+def falling_output():
+    time = np.linspace(0, 4 * NS, 401)
+    source = ramp(time, 1.0 * NS, 2.0 * NS, 0.0, VDD)
+    output = ramp(time, 1.2 * NS, 2.2 * NS, VDD, 0.0)
+    return time, source, output
+
+
+def test_edge_delay_and_transition():
+    time, source, output = falling_output()
+    delay, transition = timing.edge(time, source, output, VDD, thresholds(), True, False, 0.0)
+    # input at 50% at 1.5 ns, output at 50% at 1.7 ns; 80% to 20% of a 1 ns swing is 0.6 ns
+    assert delay == pytest.approx(0.2 * NS)
+    assert transition == pytest.approx(0.6 * NS)
+
+
+def test_edge_derate_half_doubles_transition():
+    time, source, output = falling_output()
+    delay, transition = timing.edge(time, source, output, VDD, thresholds(derate=0.5), True, False, 0.0)
+    assert delay == pytest.approx(0.2 * NS)
+    assert transition == pytest.approx(1.2 * NS)
+
+
+@pytest.mark.parametrize("derate", [1.0, 0.5])
+def test_ramp_measures_back_to_its_slew(derate):
+    levels = thresholds(derate=derate)
+    slew = 0.3 * NS
+    full = levels.ramp(slew, True)
+    time = np.linspace(0, 4 * NS, 4001)
+    source = ramp(time, 1.0 * NS, 1.0 * NS + full, 0.0, VDD)
+    output = ramp(time, 1.0 * NS, 1.0 * NS + full, 0.0, VDD)
+    delay, transition = timing.edge(time, source, output, VDD, levels, True, True, 0.0)
+    assert delay == pytest.approx(0.0, abs=1e-15)
+    assert transition == pytest.approx(slew)
+
+
+def test_edge_after_skips_first_edge():
+    time = np.linspace(0, 6 * NS, 601)
+    source = np.interp(time, [1 * NS, 2 * NS, 3 * NS, 4 * NS], [0.0, VDD, VDD, 0.0])
+    output = np.interp(time, [1.2 * NS, 2.2 * NS, 3.3 * NS, 4.3 * NS], [VDD, 0.0, 0.0, VDD])
+    delay, transition = timing.edge(time, source, output, VDD, thresholds(), False, True, 2.5 * NS)
+    assert delay == pytest.approx(0.3 * NS)
+    assert transition == pytest.approx(0.6 * NS)
+
+
+def test_swapped_edge_raises():
+    time, source, output = falling_output()
+    with pytest.raises(ValueError):
+        timing.edge(time, source, output, VDD, thresholds(), True, True, 0.0)
+    with pytest.raises(ValueError):
+        timing.edge(time, source, output, VDD, thresholds(), False, False, 0.0)
+
+
+# bilinear
+
+def test_bilinear_off_grid_in_both_axes():
+    # x = 1.25 gives u = 0.25 in [1, 2]; y = 0.75 gives v = 0.5 in [0.5, 1]
+    expected = 0.375 * 7.01 + 0.125 * 11.55 + 0.375 * 11.02 + 0.125 * 18.06
+    assert expected == pytest.approx(10.4625)
+    assert timing.bilinear(XS, YS, TABLE, 1.25, 0.75) == pytest.approx(expected)
+
+
+def test_bilinear_last_interval_of_each_axis():
+    # x = 3 and y = 3 sit halfway in [2, 4] and [2, 4]: the mean of the four corners
+    expected = (31.07 + 57.08 + 55.11 + 101.12) / 4
+    assert expected == pytest.approx(61.095)
+    assert timing.bilinear(XS, YS, TABLE, 3.0, 3.0) == pytest.approx(expected)
+
+
+def test_bilinear_last_interval_off_centre():
+    # x = 3.5: u = 0.75 in [2, 4]; y = 1.5: v = 0.5 in [1, 2]
+    expected = 0.125 * 18.06 + 0.375 * 32.10 + 0.125 * 31.07 + 0.375 * 55.11
+    assert timing.bilinear(XS, YS, TABLE, 3.5, 1.5) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("i", range(3))
+@pytest.mark.parametrize("j", range(4))
+def test_bilinear_at_grid_points(i, j):
+    assert timing.bilinear(XS, YS, TABLE, XS[i], YS[j]) == pytest.approx(TABLE[i][j])
+
+
+def test_bilinear_extrapolates_past_the_end():
+    # x = 5: u = 1.5 on [2, 4]; y = 4: the last column
+    expected = -0.5 * 57.08 + 1.5 * 101.12
+    assert timing.bilinear(XS, YS, TABLE, 5.0, 4.0) == pytest.approx(expected)
+
+
+def test_bilinear_shape_mismatch_raises():
+    with pytest.raises(ValueError):
+        timing.bilinear(YS, XS, TABLE, 1.5, 1.5)
+    with pytest.raises(ValueError):
+        timing.bilinear(XS, YS[:3], TABLE, 1.5, 1.5)
+
+
+# ramp
+
+def test_ramp_full_swing_from_20_80():
+    levels = thresholds()
+    assert levels.ramp(0.06 * NS, True) == pytest.approx(0.1 * NS)
+    assert levels.ramp(0.06 * NS, False) == pytest.approx(0.1 * NS)
+
+
+def test_ramp_rise_and_fall_thresholds_differ():
+    levels = thresholds(lower_rise=0.1, upper_rise=0.9)
+    assert levels.ramp(0.08 * NS, True) == pytest.approx(0.1 * NS)
+    assert levels.ramp(0.06 * NS, False) == pytest.approx(0.1 * NS)
+    assert levels.ramp(0.06 * NS, True) != pytest.approx(levels.ramp(0.06 * NS, False))
+
+
+def test_ramp_derate():
+    assert thresholds(derate=0.5).ramp(0.06 * NS, True) == pytest.approx(0.05 * NS)
+
+
+# within
+
+@pytest.mark.parametrize("time_unit, simulated, table_value, outside", [
+    # 1 ns: 2.5% is 0.025 ns, above the 1 ps floor
+    (1e-9, 1.0, 1.0251, True),
+    (1e-9, 1.0, 1.0249, False),
+    (1e-9, 1.0, 0.9749, True),
+    (1e-9, 1.0, 0.9751, False),
+    # 10 ps: 2.5% is 0.25 ps, so 1 ps governs
+    (1e-9, 0.01, 0.0111, True),
+    (1e-9, 0.01, 0.0109, False),
+    (1e-9, 0.01, 0.0089, True),
+    # the same in picoseconds
+    (1e-12, 10.0, 11.1, True),
+    (1e-12, 10.0, 10.9, False),
+    (1e-12, 1000.0, 1025.1, True),
+    (1e-12, 1000.0, 1024.9, False),
+])
+def test_within(time_unit, simulated, table_value, outside):
+    excess = timing.within(table_value, simulated, time_unit)
+    assert (excess > 0) == outside
+
+
+def test_within_exact_value():
+    assert timing.within(1.0, 1.0, 1e-9) <= 0
