@@ -60,7 +60,7 @@ class ArcTables:
     tables: dict = field(default_factory=dict)  # name -> 2-D array, library units
     rise_capacitance: float = 0.0
     fall_capacitance: float = 0.0
-    between_error: dict = field(default_factory=dict)
+    between_share: dict = field(default_factory=dict)  # worst lookup error as a share of the bound
 
 
 def crossing(time: np.ndarray, wave: np.ndarray, level: float, rising: bool, after: float = 0.0) -> float:
@@ -227,10 +227,13 @@ def _integrate(time, values, start, stop) -> float:
     return float(np.trapezoid(values[mask], time[mask]))
 
 
+def between_bound(simulated: float, time_unit: float) -> float:
+    return max(BETWEEN_PCT / 100 * abs(simulated), BETWEEN_PS * 1e-12 / time_unit)
+
+
 def within(table_value: float, simulated: float, time_unit: float) -> float:
     """How far a table value lies past the bound between points; 0 or less is inside."""
-    bound = max(BETWEEN_PCT / 100 * abs(simulated), BETWEEN_PS * 1e-12 / time_unit)
-    return abs(table_value - simulated) - bound
+    return abs(table_value - simulated) - between_bound(simulated, time_unit)
 
 
 def misses(slews, loads, tables, point, simulated, time_unit, worst) -> bool:
@@ -238,7 +241,8 @@ def misses(slews, loads, tables, point, simulated, time_unit, worst) -> bool:
     for name in TABLES:
         looked_up = bilinear(slews, loads, tables[name], *point)
         if name in worst:
-            worst[name] = max(worst[name], abs(looked_up - simulated[name]))
+            share = abs(looked_up - simulated[name]) / between_bound(simulated[name], time_unit)
+            worst[name] = max(worst[name], share)
         missed |= within(looked_up, simulated[name], time_unit) > 0
     return missed
 

@@ -1,0 +1,47 @@
+import sys
+from pathlib import Path
+
+from elvt import decks, kit, leakage, netlist, states
+from elvt.engine import Session
+
+CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand3_1")
+TIGHT = ".option reltol=1e-6 abstol=1e-20 vntol=1e-10"
+
+
+def powers(cell, deck: str, folder: Path) -> dict:
+    session = Session(deck, folder)
+    found = {}
+    for state in states.input_states(cell):
+        point = session.run(leakage.state_parameters(cell, state), "op",
+                            [f"v{pin.lower()}#branch" for pin in decks.SUPPLIES])
+        if point.failed:
+            raise SystemExit(f"{cell.name} {states.when(state)}: {point.message}")
+        found[states.when(state)] = leakage.supply_power(point.vectors, 1.8)
+    return found
+
+
+def main(build: str = "build") -> None:
+    library = kit.resolve("sky130hd")
+    models, section = kit.models()
+    folder = Path(build) / "benchmarks" / "solver_noise"
+    folder.mkdir(parents=True, exist_ok=True)
+    largest = (0.0, "")
+    print(f"{'cell':<26} {'state':<10} {'pin':<5} {'default fW':>12} {'tight - default fW':>19}")
+    for name in CELLS:
+        cell = netlist.read_cell(library, name)
+        path = (folder / f"{name}.spice").resolve()
+        path.write_text(cell.text)
+        deck = leakage.state_deck(cell, decks.kit_setting(models, section, path, 25, 1.8))
+        default = powers(cell, deck, folder / "default")
+        # the tighter tolerances go in as an extra option line beside the deck's own
+        tight = powers(cell, deck.replace(".option gmin=1e-15", ".option gmin=1e-15\n" + TIGHT), folder / "tight")
+        for when in default:
+            for pin in ("VPWR", "VPB"):
+                change = abs(tight[when][pin] - default[when][pin])
+                largest = max(largest, (change, f"{name} {when} {pin}"))
+                print(f"{name:<26} {when:<10} {pin:<5} {default[when][pin] * 1e15:12.5f} {change * 1e15:19.3e}")
+    print(f"largest change = {largest[0] * 1e15:.3g} fW at {largest[1]}")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])
