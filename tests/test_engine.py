@@ -9,7 +9,7 @@ from elvt import kit
 from elvt.engine import Cache, EngineError, Session, expand
 
 LENGTH_DECK = """* one nfet whose length moves between points
-.lib {models} {section}
+{models}
 .param length=0.15
 .option gmin=1e-15
 .temp 25
@@ -21,7 +21,7 @@ vd d 0 1.8
 # simulation stays cheap: kept, 190 points grew the process by ~160 MB; freed, by < 1 MB
 LADDER_NODES = 400
 INVERTER_DECK = """* inverter into a load, with a resistor ladder on the supply
-.lib {models} {section}
+{models}
 .param load=1f
 .temp 25
 xp out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
@@ -52,7 +52,7 @@ vin in 0 0
 
 @pytest.fixture(scope="module")
 def models():
-    return kit.models()
+    return "\n".join(kit.model_section(*kit.models()))
 
 
 @pytest.fixture(scope="module")
@@ -62,8 +62,7 @@ def cache_folder(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def nfet(models, cache_folder, tmp_path_factory):
-    path, section = models
-    deck = LENGTH_DECK.format(models=path, section=section)
+    deck = LENGTH_DECK.format(models=models)
     return Session(deck, tmp_path_factory.mktemp("nfet"), Cache(cache_folder))
 
 
@@ -164,10 +163,9 @@ def test_changed_include_misses(tmp_path):
 # resident memory
 
 def test_resident_memory_stays_flat(models, tmp_path):
-    path, section = models
     ladder = "\n".join(f"r{node} n{node} n{node + 1} 1k" for node in range(LADDER_NODES))
     ladder += f"\nr{LADDER_NODES} n{LADDER_NODES} 0 1k"
-    deck = INVERTER_DECK.format(models=path, section=section, ladder=ladder)
+    deck = INVERTER_DECK.format(models=models, ladder=ladder)
     session = Session(deck, tmp_path, Cache(None))
     for number in range(1, POINTS + 1):
         point = session.run({"load": 1e-15 + number * 1e-17}, "tran 1p 200p", ["time", "out"])

@@ -1,5 +1,6 @@
 import re
 import subprocess
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -22,8 +23,9 @@ LEAKAGE = [
 ]
 # per state 1.75, 3.0, 2.75 and 12.5 pW: a mean of 5 pW, written as 0.005 nW
 CELL_LEAKAGE_NW = 0.005
-GROUPS_NW = [("!A&!B", "VPWR", 0.0015), ("!A&!B", "VPB", 0.00025), ("!A&B", "VPWR", 0.003),
-             ("A&!B", "VPWR", 0.0025), ("A&!B", "VPB", 0.00025), ("A&B", "VPWR", 0.0125)]
+# one group a state on VPWR holding the state's drawing pins; the -0.5 pW of VPB in !A&B takes nothing off
+GROUPS_NW = [("!A&!B", "VPWR", 0.00175), ("!A&B", "VPWR", 0.003), ("A&!B", "VPWR", 0.00275),
+             ("A&B", "VPWR", 0.0125)]
 
 
 def arc(pin, slews, loads):
@@ -73,17 +75,26 @@ def leakage_groups(text):
 
 # cell text
 
-def test_one_group_per_state_and_drawing_pin(header, model):
+def test_one_group_per_state_with_its_drawing_pins(header, model):
     found = leakage_groups(liberty.write_cell(model, header))
     assert [(when, pin) for when, pin, _ in found] == [(when, pin) for when, pin, _ in GROUPS_NW]
     for (_, _, value), (_, _, expected) in zip(found, GROUPS_NW):
         assert value == pytest.approx(expected, rel=1e-6)
 
 
-def test_no_group_for_zero_or_negative_power(header, model):
+def test_no_group_on_other_pins(header, model):
     found = leakage_groups(liberty.write_cell(model, header))
-    assert ("!A&B", "VPB") not in [(when, pin) for when, pin, _ in found]
-    assert all(pin not in ("VGND", "VNB") for _, pin, _ in found)
+    assert {pin for _, pin, _ in found} == {"VPWR"}
+
+
+def test_no_group_for_a_state_drawing_nothing(header, model):
+    quiet = StateLeakage({"A": 1, "B": 1}, "A&B", {"VPWR": 0.0, "VPB": -0.5 * PW, "VGND": 0.0, "VNB": 0.0})
+    text = liberty.write_cell(replace(model, leakage=LEAKAGE[:3] + [quiet]), header)
+    found = leakage_groups(text)
+    assert [when for when, _, _ in found] == ["!A&!B", "!A&B", "A&!B"]
+    # the quiet state still counts in the mean: (1.75 + 3.0 + 2.75 + 0) / 4 pW
+    value = float(re.search(r"cell_leakage_power : ([^;]*);", text).group(1))
+    assert value == pytest.approx(0.001875, rel=1e-6)
 
 
 def test_cell_leakage_power_is_mean_of_state_sums(header, model):
@@ -138,7 +149,8 @@ def test_merge_without_cells_raises(header):
 
 def test_read_back_gives_the_same_watts(merged, model):
     found = liberty.read_cell_leakage(merged, CELL)
-    expected = [(state.when, pin, watts) for state in model.leakage for pin, watts in state.power.items() if watts > 0]
+    expected = [(state.when, "VPWR", sum(watts for watts in state.power.values() if watts > 0))
+                for state in model.leakage]
     assert [(when, pin) for when, pin, _ in found.groups] == [(when, pin) for when, pin, _ in expected]
     for (_, _, value), (_, _, watts) in zip(found.groups, expected):
         assert value == pytest.approx(watts, rel=1e-6)

@@ -4,7 +4,7 @@ import pytest
 
 from elvt import liberty, proof
 from elvt.liberty import LibertyError
-from elvt.proof import NOISE_FLOOR_W, STATE_FLOOR_W, Comparison, ProofError
+from elvt.proof import NOISE_FLOOR_W, STATE_FLOOR_W, ProofError
 
 CASES = Path(__file__).parent / "cases"
 CELL = "sky130_fd_sc_hd__nand2_1"
@@ -57,37 +57,47 @@ def test_noise_floor_catches_what_the_state_floor_lets_through():
     assert single(2.5 * PW, 2 * PW, NOISE_FLOOR_W) > 0
 
 
-# pairing per state and pin
+# totals per state
 
-def test_compare_pairs_state_and_pin():
+def test_compare_sums_each_state():
     written = [("!A", "VPWR", 10 * PW), ("!A", "VPB", 1 * PW), ("A", "VPWR", 3 * PW)]
     direct = {"!A": {"VPWR": 10.2 * PW, "VPB": 1.1 * PW, "VGND": 0.0, "VNB": -0.0},
               "A": {"VPWR": 3.3 * PW, "VPB": -2e-15, "VGND": 0.0, "VNB": 0.0}}
     found = proof.compare(written, direct)
-    assert [(item.when, item.pin) for item in found] == [("!A", "VPB"), ("!A", "VPWR"), ("A", "VPWR")]
-    assert found[0].written == 1 * PW and found[0].direct == 1.1 * PW
-    assert found[1].written == 10 * PW and found[1].direct == 10.2 * PW
-    assert found[2].written == 3 * PW and found[2].direct == 3.3 * PW
+    assert [item.when for item in found] == ["!A", "A"]
+    assert found[0].written == pytest.approx(11 * PW)
+    assert found[0].direct == pytest.approx(11.3 * PW)
+    # a pin that sinks power takes nothing off the state's total
+    assert found[1].written == pytest.approx(3 * PW)
+    assert found[1].direct == pytest.approx(3.3 * PW)
 
 
-def test_missing_group_counts_as_written_zero():
+def test_state_without_group_counts_as_written_zero():
     direct = {"!A": {"VPWR": 10 * PW, "VPB": 0.0, "VGND": 0.0, "VNB": 0.0},
               "A": {"VPWR": 3 * PW, "VPB": 4 * PW, "VGND": 0.0, "VNB": 0.0}}
-    found = proof.compare([("!A", "VPWR", 10 * PW), ("A", "VPWR", 3 * PW)], direct)
-    missing = [item for item in found if item.pin == "VPB"]
-    assert missing == [Comparison("A", "VPB", 0.0, 4 * PW)]
-    for floor in (STATE_FLOOR_W, NOISE_FLOOR_W):
+    found = proof.compare([("!A", "VPWR", 10 * PW)], direct)
+    missing = [item for item in found if item.when == "A"]
+    assert len(missing) == 1
+    assert missing[0].written == 0.0
+    assert missing[0].direct == pytest.approx(7 * PW)
+    for floor in FLOORS:
         caught = proof.worst(found, floor)
-        assert (caught.when, caught.pin) == ("A", "VPB")
+        assert caught.when == "A"
         assert caught.excess(floor) > 0
 
 
 def test_group_where_the_run_draws_nothing():
     direct = {"A": {"VPWR": 3 * PW, "VPB": -1e-15, "VGND": 0.0, "VNB": 0.0}}
     found = proof.compare([("A", "VPWR", 3 * PW), ("A", "VPB", 2 * PW)], direct)
-    extra = [item for item in found if item.pin == "VPB"]
-    assert extra == [Comparison("A", "VPB", 2 * PW, 0.0)]
+    assert len(found) == 1
+    assert found[0].written == pytest.approx(5 * PW)
+    assert found[0].direct == pytest.approx(3 * PW)
     assert proof.worst(found, STATE_FLOOR_W).excess(STATE_FLOOR_W) > 0
+
+
+def test_state_where_no_supply_draws_raises():
+    with pytest.raises(ProofError, match="!A"):
+        proof.compare([("A", "VPWR", PW)], {"A": {"VPWR": PW}, "!A": {"VPWR": 0.0, "VPB": -PW}})
 
 
 # worst

@@ -291,7 +291,7 @@ class Session:
                 return self._fail(params, errors)
         os.chdir(self.folder)
         for name, value in params.items():
-            self.engine.command(f"alterparam {name}={value!r}")
+            self.engine.command(f"alterparam {name}={float(value)!r}")
         if params:
             self.engine.command("reset")
         errors = self.engine.take_errors()
@@ -301,7 +301,10 @@ class Session:
         self.simulations += 1
         errors = self.engine.take_errors()
         if errors:
-            return self._fail(params, errors)
+            # the circuit itself still stands after a failed analysis, so it is not loaded again
+            self.engine.command("destroy all")
+            self.engine.take_errors()
+            return Point(dict(params), failed=True, message="; ".join(errors))
         try:
             values = {name: self.engine.vector(name) for name in vectors}
         except EngineError as error:

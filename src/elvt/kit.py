@@ -86,6 +86,41 @@ def models(pdk_root: str | Path | None = None) -> tuple[Path, str]:
     return path, MODEL_SECTION
 
 
+def model_section(path: Path, section: str) -> list[str]:
+    """The lines of one section of a model library, with each include made absolute.
+
+    Decks take these lines in place of `.lib PATH SECTION`: ngspice 45 parses the whole library behind a
+    .lib line, which took 5 s a load and 5 s more on each further load in one process, while the same
+    includes given directly load in 0.3 s every time.
+    """
+    opening = re.compile(rf"^\.lib\s+{re.escape(section)}\s*$", re.IGNORECASE)
+    closing = re.compile(rf"^\.endl\s+{re.escape(section)}\s*$", re.IGNORECASE)
+    include = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+    lines = []
+    inside = False
+    with open_text(path) as text:
+        for number, line in enumerate(text, 1):
+            line = line.rstrip("\n")
+            if not inside:
+                inside = bool(opening.match(line))
+                continue
+            if closing.match(line):
+                return lines
+            match = include.match(line)
+            if match:
+                target = (path.parent / match.group(1).strip("'\"")).resolve()
+                if not target.is_file():
+                    raise KitError(f"{path}:{number}: section {section} includes {target}, which does not exist")
+                lines.append(f".include {target}")
+            elif line.strip() and not line.startswith("*"):
+                if line.lower().startswith((".lib", ".endl")):
+                    raise KitError(f"{path}:{number}: a nested library line in section {section}")
+                lines.append(line)
+    if inside:
+        raise KitError(f"{path}: section {section} has no .endl")
+    raise KitError(f"{path}: no section {section}")
+
+
 def file_stamp(path: Path) -> tuple[str, int, int]:
     try:
         status = path.stat()

@@ -65,7 +65,8 @@ class ArcTables:
 
 def crossing(time: np.ndarray, wave: np.ndarray, level: float, rising: bool, after: float = 0.0) -> float:
     """The first time after `after` that wave crosses level in the given direction, linearly interpolated."""
-    start = int(np.searchsorted(time, after))
+    # start in the interval that holds `after`, since the crossing may lie inside it
+    start = max(int(np.searchsorted(time, after, side="right")) - 1, 0)
     if start >= len(time) - 1:
         raise ValueError(f"no samples after {after:g} s")
     values = wave[start:]
@@ -73,11 +74,13 @@ def crossing(time: np.ndarray, wave: np.ndarray, level: float, rising: bool, aft
         hits = np.nonzero((values[:-1] < level) & (values[1:] >= level))[0]
     else:
         hits = np.nonzero((values[:-1] > level) & (values[1:] <= level))[0]
-    if hits.size == 0:
-        raise ValueError(f"wave never {'rises' if rising else 'falls'} through {level:g} after {after:g} s")
-    index = start + hits[0]
-    t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
-    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    for hit in hits:
+        index = start + hit
+        t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
+        found = float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+        if found >= after:
+            return found
+    raise ValueError(f"wave never {'rises' if rising else 'falls'} through {level:g} after {after:g} s")
 
 
 def edge(time, source, output, vdd, thresholds: Thresholds, input_rising: bool, output_rising: bool, after: float):

@@ -1,6 +1,8 @@
 from dataclasses import dataclass
 from pathlib import Path
 
+from elvt.kit import model_section
+
 FOLDER = Path(__file__).parent
 SUPPLIES = ("VPWR", "VPB", "VGND", "VNB")
 
@@ -16,7 +18,7 @@ class Setting:
 
 
 def kit_setting(models: Path, section: str, netlist: Path, temp: float, vdd: float) -> Setting:
-    return Setting(f".lib {models} {section}", Path(netlist), temp, vdd)
+    return Setting("\n".join(model_section(Path(models), section)), Path(netlist), temp, vdd)
 
 
 def header_setting(header: Path, netlist: Path, temp: float, vdd: float) -> Setting:

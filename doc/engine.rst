@@ -1,0 +1,189 @@
+Engine
+======
+
+Design
+------
+
+Every simulation in elvt goes through ``engine.py``, which drives the shared library of the installed ngspice 45
+through ctypes. libngspice holds one simulator in a process, so a process has exactly one ``Ngspice`` object,
+made on first use, and work in parallel runs in separate worker processes started by ``pool.py``. On that simulator
+a ``Session`` holds one circuit and moves it from point to point by changing parameters, so that a cell's deck is
+read once however many points are run on it. Results are kept in a cache keyed by the content of everything that
+the deck reads.
+
+The simulator
+-------------
+
+The engine loads ``libngspice.so.0`` (or ``libngspice.so``) from the first of these places that has it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Order
+     - Place
+   * - 1
+     - the path in ``ELVT_LIBNGSPICE``
+   * - 2
+     - ``/usr/local/lib``, ``/usr/lib/x86_64-linux-gnu`` and ``/usr/lib``, in that order
+   * - 3
+     - the library that ``ctypes.util.find_library("ngspice")`` returns
+
+ngspice runs on one thread. The engine sets ``OMP_NUM_THREADS=1`` before the library loads, each worker of the pool
+sets it again, and the first command to the simulator is ``set num_threads=1``. The engine then reads the
+simulator's version with ``version -f`` and keeps it for the cache key.
+
+Every line that ngspice prints is collected. A line on its error stream counts as an error of the current step when
+it holds one of the words ``error``, ``no internal deck``, ``could not find``, ``unknown subckt``, ``unable to find``,
+``singular matrix``, ``timestep too small``, ``simulation(s) aborted``, ``cannot`` or ``fatal``, unless it is a note,
+a warning or a report of gmin or source stepping. If ngspice asks to exit, the engine refuses every further command,
+and the process has to be started again.
+
+Sessions
+--------
+
+A session is made from the deck text and a run folder. It loads the deck on its first point and then moves between
+points as the table shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 45 40
+
+   * - Step
+     - Commands
+     - When
+   * - load
+     - change to the run folder, ``remcirc``, then the deck's lines through ``ngSpice_Circ``
+     - on the first point, and on the point after a failed load, parameter change or vector read
+   * - move
+     - ``alterparam NAME=VALUE`` for each parameter of the point, then ``reset``
+     - on every point that has parameters
+   * - run
+     - the analysis, ``op`` or ``tran STEP STOP``
+     - on every point that the cache does not hold
+   * - read
+     - ``ngGet_Vec_Info`` for each vector asked for, copied out of ngspice's memory
+     - after a clean run
+   * - free
+     - ``destroy all``
+     - after the vectors are read, and after any failure
+
+Each point comes back as a ``Point``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Field
+     - Content
+   * - ``params``
+     - the parameters of the point
+   * - ``vectors``
+     - each vector asked for, as a numpy array, or nothing when the point failed
+   * - ``failed``
+     - whether any step of the point reported an error
+   * - ``message``
+     - ngspice's own error lines, joined, when the point failed
+   * - ``cached``
+     - whether the vectors came from the cache
+
+A deck names its model library by the includes of the kit's ``tt`` section. ``kit.model_section`` copies the lines
+of that section out of ``libs.tech/combined/sky130.lib.spice`` with each include made absolute, and the deck takes
+them in place of a ``.lib`` line. Behind a ``.lib`` line ngspice 45 parses the whole library, and in one process
+each further load takes longer. Loading the inv_1 state deck three times in one process and running one point each
+time took 9.6, 15.1 and 25.5 s through a ``.lib`` line and 0.44 s each time through the section's includes
+(measured by timing ``Session.run`` on both forms of the deck).
+
+Failed points
+-------------
+
+A point fails when a step reports an error, or when a vector asked for is missing. Its message holds ngspice's own
+words, it carries no vectors, and it is never written to the cache, so a later run simulates it again. The caller
+never gives a failed point a value. The leakage stops the cell, and the timing runs certain failures again under
+changed settings, as the timing page describes.
+
+After a failed load, parameter change or vector read, the session counts itself unloaded and loads the deck again
+on its next point, because after a failed parse ngspice holds no deck at all and answers "No internal deck
+available" (the plan, section 3, for a point outside the kit's model bins). A failed analysis leaves the circuit
+standing, so the session only frees the plots and keeps the circuit for the next point.
+
+``tests/test_engine.py`` runs an nfet_01v8 at L = 0.10 um, below the kit's smallest bin for that device. The point
+fails with "could not find a valid modelname", nothing is stored under its key, and the next point, at L = 0.18 um,
+loads the deck once more and is simulated.
+
+The cache
+---------
+
+A result is stored under a SHA-256 key built from three parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Part
+     - Content
+   * - deck
+     - the deck's text with every ``.include``, ``.inc`` and two-word ``.lib`` line followed by the text of the file
+       that it names, expanded again inside that file and resolved from that file's folder. A ``.lib`` line with one
+       word opens a section and is kept as it stands. A file that does not exist is an error.
+   * - version
+     - the ngspice version read at start-up
+   * - point
+     - the point's parameters (sorted, each as the ``repr`` of a float), the analysis command and the names of the
+       vectors asked for
+
+The key is the SHA-256 of the hash of version and expanded deck, followed by the point's part. A result lives in
+``build/cache/<first two hex digits>/<key>.npz``, written to a temporary file and renamed into place, so that
+workers and make targets share one cache without locks. A changed netlist, model file, temperature, option or
+parameter changes the key even where every path stays the same, and so does a new ngspice. A key on the deck's text
+alone would survive a changed netlist or a kit update at the same path (the plan's design review, finding 8).
+
+``tests/test_engine.py`` covers the cache. A second session on the same deck reads a stored point with no load and
+no simulation. A changed temperature line, and a changed included file, each give a new key that the cache does
+not hold. A changed parameter, analysis or vector list changes the key too. The states proof runs without the cache
+(see the leakage page).
+
+Plots
+-----
+
+ngspice keeps the plot of every analysis until it is destroyed. The plan's design review (finding 5) measured the
+nand3_1 arc deck growing a process by about 3.5 MB a transient point when its plots are kept, from 80.7 MB after one
+run to 129.5 MB after 15. The engine therefore sends ``destroy all`` once it has copied the vectors out.
+``tests/test_engine.py`` runs 200 transient points in one session on an inverter whose supply carries a
+400-resistor ladder, so that every kept plot would be large. The deck loads once, and the resident memory grows by
+less than 50 MB between the tenth point and the last.
+
+Workers
+-------
+
+``pool.run`` hands a list of jobs to worker processes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Property
+     - Behaviour
+   * - workers
+     - one a core (the cores that the process may run on), or ``--jobs``, and never more than there are jobs
+   * - start
+     - ``spawn``, so that each worker loads its own libngspice
+   * - run folder
+     - ``build/run/<k>/`` for worker ``k``, one a worker, taken from a queue when the worker starts
+   * - order
+     - jobs go out in list order and results come back in list order, so they do not depend on the number of
+       workers
+   * - errors
+     - an exception in a worker stops the run with its message
+   * - one job or ``--jobs 1``
+     - the job runs in the calling process, in ``build/run/0/``
+
+A job of ``elvt leak`` is one cell, so all the points of a cell stay in one process on one loaded circuit for its
+states and another for its arcs. The Makefile sets make's own job count to the number of cores and starts each cell
+as its own target with ``--jobs 1``, so that the total number of simulators never exceeds the core count.
+
+Cell targets that make runs at the same time all work under ``build/run/0/``, since each runs alone in its own
+process. The decks write no files into their run folders, and the cache is written by rename, so the shared folder
+carries nothing from one target to another. With ``--jobs 1`` the run folder is given as a relative path, and the
+state session's change of directory makes the arc session's folder land at
+``build/run/0/state/build/run/0/arc/``.

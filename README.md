@@ -1,0 +1,105 @@
+# elvt
+
+elvt characterises sky130 standard cells in ngspice, which it drives through libngspice from Python. It will fit the
+threshold and leakage parameters of the kit's devices by the method of the thesis "Effect of MOSFET Threshold
+Voltage Variation on High-Performance Circuits" (DIBL and body effect in section 3.1, leakage under length variation
+in section 4.1.2, the stack effect in section 4.2.1), and it writes the per-state leakage and NLDM timing of
+sky130_fd_sc_hd cells as Liberty that OpenSTA and Yosys read.
+
+This release builds sky130_fd_sc_hd inv_1 and nand3_1 at tt_025C_1v80 end to end, with the leakage taken from
+direct transistor runs. The device sweep and fit, the stack factor, variation, the leakage from the fitted model,
+the hdll cells, the release list, the hd and hdll twins and the comparison with the kit's tables are not built
+yet. Each of them stands on `signoff/pending`, which `make pending` prints.
+
+## Set-up and the two commands
+
+On a fresh machine, with the tools of the next section installed, three lines do everything:
+
+```sh
+export PDK_ROOT=/opt/pdk            # the folder that holds sky130A; elvt reads no default
+bash .ci/run                        # set-up, then the tests and the sign-off
+PATH="$PWD/.venv/bin:$PATH" make    # the main job on the default sample
+```
+
+`bash .ci/run` does the set-up and runs the tests. It installs make and patch with apt-get when either is missing
+(this needs root), stops with a message for each required tool that is not on the machine, creates `.venv` with
+Python 3.11 and installs elvt into it with `pip install -e '.[test]'`. It then runs the test command, `make ci`, and
+after it `signoff run signoff/hd.toml` in full, keeping the sign-off's output in `build/signoff-hd.txt` and printing
+its last line and `signoff/pending`. It exits with an error when any step fails or when that last line is not
+`SIGNOFF PASS`.
+
+`make` runs the main job on the default sample, the cells listed in `tests/cases/first_cells.txt`. It builds the
+Liberty of those cells, reads it in OpenSTA, maps a small design (`tests/cases/design.v`) onto it with Yosys and
+times the result with OpenSTA, and runs `signoff run signoff/hd.toml`. It needs `.venv/bin` on `PATH`, so that
+`elvt` and `python3` are the ones installed by the set-up. The Makefile sets make's job count to the number of cores
+and runs one cell a target.
+
+| target | what it does |
+|---|---|
+| `make` (`all`) | `lib`, `sta`, `yosys` and `signoff` |
+| `make lib` | one Liberty a cell under `build/cells/`, then the merged library under `build/lib/` |
+| `make sta` | OpenSTA reads the merged library (`sta/read_libs.tcl`) and must print no warning or error |
+| `make yosys` | Yosys maps `tests/cases/design.v` (`yosys/map.ys`), and OpenSTA times the mapped netlist (`sta/time_design.tcl`) with no warning, error, unconstrained path or missing path |
+| `make signoff` | `signoff run signoff/hd.toml` |
+| `make ci` | the test command: `test`, `lib`, `sta`, `yosys` and `pending`, without the sign-off |
+| `make test` | `python3 -m pytest -q tests` |
+| `make sample` | copies the merged library to `liberty/` |
+| `make pending` | prints `signoff/pending` |
+| `make clean` | removes `build/` |
+
+## Tools that elvt needs and does not install
+
+| tool | use |
+|---|---|
+| ngspice 45 with its shared library `libngspice.so.0` in `/usr/local/lib` or `/usr/lib/x86_64-linux-gnu` | every simulation; `ELVT_LIBNGSPICE` names another path |
+| OpenSTA (`sta`) | reads each written library and times the mapped design |
+| Yosys | maps the small design onto the written library |
+| the sky130 kit under `$PDK_ROOT` | `sky130A` with its combined device models and `sky130_fd_sc_hd`; `sky130_fd_sc_hdll` for the hdll cells |
+| `signoff`, the machine's sign-off command | judges the written Liberty against fresh transistor runs |
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/hd.toml` is signed off. A last line of `SIGNOFF OPEN`,
+`SIGNOFF PARTIAL`, `SIGNOFF FAIL` or `SIGNOFF ERROR` is not.
+
+## Python
+
+elvt needs Python 3.11. It imports numpy for its numeric work, and pytest runs the tests (the `test` extra).
+scipy is declared as a numeric dependency for the fit and is installed with the package, though no module of this
+release imports it yet.
+
+## Commands
+
+Options that come before the command name apply to every command: `--pdk-root` (default `$PDK_ROOT`) and `--build`
+(default `build`).
+
+| command | options | what it does |
+|---|---|---|
+| `elvt leak` | `--cell NAME` or `--cells FILE` (one of the two), `--kit` (default `sky130hd`), `--jobs N` (default: the core count) | checks every listed cell against the kit, then writes the per-state leakage and NLDM tables of each as `build/cells/<library>/<corner>/<cell>.lib` |
+| `elvt merge` | `--kit` (default `sky130hd`), `--cells FILE` (default: every cell file of the corner), `--output PATH` (default `build/lib/<library>__<corner>.lib`) | puts the kit's header (units, thresholds, operating condition) and the cell files into one library |
+| `elvt proof states` | `--cell NAME` and `--liberty PATH` (both required), `--header` (default `$SIGNOFF_HEADER`), `--netlist` (default `$SIGNOFF_NETLIST`), `--jobs N` | compares each state's written leakage with a fresh transistor run and prints the figures that `signoff/hd.toml` bounds; it reads `$SIGNOFF_VDD` and `$SIGNOFF_TEMP` |
+
+A cell name may be given with or without its library prefix (`inv_1` or `sky130_fd_sc_hd__inv_1`). A cell list
+holds one cell a line, and a blank, repeated, malformed or unknown line stops the command before any simulation.
+`elvt proof` refuses every kind of proof other than `states` until it is built.
+
+## Results
+
+Everything that elvt writes goes under `build/`, which is never committed.
+
+| path | content |
+|---|---|
+| `build/netlists/<library>/<cell>.spice` | the cell's subcircuit as read from the kit |
+| `build/cells/<library>/<corner>/<cell>.lib` | one cell's Liberty |
+| `build/lib/<library>__<corner>.lib` | the merged library, here `build/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` |
+| `build/cache/` | simulation results by content hash |
+| `build/run/<k>/` | the run folders of the workers |
+| `build/proof/<cell>/` | the states proof's runs when it is started outside signoff |
+| `build/sta/`, `build/yosys/` | the OpenSTA and Yosys logs and the mapped netlist `build/yosys/design.v` |
+| `build/signoff/hd/`, `build/signoff-hd.txt` | signoff's own report and the sign-off output kept by `.ci/run` |
+| `build/benchmarks/solver_noise/` | the runs of `benchmarks/solver_noise.py` |
+
+The merged library of the first cells is committed as a sample, `liberty/sky130_fd_sc_hd__tt_025C_1v80.lib`, written
+by `make sample`. Its `[[rebuilt]]` row in `signoff/hd.toml` compares it with the library built afresh, so that a
+change which moves a committed value shows in the sign-off until the sample is written again.
+
+The design of the engine, the leakage and the timing, and the project's own review table, are in the reference
+pages under `doc/`.
