@@ -1,7 +1,11 @@
 JOBS := $(shell nproc)
 MAKEFLAGS += --jobs=$(JOBS) --output-sync=target
-PYTHON ?= python3
-ELVT ?= elvt
+export PDK_ROOT ?= /opt/pdk
+VENV := .venv
+SETUP := $(VENV)/installed
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON := $(CURDIR)/$(VENV)/bin/python
+ELVT := $(CURDIR)/$(VENV)/bin/elvt
 BUILD := build
 CORNER := tt_025C_1v80
 HD := sky130_fd_sc_hd
@@ -11,21 +15,31 @@ HD_CELL_FILES := $(foreach cell,$(HD_NAMES),$(BUILD)/cells/$(HD)/$(CORNER)/$(cel
 HD_LIB := $(BUILD)/lib/$(HD)__$(CORNER).lib
 SOURCES := $(wildcard src/elvt/*.py src/elvt/decks/*.sp src/elvt/decks/*.py)
 
-.PHONY: all lib ci test sta yosys signoff pending sample clean
+.PHONY: all setup lib ci test sta yosys signoff pending sample clean
 .DELETE_ON_ERROR:
 
 all: lib sta yosys signoff
 
+setup: $(SETUP)
+
+# the package and its Python dependencies, in a virtual environment of Python 3.11
+$(SETUP): pyproject.toml
+	python3.11 -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))'
+	python3.11 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -e '.[test]'
+	touch $@
+
 lib: $(HD_LIB)
 
 # one cell a target and one worker a target, so that make's own -j fans the cells out
-$(BUILD)/cells/$(HD)/$(CORNER)/%.lib: $(SOURCES)
+$(BUILD)/cells/$(HD)/$(CORNER)/%.lib: $(SOURCES) | $(SETUP)
 	$(ELVT) --build $(BUILD) leak --kit sky130hd --cell $* --jobs 1
 
-$(HD_LIB): $(HD_CELL_FILES) $(HD_CELLS)
+$(HD_LIB): $(HD_CELL_FILES) $(HD_CELLS) | $(SETUP)
 	$(ELVT) --build $(BUILD) merge --kit sky130hd --cells $(HD_CELLS) --output $@
 
-test:
+test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 sta: $(HD_LIB)

@@ -132,7 +132,8 @@ A result is stored under a SHA-256 key built from three parts.
      - the point's parameters (sorted, each as the ``repr`` of a float), the analysis command and the names of the
        vectors asked for
 
-The key is the SHA-256 of the hash of version and expanded deck, followed by the point's part. A result lives in
+A session hashes the version and the expanded deck once, and the key of each point is the SHA-256 of that hash
+followed by the point's part. A result lives in
 ``build/cache/<first two hex digits>/<key>.npz``, written to a temporary file and renamed into place, so that
 workers and make targets share one cache without locks. A changed netlist, model file, temperature, option or
 parameter changes the key even where every path stays the same, and so does a new ngspice. A key on the deck's text
@@ -182,8 +183,6 @@ A job of ``elvt leak`` is one cell, so all the points of a cell stay in one proc
 states and another for its arcs. The Makefile sets make's own job count to the number of cores and starts each cell
 as its own target with ``--jobs 1``, so that the total number of simulators never exceeds the core count.
 
-Cell targets that make runs at the same time all work under ``build/run/0/``, since each runs alone in its own
-process. The decks write no files into their run folders, and the cache is written by rename, so the shared folder
-carries nothing from one target to another. With ``--jobs 1`` the run folder is given as a relative path, and the
-state session's change of directory makes the arc session's folder land at
-``build/run/0/state/build/run/0/arc/``.
+Each cell works in a folder of its own below the worker's, ``build/run/<k>/<cell>/``, because cell targets that
+make runs at the same time are each a worker numbered 0. The run folders are absolute paths, since a session changes
+directory into its folder before each point.

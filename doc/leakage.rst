@@ -33,7 +33,7 @@ The state deck
    * - VGND and VNB
      - 0 V
    * - inputs
-     - ``level_<pin>`` times 1.8 V, with ``level_<pin>`` 0 or 1 set for each state by ``alterparam``
+     - ``level_<pin>`` times the supply voltage, with ``level_<pin>`` 0 or 1 set for each state by ``alterparam``
    * - ``.temp``
      - the operating condition's temperature, 25 C
    * - ``.option gmin``
@@ -139,8 +139,8 @@ against fresh transistor runs.
    * - device models
      - ``--header``, by default ``$SIGNOFF_HEADER``, included in place of the kit's section
    * - netlist
-     - ``--netlist``, by default ``$SIGNOFF_NETLIST``, the netlist that signoff simulates; the input pins are its
-       ports that the Liberty marks as inputs, in the netlist's order
+     - ``--netlist``, by default ``$SIGNOFF_NETLIST``, the netlist that signoff simulates. The input pins are
+       those of its ports that the Liberty marks as inputs, in the netlist's order.
    * - supply and temperature
      - ``$SIGNOFF_VDD`` and ``$SIGNOFF_TEMP``, both required
    * - written values
@@ -182,10 +182,10 @@ of every state with its written and fresh totals and the fresh power by pin.
 
 The floor of 1 pW lets almost any state of these cells pass, since most of them lie under it. The tighter floor is
 four times the largest change in any state's pin power when the solver tolerances were tightened to
-``reltol=1e-6``, ``abstol=1e-20`` and ``vntol=1e-10`` on inv_1 and nand3_1. That change is 0.025 fW, on nand3_1
-at ``A&B&C`` on VPB (run: ``benchmarks/solver_noise.py``). The gmin of the deck moves the states far more, by 3 to
-12 fW when it goes from 1e-15 to 1e-16 S (measured with the state decks of inv_1 and nand3_1 at both values). The
-gmin is a setting of the specification, not noise, so the floor does not allow for it.
+``reltol=1e-6``, ``abstol=1e-20`` and ``vntol=1e-10`` on inv_1 and nand3_1. That change is 0.025 fW, on
+nand3_1 at ``A&B&C`` on VPB (measured by ``benchmarks/solver_noise.py``). The gmin of the deck moves the states far
+more, by 3 to 12 fW when it goes from 1e-15 to 1e-16 S (measured with the state decks of inv_1 and nand3_1 at both
+values). The gmin is a setting of the specification, not noise, so the floor does not allow for it.
 
 While the written values come from the direct run, the proof checks the writer, meaning the ``when`` strings, the
 pins and the units, against runs on signoff's own header and netlist.

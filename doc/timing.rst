@@ -8,7 +8,7 @@ elvt writes NLDM tables of delay, output transition and internal energy for ever
 slew and output load. All the points of a cell run on one loaded arc deck, in one session, with the slew, the load
 and the side inputs as parameters (see the engine page). Each point ramps one input up and back down, so one
 transient run gives both output edges of the arc. The tables start on a fixed grid, and elvt adds index points
-until a bilinear lookup between grid points matches a simulation there.
+until a bilinear lookup between grid points agrees with a simulation there within its bound.
 
 Arcs
 ----
@@ -23,8 +23,8 @@ other two inputs high.
 The arc deck
 ------------
 
-``decks/arc.sp`` holds the cell as one instance with the supplies at their rails (VPWR = VPB = 1.8 V,
-VGND = VNB = 0), a piecewise-linear source on every input and a capacitor from the output to ground. It takes the
+``decks/arc.sp`` holds the cell as one instance with VPWR and VPB at the supply voltage and VGND and VNB at 0, a
+piecewise-linear source on every input and a capacitor from the output to ground. It takes the
 same model includes, netlist and ``.temp`` as the state deck of the leakage page, and it sets no gmin, so ngspice's
 default applies.
 
@@ -43,7 +43,7 @@ default applies.
    * - ``load``
      - the output capacitor
    * - ``level_<pin>``
-     - the input's resting level, 0 or 1; the side inputs hold their side state, the switching input rests at 0
+     - the input's resting level, 0 or 1. The side inputs rest at their side state and the switching input at 0.
    * - ``switch_<pin>``
      - 1 for the switching input and 0 for the others
 
@@ -88,9 +88,9 @@ step as its largest step.
 Settling
 --------
 
-The first hold lasts the larger of 1 ns and three times the longer ramp plus 20 kOhm times the load. The output must
+Each hold starts at the larger of 1 ns and three times the longer ramp plus 20 kOhm times the load. The output must
 lie within 0.1% of the swing of a rail at the middle and at the end of the run, since the energy takes off the
-leakage read at the end of each half. When it does not, the hold is doubled and the point is run again. A point has
+leakage read at the end of each half. When it does not, the holds are doubled and the point is run again. A point has
 at most ``SETTLE_TRIES`` (5) runs in all, and a point without a clean run in that many stops the cell with the
 messages of every try. An output that does not change between the start and the middle stops the cell too.
 
@@ -99,7 +99,7 @@ The ngspice 45 stall
 
 ngspice 45 can stall on a settled circuit at a breakpoint, where it takes a step of 1e-23 s and gives up with
 "Timestep too small ... trouble with node vc#branch". This happened on 3 of about 1,000 points of nand3_1 (the
-nand3_1 build of ``make lib``). When a run fails with "timestep too small", the hold is lengthened by 17%, which moves
+nand3_1 build of ``make lib``). When a run fails with "timestep too small", the holds are lengthened by 17%, which moves
 the breakpoints and leaves the measured edges as they were, and the point is run again. These runs count among the
 ``SETTLE_TRIES``, and a failed run never gives a value. tmax is left to ngspice because, with an explicit tmax,
 ngspice 45 stalled the same way on a last step at the stop time on some points.
@@ -118,8 +118,8 @@ The grid and its refinement
    * - output load (``timing.LOADS_PF_DRIVE_1``)
      - 0.0005, 0.00095, 0.0018, 0.0034, 0.0065, 0.0123, 0.023, 0.044, 0.083, 0.15, times the drive
 
-The values are taken in the library's time and capacitance units, which the kit's header sets to 1 ns and 1 pF. The
-drive is the number at the end of the cell's name, at least 1.
+The values are taken in the library's time and capacitance units, those of the header table above. The drive is
+the number at the end of the cell's name, at least 1.
 
 After the grid is simulated, elvt simulates the centre of each grid cell and compares it with the bilinear lookup
 that OpenSTA would make there, in ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition``. The

@@ -9,16 +9,6 @@ from elvt.kit import KitError
 CASES = Path(__file__).parent / "cases"
 
 
-@pytest.fixture(scope="module")
-def hd():
-    return kit.resolve("sky130hd")
-
-
-@pytest.fixture(scope="module")
-def hdll():
-    return kit.resolve("sky130hdll")
-
-
 def fake_tree(root: Path, kit_name: str, leave_out: str) -> Path:
     entry = kit.KITS[kit_name]
     for key in ("netlist", "lef", "liberty", "verilog"):

@@ -11,16 +11,6 @@ from elvt.kit import KitError
 CASES = Path(__file__).parent / "cases"
 
 
-@pytest.fixture(scope="module")
-def hd():
-    return kit.resolve("sky130hd")
-
-
-@pytest.fixture(scope="module")
-def hdll():
-    return kit.resolve("sky130hdll")
-
-
 def shape(cell: netlist.Cell, renaming: dict[str, str]) -> list[tuple]:
     return sorted(
         (device.channel, device.gate, tuple(sorted(renaming.get(node, node) for node in (device.drain, device.source))))

@@ -44,6 +44,8 @@ def characterise_cell(job, folder: Path):
     setting = decks.kit_setting(models, section, netlist_file(build, library, cell), header.temperature,
                                 header.voltage)
     cache = Cache(build / "cache")
+    # a folder of the cell's own, since make runs several one-worker targets side by side
+    folder = Path(folder) / cell.name
     states_power = leakage.direct(cell, setting, folder / "state", cache)
     (output,) = cell.outputs
     runner = timing.ArcRunner(cell, output, setting, header, folder / "arc", cache)

@@ -28,17 +28,18 @@ def run(function, jobs_list: list, build: Path, jobs: int | None = None) -> list
     Jobs go out in list order and results come back in that order, so they do not depend on the
     number of workers. A worker's exception stops the run with its message.
     """
+    build = Path(build).resolve()
     jobs = jobs or default_jobs()
     jobs = max(1, min(jobs, len(jobs_list))) if jobs_list else 1
     if jobs == 1:
-        folder = Path(build) / "run" / "0"
+        folder = build / "run" / "0"
         folder.mkdir(parents=True, exist_ok=True)
         return [function(job, folder) for job in jobs_list]
     context = multiprocessing.get_context("spawn")
     manager = context.Manager()
     folders = manager.Queue()
     for index in range(jobs):
-        folders.put(str(Path(build).resolve() / "run" / str(index)))
+        folders.put(str(build / "run" / str(index)))
     with ProcessPoolExecutor(max_workers=jobs, mp_context=context, initializer=_start,
                              initargs=(folders,)) as executor:
         results = list(executor.map(_call, [(function, job) for job in jobs_list]))

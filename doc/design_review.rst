@@ -1,0 +1,169 @@
+Design review
+=============
+
+The plan's design review worked concrete cases in ngspice on the combined tt models before any code existed and
+found eleven failures. A second review (issue 10) added four more cases, and building the first cells brought six
+of elvt's own. The table gives each case once, with its severity, the fix or the reason why there is none yet, and
+the test or run that covers it, or the issue that will. Sweep and fit come with issue 3, the stack and the hdll CDL
+with issue 4, variation with issue 5, the method's leakage and the ``when_swap`` fault with issue 6, the release list
+and its benchmark with issue 7, and the comparison with the kit with issue 8. Every item not built stands on
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 34 24
+
+   * - No.
+     - Case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - 1
+     - An off-current model built from the constant-current Vt and a swing read a few decades below it misses Ioff
+       on its own fit lengths, by -16% to +86% for nfet_01v8 and about 100 times for pfet_01v8_hvt at
+       L = 0.15 um.
+     - high
+     - Not built. The model will be anchored at the measured off point, with swing, drain and body terms fitted in
+       the off region, interpolated in L only inside one model bin and proven at lengths inside bins.
+     - Issue 3, with the device proof (``ioff_worst_error_pct`` at most 5) and the ``dibl_sign`` fault.
+   * - 2
+     - The closed form of the stack factor with the chord body slope gives X = 10.4 against 13.5 direct for an
+       nfet_01v8 two-stack at L = 0.15 um.
+     - high
+     - Not built. The stack will use the local body slope of the off region and the Vds factor, the numerical
+       solution will be the proven figure and the closed form will be printed beside it.
+     - Issue 4, with the stack proof (``stack_worst_error_pct`` at most 10) on nand3_1 and nor4_1.
+   * - 3
+     - At nfet_01v8, L0 = 0.25 um and sigma = 5%, the variation term (1.5%) lies inside the Monte Carlo's half-width
+       (2.4%), so the seed decides, and the lambda-for-lambda-squared fault passes.
+     - high
+     - Not built. The proof will run on a steep flavour such as pfet_01v8 at L0 = 0.20 um, fail as undecided unless
+       the term exceeds three half-widths, fit lambda over at least five lengths inside one bin and sample lengths
+       continuously.
+     - Issue 5, with ``mc_mean_outside_ci`` and the ``lambda_not_squared`` fault.
+   * - 4
+     - A signed median of ln(elvt/kit) lets states at 3 times and at a third cancel. On the hd release list it
+       reads +15% where the unsigned median error is 137%.
+     - high
+     - Not built. The gate will be e^(median abs ln ratio) - 1 at most 50%, never signed, and a miss will fail CI
+       and be investigated rather than moved to the pending list.
+     - Issue 8, with unit cases in which 3 times and a third must fail.
+   * - 5
+     - A worker that keeps every plot grows by about 3.5 MB a transient point, far past the machine's memory over
+       the release list.
+     - high
+     - Fixed. The engine destroys each plot once its vectors are read, and make runs as many jobs as there are
+       cores with one worker a target.
+     - ``tests/test_engine.py``, 200 transient points in one session growing by less than 50 MB.
+   * - 6
+     - The release budget took points to cost more than loads, though a load of the model library through
+       ``.lib`` took 4.0 to 4.4 s and a nand3_1 transient point 0.24 to 0.43 s.
+     - medium
+     - Fixed for the first cells. One loaded circuit a cell carries slew, load and side inputs as parameters, and
+       a cell's points stay in one worker. The decks now take the model section's includes directly, which also
+       removes most of the load's cost. The release figure waits for a drive-4 cell timed on a passing grid.
+     - ``tests/test_engine.py`` (200 points on one load), and the release benchmark in issue 7.
+   * - 7
+     - Under forward body bias the source-bulk junction carries most of an nfet_01v8's source current, so a swing
+       read from the source current is wrong.
+     - high
+     - Not built. The sweep will store the channel current as the source current less ibs, keep ibs and ibd beside
+       it, and give each device the cells' ad, as, pd and ps.
+     - Issue 3, with a sweep at Vbs = 0.45 V.
+   * - 8
+     - Doubling the length of one stacked transistor of nand3_1 moves no state by more than 0.034 pW, and a cache
+       keyed on the deck's text would serve results from before the change.
+     - high
+     - Fixed for the cache, whose key is the SHA-256 of the deck with every include expanded and the ngspice
+       version. The fault's entry will claim signoff's arcs item of nand3_1, where the B-to-Y fall moves by 21%.
+     - ``tests/test_engine.py`` (a changed included file and a changed deck each miss), and the
+       ``nand3_long_stack`` fault in issue 4.
+   * - 9
+     - A reader that looks for hdll in the wrong folder, or a misspelt cell such as ``nadn3_1``, would list cells
+       as missing twins and go on.
+     - medium
+     - Fixed in ``kit.py``. Each library resolves to existing files or stops with the path it tried, gzipped
+       Liberty is read, and a misspelt, blank, repeated or malformed line of a cell list is an error. The listing
+       of missing twins comes with ``elvt twins``, which is not built.
+     - ``tests/test_kit.py``, and ``elvt:twins`` on ``signoff/pending``.
+   * - 10
+     - In hd nor4_1 with all inputs high, the n-well junction holds the stack nodes near VPB, and the channel load
+       line gives X = 10 against 44 direct.
+     - high
+     - Not built. Each internal node's junction current will enter its current balance, X will be defined on the
+       channel current, and where the closed form cannot hold its misses will be listed by chain.
+     - Issue 4, with the stack proof on hd and hdll nor4_1.
+   * - 11
+     - The states proof compared the written value with the same run and the same cache entry, so its error was
+       zero by construction.
+     - medium
+     - Fixed. The proof builds each state's deck from signoff's header and netlist, uses no cache and reads the
+       merged Liberty by ``when`` and ``related_pg_pin``. While the written values are the direct run's, it checks
+       the writer.
+     - The ``states_inv_1`` and ``states_nand3_1`` benches of ``signoff/hd.toml`` and ``tests/test_proof.py``,
+       and the ``when_swap`` fault in issue 6.
+   * - 12
+     - The floor of 1 pW lets almost any state pass. inv_1 at A low reads 0.225 pW, so a written value off by
+       several times that still meets the bound.
+     - high
+     - Fixed. Every state must also lie within 5% or 0.1 fW (the ``state_worst_excess_fw`` rows of
+       ``signoff/hd.toml``), a floor set by the measured solver noise. The row with 1 pW stays as the
+       specification's.
+     - ``benchmarks/solver_noise.py`` for the floor, ``tests/test_proof.py`` and the sign-off rows.
+   * - 13
+     - The comparison with the kit could gate on a different leakage from the one that the Liberty carries.
+     - medium
+     - Not built. The rule written on ``signoff/pending`` is that the gated median uses each state's total
+       written leakage, and that ratios by pin serve only for diagnosis.
+     - Issue 8.
+   * - 14
+     - The variation-aware leakage of a cell is neither defined for a cell nor checked.
+     - medium
+     - Not built. The rule written on ``signoff/pending`` is that the cell's mean comes from channel currents only
+       and is checked by a Monte Carlo on a test copy of one cell.
+     - Issue 5.
+   * - 15
+     - Devices fitted only at W = 1 um would carry the leakage of cells whose transistors have other widths.
+     - high
+     - Not built. The rule written on ``signoff/pending`` is to sweep and fit at every (W, L) of the release list's
+       cells and to prove those widths.
+     - Issue 3.
+   * - 16
+     - OpenSTA 3.1 leaves out ``leakage_power`` groups whose ``related_pg_pin`` is the nwell pin VPB, and so loses
+       most of the leakage of a state whose output is low.
+     - medium
+     - Fixed. The writer puts one group a state on VPWR, holding the sum of the pins that draw power, since the
+       library's tap cells tie VPB to VPWR.
+     - ``tests/test_sta.py``.
+   * - 17
+     - ngspice 45 stalls on some transient points at a breakpoint with a step of 1e-23 s.
+     - medium
+     - Fixed. The holds are lengthened and the point run again, within a counted number of tries, and a failed run
+       never gives a value.
+     - The nand3_1 build of ``make lib``.
+   * - 18
+     - ABC's cell mapper refuses a library of fewer than three cell classes, and the first library has two.
+     - low
+     - Worked around. ``yosys/map.ys`` maps to two-input NAND and NOT gates, and ``yosys/first_cells_map.v`` puts
+       them on nand3_1 with one input tied high and on inv_1.
+     - ``make yosys``.
+   * - 19
+     - The hdll CDL gives ``m=`` other than 1 on 217 of its 332 cells (counted in the kit's CDL), which the reader
+       does not expand.
+     - medium
+     - Refused for now with the line that holds it. Issue 4 or issue 7 will expand m into parallel devices.
+     - ``tests/test_netlist.py``.
+   * - 20
+     - Loading the models through ``.lib sky130.lib.spice tt`` took 5 to 10 s, and each further load in one process
+       took about 5 s more (9.6, 15.1 and 25.5 s over three loads), so a proof or a Monte Carlo that loads a deck
+       per state or sample would slow with every load.
+     - high
+     - Fixed. ``kit.model_section`` reads the tt section of the combined library and the decks carry its lines,
+       the same includes, which load in 0.44 s every time. The cache key still expands every included file.
+     - ``tests/test_model_section.py``, and ``tests/test_engine.py``, whose sessions load this way.
+   * - 21
+     - Cell targets that make runs side by side all worked in ``build/run/0/``, and a relative run folder made the
+       arc session's folder land inside the state session's.
+     - low
+     - Fixed. Run folders are absolute, and each cell works in a folder of its own below its worker's.
+     - The ``make lib`` of ``.ci/run``.

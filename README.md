@@ -11,32 +11,33 @@ direct transistor runs. The device sweep and fit, the stack factor, variation, t
 the hdll cells, the release list, the hd and hdll twins and the comparison with the kit's tables are not built
 yet. Each of them stands on `signoff/pending`, which `make pending` prints.
 
-## Set-up and the two commands
+## The two commands
 
-On a fresh machine, with the tools of the next section installed, three lines do everything:
+On a fresh machine with the tools of the next section, two commands do all the set-up and the work.
 
 ```sh
-export PDK_ROOT=/opt/pdk            # the folder that holds sky130A; elvt reads no default
-bash .ci/run                        # set-up, then the tests and the sign-off
-PATH="$PWD/.venv/bin:$PATH" make    # the main job on the default sample
+make       # the main job on the default sample
+make ci    # the tests
 ```
 
-`bash .ci/run` does the set-up and runs the tests. It installs make and patch with apt-get when either is missing
-(this needs root), stops with a message for each required tool that is not on the machine, creates `.venv` with
-Python 3.11 and installs elvt into it with `pip install -e '.[test]'`. It then runs the test command, `make ci`, and
-after it `signoff run signoff/hd.toml` in full, keeping the sign-off's output in `build/signoff-hd.txt` and printing
-its last line and `signoff/pending`. It exits with an error when any step fails or when that last line is not
-`SIGNOFF PASS`.
+Both first make `.venv`, a virtual environment of Python 3.11 with elvt installed by `pip install -e '.[test]'`,
+and put it first on `PATH`. `PDK_ROOT` defaults to `/opt/pdk`, the folder that holds `sky130A`.
 
 `make` runs the main job on the default sample, the cells listed in `tests/cases/first_cells.txt`. It builds the
-Liberty of those cells, reads it in OpenSTA, maps a small design (`tests/cases/design.v`) onto it with Yosys and
-times the result with OpenSTA, and runs `signoff run signoff/hd.toml`. It needs `.venv/bin` on `PATH`, so that
-`elvt` and `python3` are the ones installed by the set-up. The Makefile sets make's job count to the number of cores
-and runs one cell a target.
+Liberty of those cells, reads it in OpenSTA, maps a small design (`tests/cases/design.v`) onto it with Yosys, times
+the result with OpenSTA, and runs `signoff run signoff/hd.toml`. `make ci` runs the unit tests, builds the same
+library and repeats the OpenSTA and Yosys checks, without the sign-off.
+
+CI runs `bash .ci/run`. It installs make and patch with apt-get when either is missing, stops with a message for
+each required tool that is not on the machine, runs `make ci`, and then runs `signoff run signoff/hd.toml` in full.
+It prints the sign-off's output and last line and `signoff/pending`, and it fails when any step fails or when that
+last line is not `SIGNOFF PASS`. The Makefile sets make's job count to the number of cores and builds one cell a
+target.
 
 | target | what it does |
 |---|---|
-| `make` (`all`) | `lib`, `sta`, `yosys` and `signoff` |
+| `make` (`all`) | `setup`, `lib`, `sta`, `yosys` and `signoff` |
+| `make setup` | `.venv` with elvt and its Python dependencies |
 | `make lib` | one Liberty a cell under `build/cells/`, then the merged library under `build/lib/` |
 | `make sta` | OpenSTA reads the merged library (`sta/read_libs.tcl`) and must print no warning or error |
 | `make yosys` | Yosys maps `tests/cases/design.v` (`yosys/map.ys`), and OpenSTA times the mapped netlist (`sta/time_design.tcl`) with no warning, error, unconstrained path or missing path |
@@ -51,10 +52,10 @@ and runs one cell a target.
 
 | tool | use |
 |---|---|
-| ngspice 45 with its shared library `libngspice.so.0` in `/usr/local/lib` or `/usr/lib/x86_64-linux-gnu` | every simulation; `ELVT_LIBNGSPICE` names another path |
+| ngspice 45 with its shared library `libngspice.so.0` in `/usr/local/lib` or `/usr/lib/x86_64-linux-gnu` | every simulation, with `ELVT_LIBNGSPICE` naming another path if needed |
 | OpenSTA (`sta`) | reads each written library and times the mapped design |
 | Yosys | maps the small design onto the written library |
-| the sky130 kit under `$PDK_ROOT` | `sky130A` with its combined device models and `sky130_fd_sc_hd`; `sky130_fd_sc_hdll` for the hdll cells |
+| the sky130 kit under `$PDK_ROOT` | `sky130A` with its combined device models and `sky130_fd_sc_hd`, and `sky130_fd_sc_hdll` for the hdll cells |
 | `signoff`, the machine's sign-off command | judges the written Liberty against fresh transistor runs |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/hd.toml` is signed off. A last line of `SIGNOFF OPEN`,
@@ -68,14 +69,14 @@ release imports it yet.
 
 ## Commands
 
-Options that come before the command name apply to every command: `--pdk-root` (default `$PDK_ROOT`) and `--build`
-(default `build`).
+The options `--pdk-root` (default `$PDK_ROOT`) and `--build` (default `build`), given before the command name, apply
+to every command.
 
 | command | options | what it does |
 |---|---|---|
 | `elvt leak` | `--cell NAME` or `--cells FILE` (one of the two), `--kit` (default `sky130hd`), `--jobs N` (default: the core count) | checks every listed cell against the kit, then writes the per-state leakage and NLDM tables of each as `build/cells/<library>/<corner>/<cell>.lib` |
 | `elvt merge` | `--kit` (default `sky130hd`), `--cells FILE` (default: every cell file of the corner), `--output PATH` (default `build/lib/<library>__<corner>.lib`) | puts the kit's header (units, thresholds, operating condition) and the cell files into one library |
-| `elvt proof states` | `--cell NAME` and `--liberty PATH` (both required), `--header` (default `$SIGNOFF_HEADER`), `--netlist` (default `$SIGNOFF_NETLIST`), `--jobs N` | compares each state's written leakage with a fresh transistor run and prints the figures that `signoff/hd.toml` bounds; it reads `$SIGNOFF_VDD` and `$SIGNOFF_TEMP` |
+| `elvt proof states` | `--cell NAME` and `--liberty PATH` (both required), `--header` (default `$SIGNOFF_HEADER`), `--netlist` (default `$SIGNOFF_NETLIST`), `--jobs N` | compares each state's written leakage with a fresh transistor run and prints the figures that `signoff/hd.toml` bounds, reading the supply and temperature from `$SIGNOFF_VDD` and `$SIGNOFF_TEMP` |
 
 A cell name may be given with or without its library prefix (`inv_1` or `sky130_fd_sc_hd__inv_1`). A cell list
 holds one cell a line, and a blank, repeated, malformed or unknown line stops the command before any simulation.
