@@ -184,3 +184,12 @@ at the end of the half times its length, and less the load's C V^2 on the half i
 tables ``rise_power`` and ``fall_power`` follow the output's edge and are written in ``internal_power`` groups of the
 output pin, one for each arc and side state, in the library's capacitance unit times its voltage unit squared,
 1 pJ.
+
+Checks of the figures that signoff compares only roughly
+--------------------------------------------------------
+
+Signoff holds pin capacitance and the sum of an arc's rise and fall energy within a factor of 1.35 of its own
+runs. ``tests/test_second_simulation.py`` holds each edge apart: a deck written without elvt's templates drives
+inv_1 at a slew of 53 ps into 6.5 fF, and the written ``rise_power``, ``fall_power``, ``rise_capacitance`` and
+``fall_capacitance`` at that grid point must lie within 5% of it, ``fall_power`` within 0.05 fJ besides. The two
+energies have opposite signs there (about +5.3 fJ and -1.8 fJ), so an exchange of the edges fails the test.
