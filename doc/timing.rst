@@ -192,4 +192,4 @@ Signoff holds pin capacitance and the sum of an arc's rise and fall energy withi
 runs. ``tests/test_second_simulation.py`` holds each edge apart: a deck written without elvt's templates drives
 inv_1 at a slew of 53 ps into 6.5 fF, and the written ``rise_power``, ``fall_power``, ``rise_capacitance`` and
 ``fall_capacitance`` at that grid point must lie within 5% of it, ``fall_power`` within 0.05 fJ besides. The two
-energies have opposite signs there (about +5.3 fJ and -1.8 fJ), so an exchange of the edges fails the test.
+energies have opposite signs there (4.86 fJ and -1.59 fJ in the committed sample), so an exchange of the edges fails the test.
