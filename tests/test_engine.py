@@ -208,3 +208,10 @@ def test_expand_nested_include_from_its_own_folder(tmp_path):
     (tmp_path / "cells" / "inner.sp").write_text("r1 a b 1k\n")
     text = expand("* deck\n.include cells/top.sp\n", tmp_path)
     assert "r1 a b 1k" in text
+
+
+def test_every_point_sets_the_same_parameters(tmp_path):
+    session = Session("* divider\n.param upper=1k lower=1k\nv1 a 0 1\nr1 a b {upper}\nr2 b 0 {lower}\n", tmp_path)
+    assert not session.run({"upper": 1e3, "lower": 1e3}, "op", ["b"]).failed
+    with pytest.raises(EngineError, match="same parameters"):
+        session.run({"upper": 2e3}, "op", ["b"])

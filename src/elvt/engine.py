@@ -248,6 +248,7 @@ class Session:
         self.loads = 0
         self.simulations = 0
         self._key_base = None
+        self._names = None
 
     def key_base(self) -> str:
         if self._key_base is None:
@@ -268,13 +269,22 @@ class Session:
         self.engine.take_errors()
         self.engine.command("remcirc")
         self.engine.take_errors()
-        self.engine.load(self.deck.splitlines() + [".end"] if not self.deck.rstrip().lower().endswith(".end") else self.deck.splitlines())
+        lines = self.deck.splitlines()
+        if not self.deck.rstrip().lower().endswith(".end"):
+            lines.append(".end")
+        self.engine.load(lines)
         self.loads += 1
         errors = self.engine.take_errors()
         self.loaded = not errors
         return errors
 
     def run(self, params: dict, analysis: str, vectors: list[str]) -> Point:
+        # a parameter left out would keep the previous point's value, which the cache key cannot see
+        if self._names is None:
+            self._names = set(params)
+        elif set(params) != self._names:
+            raise EngineError(f"every point of a session sets the same parameters: {sorted(self._names)}, "
+                              f"not {sorted(params)}")
         key = self.key(params, analysis, vectors)
         stored = self.cache.get(key)
         if stored is not None:
