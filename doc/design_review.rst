@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan's design review worked concrete cases in ngspice on the combined tt models before any code existed and
+The design review of "elvt: architecture" worked concrete cases in ngspice on the combined tt models before any code existed and
 found eleven failures. A second review (issue 10) added four more cases, and building the first cells brought six
 of elvt's own. The table gives each case once, with its severity, the fix or the reason why there is none yet, and
 the test or run that covers it, or the issue that will. Sweep and fit come with issue 3, the stack and the hdll CDL

@@ -104,7 +104,7 @@ changed settings, as the timing page describes.
 
 After a failed load, parameter change or vector read, the session counts itself unloaded and loads the deck again
 on its next point, because after a failed parse ngspice holds no deck at all and answers "No internal deck
-available" (the plan, section 3, for a point outside the kit's model bins). A failed analysis leaves the circuit
+available" ("elvt: architecture", section 3, for a point outside the kit's model bins). A failed analysis leaves the circuit
 standing, so the session only frees the plots and keeps the circuit for the next point.
 
 ``tests/test_engine.py`` runs an nfet_01v8 at L = 0.10 um, below the kit's smallest bin for that device. The point
@@ -137,7 +137,7 @@ followed by the point's part. A result lives in
 ``build/cache/<first two hex digits>/<key>.npz``, written to a temporary file and renamed into place, so that
 workers and make targets share one cache without locks. A changed netlist, model file, temperature, option or
 parameter changes the key even where every path stays the same, and so does a new ngspice. A key on the deck's text
-alone would survive a changed netlist or a kit update at the same path (the plan's design review, finding 8).
+alone would survive a changed netlist or a kit update at the same path ("Design review of the elvt plan", finding 8).
 
 ``tests/test_engine.py`` covers the cache. A second session on the same deck reads a stored point with no load and
 no simulation. A changed temperature line, and a changed included file, each give a new key that the cache does
@@ -147,7 +147,7 @@ not hold. A changed parameter, analysis or vector list changes the key too. The 
 Plots
 -----
 
-ngspice keeps the plot of every analysis until it is destroyed. The plan's design review (finding 5) measured the
+ngspice keeps the plot of every analysis until it is destroyed. The "Design review of the elvt plan" (finding 5) measured the
 nand3_1 arc deck growing a process by about 3.5 MB a transient point when its plots are kept, from 80.7 MB after one
 run to 129.5 MB after 15. The engine therefore sends ``destroy all`` once it has copied the vectors out.
 ``tests/test_engine.py`` runs 200 transient points in one session on an inverter whose supply carries a

@@ -42,7 +42,7 @@ The state deck
      - ``op``, reading ``vvpwr#branch``, ``vvpb#branch``, ``vvgnd#branch`` and ``vvnb#branch``
 
 ngspice's default gmin of 1e-12 S across each junction would carry 1.8 pA at 1.8 V, more than the channel current
-of an off nfet_01v8 (the plan, section 3). ngspice gives a source's current as the current into its positive node,
+of an off nfet_01v8 ("elvt: architecture", section 3). ngspice gives a source's current as the current into its positive node,
 so a supply that delivers power reads negative, and elvt takes the power of pin P as minus its level times that
 current. VGND and VNB sit at 0 V and draw no power by this definition. A pin that reads negative power sinks
 current and takes nothing off the state's total.
