@@ -68,7 +68,7 @@ def characterise_cell(job, folder: Path):
     partial.write_text(text)
     partial.replace(target)
     worst = {name: max(arc.between_share.get(name, 0.0) for arc in arcs) for name in timing.TABLES}
-    return cell.name, target, len(states_power), len(arcs), worst
+    return cell.name, target, len(states_power), len(arcs), worst, runner.stalls
 
 
 def command_leak(arguments) -> int:
@@ -91,10 +91,11 @@ def command_leak(arguments) -> int:
         kit.area(library, name)
     build = Path(arguments.build)
     jobs = [(arguments.kit, name, str(build.resolve()), arguments.pdk_root) for name in cells]
-    for name, target, state_count, arc_count, worst in pool.run(characterise_cell, jobs, build, arguments.jobs):
+    for name, target, state_count, arc_count, worst, stalls in pool.run(characterise_cell, jobs, build, arguments.jobs):
         between = ", ".join(f"{key} {value:.2f}" for key, value in worst.items())
-        print(f"{name}: {state_count} states, {arc_count} arcs, worst lookup error between points as a share "
-              f"of {timing.BETWEEN_PCT}% or {timing.BETWEEN_PS} ps: {between} -> {target}")
+        print(f"{name}: {state_count} states, {arc_count} arcs, {stalls} stalled transient runs run again, "
+              f"worst lookup error between points as a share of {timing.BETWEEN_PCT}% or {timing.BETWEEN_PS} ps: "
+              f"{between} -> {target}")
     return 0
 
 

@@ -146,6 +146,7 @@ class ArcRunner:
         self.capacitance_unit = header.capacitance_farads
         self.energy_unit = header.capacitance_farads * header.voltage_volts ** 2
         self.session = Session(arc_deck(cell, output, setting), folder, cache)
+        self.stalls = 0
 
     def point(self, pin: str, side: dict, slew: float, load: float) -> dict:
         """One ramp up and down on pin at slew (library time unit) into load (library capacitance unit)."""
@@ -161,6 +162,7 @@ class ArcRunner:
                 # ngspice 45 can stall on a step of 1e-23 s at a breakpoint of a settled circuit; a longer
                 # window moves the breakpoints and leaves the measured edges as they were
                 messages.append(str(error))
+                self.stalls += 1
                 settle *= 1.17
                 continue
             if result is not None:
