@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from elvt import decks, kit, leakage, liberty, netlist, pool, proof, states, timing
+from elvt import decks, device, kit, leakage, liberty, netlist, pool, proof, states, timing
 from elvt.engine import Cache, EngineError
 
 DEFAULT_KIT = "sky130hd"
@@ -123,6 +123,41 @@ def command_proof(arguments) -> int:
     raise kit.KitError(f"proof {arguments.what} is not built yet; see signoff/pending")
 
 
+def command_sweep(arguments) -> int:
+    name = device.device_name(arguments.device)
+    library = kit.resolve(arguments.kit, arguments.pdk_root)
+    models, section = kit.models(arguments.pdk_root)
+    reverse = device.bias_list(arguments.vsb)
+    cells = kit.read_cell_list(arguments.cells, library)
+    flavour = device.read_device(name, kit.model_section(models, section))
+    plan = device.plan(flavour, arguments.l_sweep, reverse, arguments.vbs_fwd,
+                       device.cell_geometries(library, cells, name))
+    build = Path(arguments.build)
+    outcomes = device.sweep(plan, build, arguments.pdk_root, arguments.jobs)
+    target, index = device.write(plan, outcomes, build / "sweep")
+    per_geometry = len(plan.vsb) * len(plan.vds)
+    bias = min(value for value in plan.vsb if value >= 0)
+    print(f"{name}: {plan.points} points, Vsb {', '.join(f'{value:g}' for value in plan.vsb)} V, "
+          f"Vds {', '.join(f'{value:g}' for value in plan.vds)} V")
+    print(f"{'W um':>6} {'L um':>6} {'points':>7} {'failed':>7} {'Ioff A (Vgs 0, Vds 1.8, Vsb ' + f'{bias:g})':>32}")
+    failed = 0
+    for outcome in outcomes:
+        off = device.off_current(outcome, plan)
+        lost = per_geometry - outcome.simulated - outcome.cached
+        failed += outcome.failure is not None
+        print(f"{outcome.geometry.width:6g} {outcome.geometry.length:6g} {per_geometry:7d} {lost:7d} "
+              f"{'-' if off is None else f'{off:.3e}':>32}")
+    simulated = sum(outcome.simulated for outcome in outcomes)
+    cached = sum(outcome.cached for outcome in outcomes)
+    print(f"{simulated} simulated, {cached} from the cache -> {target}, {index}")
+    for outcome in outcomes:
+        if outcome.failure is not None:
+            where = outcome.failure
+            print(f"elvt: {name} {outcome.geometry.label()} Vds {where['vds']:g} Vsb {where['vsb']:g}: "
+                  f"{where['message']}; {outcome.not_run} further points of this size not run", file=sys.stderr)
+    return 1 if failed else 0
+
+
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="elvt", description="Threshold, leakage and timing characterisation")
     top.add_argument("--pdk-root", default=None, help="default: $PDK_ROOT")
@@ -151,6 +186,17 @@ def parser() -> argparse.ArgumentParser:
     check.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     check.add_argument("--jobs", type=int, default=None)
     check.set_defaults(run=command_proof)
+
+    devices = commands.add_parser("sweep", help="Id(Vgs) of one device over lengths, drain and body biases")
+    devices.add_argument("--device", required=True, help="e.g. sky130_fd_pr__nfet_01v8")
+    devices.add_argument("--l-sweep", action="store_true", help="the lengths from the minimum to 1 um")
+    devices.add_argument("--vsb", default="0,0.6", help="reverse body biases, V (default: 0,0.6)")
+    devices.add_argument("--vbs-fwd", type=float, default=0.45, help="largest forward body bias, V (default: 0.45)")
+    devices.add_argument("--cells", default="tests/cases/first_cells.txt", help="cells whose transistor sizes "
+                         "join the sweep (default: tests/cases/first_cells.txt)")
+    devices.add_argument("--kit", default=DEFAULT_KIT)
+    devices.add_argument("--jobs", type=int, default=None, help="worker processes (default: the core count)")
+    devices.set_defaults(run=command_sweep)
     return top
 
 

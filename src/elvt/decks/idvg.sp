@@ -1,0 +1,13 @@
+* drain current against gate voltage of one {device}
+{models}
+.temp {temp}
+.option gmin=1e-15
+.param sense={sense} vds=1.8 vsb=0 width={width} length={length}
+.param drain_area=0 source_area=0 drain_perimeter=0 source_perimeter=0
+xdut d g s b {device} w={{width}} l={{length}} ad={{drain_area}} as={{source_area}} pd={{drain_perimeter}} ps={{source_perimeter}}
+vgate g 0 0
+vdrain d 0 {{sense*vds}}
+vsource s 0 0
+vbulk b 0 {{-sense*vsb}}
+.save {saves}
+.end

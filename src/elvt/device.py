@@ -1,0 +1,319 @@
+import json
+import math
+import re
+from dataclasses import asdict, dataclass, fields
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+
+from elvt import decks, kit, netlist, pool
+from elvt.engine import Cache, Point, Session
+
+FLAVOURS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_hvt")
+WIDTH = 1.0
+SWEEP_LENGTHS = (0.15, 0.16, 0.17, 0.18, 0.19, 0.20, 0.21, 0.22, 0.23, 0.25, 0.35, 0.50, 1.0)
+DRAIN_VOLTAGES = (0.05, 0.1, 0.9, 1.8)
+LOCAL_REVERSE = (0.05, 0.15)
+FORWARD_STEP = 0.15
+GATE_START, GATE_STOP, GATE_STEP = -0.3, 1.8, 0.01
+GATE_VOLTAGES = np.round(np.arange(round((GATE_STOP - GATE_START) / GATE_STEP) + 1) * GATE_STEP + GATE_START, 6)
+OFF_DRAIN = 1.8
+TEMPERATURE = 25.0
+VDD = 1.8
+INSTANCE_VALUES = ("ibs", "ibd", "igidl", "isub")
+STORED = ("source", "ibs", "ibd", "channel", "drain_bulk")
+AXES = ("geometry", "vsb", "vds", "vgs")
+
+
+@dataclass(frozen=True)
+class Bin:
+    lmin: float
+    lmax: float
+    wmin: float
+    wmax: float
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    instance: str
+    bins: tuple[Bin, ...]
+
+    @property
+    def sense(self) -> int:
+        return 1 if self.name.removeprefix(netlist.DEVICE_PREFIX).startswith("n") else -1
+
+    def minimum_length(self, width: float) -> float:
+        lengths = [bin.lmin for bin in self.bins if bin.wmin <= width <= bin.wmax]
+        if not lengths:
+            raise kit.KitError(f"{self.name}: no model bin holds W = {width} um")
+        return min(lengths)
+
+    def save(self, value: str) -> str:
+        return f"@m.xdut.{self.instance}[{value}]"
+
+
+@dataclass(frozen=True)
+class Geometry:
+    width: float
+    length: float
+    drain_area: float = 0.0
+    source_area: float = 0.0
+    drain_perimeter: float = 0.0
+    source_perimeter: float = 0.0
+
+    def params(self) -> dict:
+        return asdict(self)
+
+    def label(self) -> str:
+        return f"W {self.width:g} L {self.length:g}"
+
+
+@dataclass(frozen=True)
+class Plan:
+    device: Device
+    geometries: tuple[Geometry, ...]
+    vsb: tuple[float, ...]
+    vds: tuple[float, ...] = DRAIN_VOLTAGES
+
+    @property
+    def points(self) -> int:
+        return len(self.geometries) * len(self.vsb) * len(self.vds)
+
+
+@dataclass
+class Outcome:
+    geometry: Geometry
+    values: dict | None = None
+    failure: dict | None = None
+    not_run: int = 0
+    simulated: int = 0
+    cached: int = 0
+
+
+# plan of points
+
+def device_name(text: str) -> str:
+    short = text.removeprefix(netlist.DEVICE_PREFIX)
+    if short not in FLAVOURS:
+        names = ", ".join(netlist.DEVICE_PREFIX + flavour for flavour in FLAVOURS)
+        raise kit.KitError(f"unknown device '{text}'; devices: {names}")
+    return netlist.DEVICE_PREFIX + short
+
+
+def bias_list(text: str, option: str = "--vsb") -> list[float]:
+    values = []
+    for word in text.split(","):
+        try:
+            value = float(word)
+        except ValueError:
+            raise ValueError(f"{option} '{text}': '{word}' is not a number") from None
+        if not math.isfinite(value) or value < 0:
+            raise ValueError(f"{option} '{text}': {word} is not a reverse bias of 0 V or more")
+        values.append(value)
+    return values
+
+
+def reverse_biases(given: list[float]) -> list[float]:
+    return sorted({round(value, 6) for value in [*given, *LOCAL_REVERSE]})
+
+
+def forward_biases(limit: float) -> list[float]:
+    if not math.isfinite(limit) or limit < 0:
+        raise ValueError(f"--vbs-fwd {limit}: not a forward bias of 0 V or more")
+    steps = math.floor(limit / FORWARD_STEP + 1e-9)
+    return [round(step * FORWARD_STEP, 6) for step in range(1, steps + 1)]
+
+
+def sweep_lengths(minimum: float, l_sweep: bool) -> list[float]:
+    if not l_sweep:
+        return [minimum]
+    return [minimum] + [length for length in SWEEP_LENGTHS if length > minimum + 1e-9]
+
+
+def cell_geometries(library: kit.Library, cells: list[str], device: str) -> list[Geometry]:
+    # hd SPICE gives no ad, as, pd or ps, so those stay 0 and ngspice takes its default
+    # junctions; hdll CDL gives area and perim, which the netlist reader drops
+    found = set()
+    for cell in cells:
+        for transistor in netlist.read_cell(library, cell).transistors:
+            if transistor.model == device:
+                found.add(Geometry(transistor.w, transistor.l))
+    return sorted(found, key=lambda geometry: (geometry.width, geometry.length))
+
+
+def plan(device: Device, l_sweep: bool, vsb: list[float], vbs_forward: float,
+         cell_sizes: list[Geometry]) -> Plan:
+    swept = [Geometry(WIDTH, length) for length in sweep_lengths(device.minimum_length(WIDTH), l_sweep)]
+    geometries = swept + [geometry for geometry in cell_sizes if geometry not in swept]
+    forward = [-value for value in reversed(forward_biases(vbs_forward))]
+    return Plan(device, tuple(geometries), tuple(forward + reverse_biases(vsb)))
+
+
+# model bins
+
+@lru_cache(maxsize=None)
+def _file_text(stamp: tuple[str, int, int]) -> str:
+    with kit.open_text(Path(stamp[0])) as text:
+        return text.read()
+
+
+def _joined(text: str) -> str:
+    return re.sub(r"\n[ \t]*\+", " ", text)
+
+
+def read_device(name: str, model_lines: list[str]) -> Device:
+    files = [Path(line.split(maxsplit=1)[1]) for line in model_lines if line.lower().startswith(".include")]
+    subcircuit = re.compile(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends", re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    texts = [_file_text(kit.file_stamp(path)) for path in files]
+    for path, text in zip(files, texts):
+        match = subcircuit.search(text)
+        if match:
+            break
+    else:
+        raise kit.KitError(f"{name}: no subcircuit in the model files {', '.join(map(str, files))}")
+    instances = [line.split() for line in _joined(match.group(0)).splitlines() if line.startswith(("M", "m"))]
+    if len(instances) != 1 or len(instances[0]) < 6:
+        raise kit.KitError(f"{path}: subcircuit {name} does not hold exactly one transistor line")
+    instance, model = instances[0][0], instances[0][5]
+    card = re.compile(rf"^\.model\s+{re.escape(model)}\.\d+\s+[np]mos\b(.*)$", re.IGNORECASE | re.MULTILINE)
+    bins = []
+    for text in texts:
+        for match in card.finditer(_joined(text)):
+            limits = dict(re.findall(r"(?<!\w)(lmin|lmax|wmin|wmax)\s*=\s*([^\s=]+)", match.group(1).lower()))
+            if len(limits) != 4:
+                raise kit.KitError(f"{name}: model {model} has a bin without lmin, lmax, wmin and wmax")
+            try:
+                # the limits are in metres, the instances in micrometres under scale=1u
+                bins.append(Bin(**{key: round(float(value) * 1e6, 6) for key, value in limits.items()}))
+            except ValueError:
+                raise kit.KitError(f"{name}: model {model} has a bin limit that is not a number: {limits}") from None
+    if not bins:
+        raise kit.KitError(f"{name}: no binned model cards {model}.N in the model files")
+    return Device(name, instance.lower(), tuple(bins))
+
+
+# simulation
+
+def deck(device: Device, setting: decks.Setting) -> str:
+    saves = " ".join(["i(vsource)"] + [device.save(value) for value in INSTANCE_VALUES])
+    return decks.render("idvg.sp", device=device.name, models=setting.models, temp=setting.temp,
+                        sense=device.sense, width=WIDTH, length=device.minimum_length(WIDTH), saves=saves)
+
+
+class Sweeper:
+    def __init__(self, device: Device, setting: decks.Setting, folder: Path, cache: Cache | None = None):
+        self.device = device
+        self.session = Session(deck(device, setting), folder, cache)
+        sign = device.sense
+        self.analysis = f"dc vgate {sign * GATE_START!r} {sign * GATE_STOP!r} {sign * GATE_STEP!r}"
+        self.vectors = ["vsource#branch"] + [device.save(value) for value in INSTANCE_VALUES]
+
+    def point(self, geometry: Geometry, vds: float, vsb: float) -> Point:
+        point = self.session.run({**geometry.params(), "vds": vds, "vsb": vsb}, self.analysis, self.vectors)
+        if point.failed:
+            return point
+        if any(len(vector) != len(GATE_VOLTAGES) for vector in point.vectors.values()):
+            return Point(point.params, failed=True,
+                         message=f"ngspice returned {len(point.vectors['vsource#branch'])} gate steps, "
+                                 f"not {len(GATE_VOLTAGES)}")
+        raw = {value: point.vectors[self.device.save(value)] for value in INSTANCE_VALUES}
+        # Terminal currents take the device's sense and BSIM4 already gives its own values in
+        # that sense, so a pfet reads like an nfet; signs stay, since under forward bias the
+        # drain current at low Vds flows the other way.
+        source = self.device.sense * point.vectors["vsource#branch"]
+        values = {
+            "source": source,
+            "ibs": raw["ibs"],
+            "ibd": raw["ibd"],
+            "channel": source - raw["ibs"],
+            "drain_bulk": raw["igidl"] + raw["isub"] - raw["ibd"],
+        }
+        return Point(point.params, values, cached=point.cached)
+
+    def geometry(self, geometry: Geometry, vsb: tuple, vds: tuple) -> Outcome:
+        outcome = Outcome(geometry)
+        values = {name: np.empty((len(vsb), len(vds), len(GATE_VOLTAGES))) for name in STORED}
+        for bias_index, bias in enumerate(vsb):
+            for drain_index, drain in enumerate(vds):
+                point = self.point(geometry, drain, bias)
+                if point.failed:
+                    done = bias_index * len(vds) + drain_index + 1
+                    outcome.not_run = len(vsb) * len(vds) - done
+                    outcome.failure = {"vds": drain, "vsb": bias, "message": point.message}
+                    return outcome
+                outcome.cached += point.cached
+                outcome.simulated += not point.cached
+                for name in STORED:
+                    values[name][bias_index, drain_index] = point.vectors[name]
+        outcome.values = values
+        return outcome
+
+
+def setting(pdk_root: str | None) -> decks.Setting:
+    models, section = kit.models(pdk_root)
+    # no cell netlist enters this deck; the Setting carries the kit's model lines and temperature
+    return decks.kit_setting(models, section, Path(models), TEMPERATURE, VDD)
+
+
+def run_geometries(job, folder: Path) -> list[Outcome]:
+    device, geometries, vsb, vds, build, pdk_root = job
+    sweeper = Sweeper(device, setting(pdk_root), Path(folder) / device.name, Cache(Path(build) / "cache"))
+    return [sweeper.geometry(geometry, vsb, vds) for geometry in geometries]
+
+
+def sweep(plan: Plan, build: Path, pdk_root: str | None = None, jobs: int | None = None) -> list[Outcome]:
+    build = Path(build).resolve()
+    count = max(1, min(jobs or pool.default_jobs(), len(plan.geometries)))
+    shares = [plan.geometries[index::count] for index in range(count)]
+    work = [(plan.device, share, plan.vsb, plan.vds, str(build), pdk_root) for share in shares]
+    results = pool.run(run_geometries, work, build, count)
+    by_geometry = {outcome.geometry: outcome for share in results for outcome in share}
+    return [by_geometry[geometry] for geometry in plan.geometries]
+
+
+# results
+
+def write(plan: Plan, outcomes: list[Outcome], folder: Path) -> tuple[Path, Path]:
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    done = [outcome for outcome in outcomes if outcome.values is not None]
+    arrays = {
+        "axes": np.array(AXES),
+        "vsb": np.array(plan.vsb),
+        "vds": np.array(plan.vds),
+        "vgs": GATE_VOLTAGES,
+    }
+    for size in fields(Geometry):
+        arrays[size.name] = np.array([getattr(outcome.geometry, size.name) for outcome in done])
+    for name in STORED:
+        shape = (0, len(plan.vsb), len(plan.vds), len(GATE_VOLTAGES))
+        arrays[name] = np.stack([outcome.values[name] for outcome in done]) if done else np.empty(shape)
+    target = folder / f"{plan.device.name}.npz"
+    partial = folder / f"{plan.device.name}.partial.npz"
+    np.savez(partial, **arrays)
+    partial.replace(target)
+    index = {
+        "device": plan.device.name,
+        "axes": list(AXES),
+        "vsb": list(plan.vsb),
+        "vds": list(plan.vds),
+        "vgs": {"start": GATE_START, "stop": GATE_STOP, "step": GATE_STEP},
+        "stored": list(STORED),
+        "points": plan.points,
+        "geometries": [{**outcome.geometry.params(), "stored": outcome.values is not None,
+                        "failure": outcome.failure, "not_run": outcome.not_run} for outcome in outcomes],
+    }
+    written = folder / f"{plan.device.name}.json"
+    written.write_text(json.dumps(index, indent=1, default=float) + "\n")
+    return target, written
+
+
+def off_current(outcome: Outcome, plan: Plan) -> float | None:
+    if outcome.values is None:
+        return None
+    bias = plan.vsb.index(min(value for value in plan.vsb if value >= 0))
+    drain = plan.vds.index(OFF_DRAIN)
+    gate = int(np.argmin(np.abs(GATE_VOLTAGES)))
+    return float(abs(outcome.values["source"][bias, drain, gate]))

@@ -1,0 +1,150 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from elvt import cli, device, kit
+
+CASES = Path(__file__).resolve().parent / "cases"
+NFET = "sky130_fd_pr__nfet_01v8"
+# architecture section 4 measured 0.21 to 0.217 pA
+OFF_CURRENT = 0.21e-12
+# design review finding 7, at Vbs = +0.30 V
+FORWARD_SOURCE = 8.64e-11
+FORWARD_IBS = 8.37e-11
+
+
+@pytest.fixture(scope="module")
+def model_lines():
+    return kit.model_section(*kit.models())
+
+
+@pytest.fixture(scope="module")
+def nfet(model_lines):
+    return device.read_device(NFET, model_lines)
+
+
+def made_device(case: str) -> device.Device:
+    return device.read_device(NFET, [f".include {CASES / case}"])
+
+
+def gate_zero() -> int:
+    (index,) = np.flatnonzero(device.GATE_VOLTAGES == 0)
+    return int(index)
+
+
+def near(value: float, expected: float, share: float = 0.1) -> bool:
+    return abs(value - expected) <= share * abs(expected)
+
+
+# plan of points
+
+def test_kit_bins_give_the_minimum_length_and_instance(nfet):
+    assert nfet.minimum_length(device.WIDTH) == 0.15
+    assert nfet.instance == "msky130_fd_pr__nfet_01v8"
+    assert nfet.save("ibs") == "@m.xdut.msky130_fd_pr__nfet_01v8[ibs]"
+    assert nfet.sense == 1
+
+
+def test_lengths_start_at_the_flavour_minimum():
+    made = made_device("short_bins.spice")
+    assert made.minimum_length(device.WIDTH) == 0.17
+    swept = device.plan(made, True, [0.0], 0.0, [])
+    assert [geometry.length for geometry in swept.geometries] == [0.17, 0.18, 0.19, 0.2, 0.21, 0.22, 0.23,
+                                                                  0.25, 0.35, 0.5, 1.0]
+    assert [geometry.length for geometry in device.plan(made, False, [0.0], 0.0, []).geometries] == [0.17]
+
+
+def test_kit_lengths_and_cell_sizes(nfet, hd):
+    cells = kit.read_cell_list(CASES / "first_cells.txt", hd)
+    sizes = device.cell_geometries(hd, cells, NFET)
+    assert sizes == [device.Geometry(0.65, 0.15)]
+    swept = device.plan(nfet, True, [0.0], 0.0, sizes)
+    assert [(geometry.width, geometry.length) for geometry in swept.geometries] == (
+        [(1.0, length) for length in device.SWEEP_LENGTHS] + [(0.65, 0.15)])
+    assert all(geometry.drain_area == geometry.source_perimeter == 0 for geometry in swept.geometries)
+
+
+def test_bin_without_a_limit_fails():
+    with pytest.raises(kit.KitError, match="lmin, lmax, wmin and wmax"):
+        made_device("missing_wmax.spice")
+
+
+def test_biases(nfet):
+    assert device.reverse_biases(device.bias_list("0.6,0,0.15")) == [0.0, 0.05, 0.15, 0.6]
+    assert device.forward_biases(0.45) == [0.15, 0.3, 0.45]
+    assert device.forward_biases(0.4) == [0.15, 0.3]
+    assert device.forward_biases(0) == []
+    swept = device.plan(nfet, False, device.bias_list("0,0.6"), 0.45, [])
+    assert swept.vsb == (-0.45, -0.3, -0.15, 0.0, 0.05, 0.15, 0.6)
+    assert swept.points == 7 * 4
+
+
+@pytest.mark.parametrize("text", ["0,x", "0,,0.6", "-0.3", "nan"])
+def test_garbled_reverse_bias_fails(text):
+    with pytest.raises(ValueError, match="--vsb"):
+        device.bias_list(text)
+
+
+@pytest.mark.parametrize("arguments", [
+    ["--device", "sky130_fd_pr__nfet_01v8_hvt"],
+    ["--device", NFET, "--kit", "nokit"],
+    ["--device", NFET, "--vsb", "0,x"],
+    ["--device", NFET, "--vbs-fwd", "-0.15"],
+])
+def test_bad_input_gives_one_line_and_writes_nothing(arguments, tmp_path, capsys):
+    build = tmp_path / "build"
+    status = cli.main(["--build", str(build), "sweep", "--cells", str(CASES / "first_cells.txt"), *arguments])
+    assert status == 1
+    error = capsys.readouterr().err
+    assert error.startswith("elvt: ") and error.count("\n") == 1, error
+    assert not build.exists()
+
+
+# simulation
+
+def test_off_current_and_forward_bias_split(nfet, tmp_path):
+    sweeper = device.Sweeper(nfet, device.setting(None), tmp_path / "run")
+    gate = gate_zero()
+    off = sweeper.point(device.Geometry(1.0, 0.15), 1.8, 0.0)
+    assert not off.failed, off.message
+    assert near(abs(off.vectors["source"][gate]), OFF_CURRENT), off.vectors["source"][gate]
+    forward = sweeper.point(device.Geometry(1.0, 0.15), 1.8, -0.3)
+    assert not forward.failed, forward.message
+    source, ibs, channel = (forward.vectors[name][gate] for name in ("source", "ibs", "channel"))
+    assert near(source, FORWARD_SOURCE), source
+    assert near(ibs, FORWARD_IBS), ibs
+    assert channel == pytest.approx(source - ibs)
+    assert sweeper.session.simulations == 2
+
+
+def test_out_of_bin_length_fails_with_ngspice_message(nfet, tmp_path):
+    sweeper = device.Sweeper(nfet, device.setting(None), tmp_path / "run")
+    outcome = sweeper.geometry(device.Geometry(1.0, 0.10), (0.0, 0.6), (1.8,))
+    assert outcome.values is None
+    assert "could not find a valid modelname" in outcome.failure["message"]
+    assert outcome.not_run == 1
+
+
+def test_sweep_writes_only_whole_sizes_and_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(device, "sweep_lengths", lambda minimum, l_sweep: [0.10, minimum])
+    arguments = ["--build", str(tmp_path / "build"), "sweep", "--device", NFET, "--vsb", "0", "--vbs-fwd", "0",
+                 "--cells", str(CASES / "first_cells.txt"), "--jobs", "1"]
+    assert cli.main(arguments) == 1
+    output = capsys.readouterr()
+    assert "W 1 L 0.1 Vds 0.05 Vsb 0:" in output.err and "could not find a valid modelname" in output.err
+    assert "24 simulated, 0 from the cache" in output.out
+    folder = tmp_path / "build" / "sweep"
+    stored = np.load(folder / f"{NFET}.npz")
+    assert list(stored["length"]) == [0.15, 0.15] and list(stored["width"]) == [1.0, 0.65]
+    assert stored["source"].shape == (2, 3, 4, len(device.GATE_VOLTAGES))
+    assert list(stored["axes"]) == list(device.AXES)
+    assert np.isfinite(stored["source"]).all()
+    index = json.loads((folder / f"{NFET}.json").read_text())
+    failed = [entry for entry in index["geometries"] if not entry["stored"]]
+    assert [(entry["width"], entry["length"]) for entry in failed] == [(1.0, 0.1)]
+
+    monkeypatch.setattr(device, "sweep_lengths", lambda minimum, l_sweep: [minimum])
+    assert cli.main(arguments) == 0
+    assert "0 simulated, 24 from the cache" in capsys.readouterr().out

@@ -76,6 +76,7 @@ to every command.
 |---|---|---|
 | `elvt leak` | `--cell NAME` or `--cells FILE` (one of the two), `--kit` (default `sky130hd`), `--jobs N` (default: the core count) | checks every listed cell against the kit, then writes the per-state leakage and NLDM tables of each as `build/cells/<library>/<corner>/<cell>.lib` |
 | `elvt merge` | `--kit` (default `sky130hd`), `--cells FILE` (default: every cell file of the corner), `--output PATH` (default `build/lib/<library>__<corner>.lib`) | puts the kit's header (units, thresholds, operating condition) and the cell files into one library |
+| `elvt sweep` | `--device D` (required), `--l-sweep`, `--vsb LIST` (default `0,0.6`), `--vbs-fwd V` (default 0.45), `--cells FILE` (default `tests/cases/first_cells.txt`), `--kit`, `--jobs N` | Id(Vgs) of one device flavour from -0.3 to 1.8 V at Vds 0.05, 0.1, 0.9 and 1.8 V, over lengths, reverse and forward body biases, with the channel current, ibs, ibd and the drain-to-bulk current, as `build/sweep/<device>.npz` with a JSON index |
 | `elvt proof states` | `--cell NAME` and `--liberty PATH` (both required), `--header` (default `$SIGNOFF_HEADER`), `--netlist` (default `$SIGNOFF_NETLIST`), `--jobs N` | compares each state's written leakage with a fresh transistor run and prints the figures that `signoff/hd.toml` bounds, reading the supply and temperature from `$SIGNOFF_VDD` and `$SIGNOFF_TEMP` |
 
 A cell name may be given with or without its library prefix (`inv_1` or `sky130_fd_sc_hd__inv_1`). A cell list
