@@ -253,8 +253,7 @@ class Sweeper:
 
 def setting(pdk_root: str | None) -> decks.Setting:
     models, section = kit.models(pdk_root)
-    # no cell netlist enters this deck; the Setting carries the kit's model lines and temperature
-    return decks.kit_setting(models, section, Path(models), TEMPERATURE, VDD)
+    return decks.kit_setting(models, section, None, TEMPERATURE, VDD)
 
 
 def run_geometries(job, folder: Path) -> list[Outcome]:

@@ -12,13 +12,13 @@ class Setting:
     """Where the models and the cell come from: elvt's own kit paths, or the files signoff hands a bench."""
 
     models: str
-    netlist: Path
+    netlist: Path | None
     temp: float
     vdd: float
 
 
-def kit_setting(models: Path, section: str, netlist: Path, temp: float, vdd: float) -> Setting:
-    return Setting("\n".join(model_section(Path(models), section)), Path(netlist), temp, vdd)
+def kit_setting(models: Path, section: str, netlist: Path | None, temp: float, vdd: float) -> Setting:
+    return Setting("\n".join(model_section(Path(models), section)), Path(netlist) if netlist else None, temp, vdd)
 
 
 def header_setting(header: Path, netlist: Path, temp: float, vdd: float) -> Setting:
