@@ -1,5 +1,5 @@
 JOBS := $(shell nproc)
-MAKEFLAGS += --jobs=$(JOBS) --output-sync=target
+MAKEFLAGS += --jobs=$(JOBS) --output-sync=line
 export PDK_ROOT ?= /opt/pdk
 VENV := .venv
 SETUP := $(VENV)/installed
@@ -49,10 +49,15 @@ sta: $(HD_LIB)
 	@cat $(BUILD)/sta/read_libs.log
 	@if grep -Ei 'warning|error' $(BUILD)/sta/read_libs.log; then echo "OpenSTA: the library reads with warnings"; exit 1; fi
 
+# ABC's mapper needs a two-input NAND and a buffer in the library
+ABC_CELLS := nand2_1 buf_1
+
 yosys: $(HD_LIB)
 	@mkdir -p $(BUILD)/yosys
+	@for cell in $(ABC_CELLS); do grep -q "cell (\"$(HD)__$$cell\")" $(HD_LIB) \
+		|| { echo "Yosys: $(HD_LIB) lacks $(HD)__$$cell, which ABC needs to map"; exit 1; }; done
 	ln -sf ../lib/$(notdir $(HD_LIB)) $(BUILD)/yosys/cells.lib
-	yosys -q -l $(BUILD)/yosys/map.log -s yosys/map.ys
+	TMPDIR=/tmp yosys -q -l $(BUILD)/yosys/map.log -s yosys/map.ys
 	@if grep -Ei '^warning|error' $(BUILD)/yosys/map.log; then echo "Yosys: warnings while mapping"; exit 1; fi
 	ELVT_LIBERTY="$(HD_LIB)" ELVT_NETLIST=$(BUILD)/yosys/design.v \
 		sta -no_splash -exit sta/time_design.tcl > $(BUILD)/yosys/time_design.log 2>&1 \
@@ -68,8 +73,8 @@ sample: $(HD_LIB)
 	@mkdir -p liberty
 	cp $(HD_LIB) liberty/$(notdir $(HD_LIB))
 
-pending:
-	@cat signoff/pending
+pending: | $(SETUP)
+	@$(ELVT) pending
 
 ci: test lib sta yosys pending
 

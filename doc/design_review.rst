@@ -2,11 +2,12 @@ Design review
 =============
 
 The design review of "elvt: architecture" worked concrete cases in ngspice on the combined tt models before any code existed and
-found eleven failures. A second review (issue 10) added four more cases, and building the first cells brought six
-of elvt's own. The table gives each case once, with its severity, the fix or the reason why there is none yet, and
-the test or run that covers it, or the issue that will. Sweep and fit come with issue 3, the stack and the hdll CDL
-with issue 4, variation with issue 5, the method's leakage and the ``when_swap`` fault with issue 6, the release list
-and its benchmark with issue 7, and the comparison with the kit with issue 8. Every item not built stands on
+found eleven failures. A second review (issue 10) added four more cases, building the first cells brought six of
+elvt's own, and trying the landed slice as a new user would (issue 13) brought seven more. The table gives each case
+once, with its severity, the fix or the reason why there is none yet, and the test or run that covers it, or the
+issue that will. Sweep and fit come with issue 3, the hdll netlists with issue 15, the stack with issue 16,
+variation with issue 17, the method's leakage and the ``when_swap`` fault with issue 6, the release list and its
+benchmark with issue 7, and the comparison with the kit with issue 18. Every item not built stands on
 ``signoff/pending``.
 
 .. list-table::
@@ -32,7 +33,7 @@ and its benchmark with issue 7, and the comparison with the kit with issue 8. Ev
      - high
      - Not built. The stack will use the local body slope of the off region and the Vds factor, the numerical
        solution will be the proven figure and the closed form will be printed beside it.
-     - Issue 4, with the stack proof (``stack_worst_error_pct`` at most 10) on nand3_1 and nor4_1.
+     - Issue 16, with the stack proof (``stack_worst_error_pct`` at most 10) on nand3_1 and nor4_1.
    * - 3
      - At nfet_01v8, L0 = 0.25 um and sigma = 5%, the variation term (1.5%) lies inside the Monte Carlo's half-width
        (2.4%), so the seed decides, and the lambda-for-lambda-squared fault passes.
@@ -40,14 +41,14 @@ and its benchmark with issue 7, and the comparison with the kit with issue 8. Ev
      - Not built. The proof will run on a steep flavour such as pfet_01v8 at L0 = 0.20 um, fail as undecided unless
        the term exceeds three half-widths, fit lambda over at least five lengths inside one bin and sample lengths
        continuously.
-     - Issue 5, with ``mc_mean_outside_ci`` and the ``lambda_not_squared`` fault.
+     - Issue 17, with ``mc_mean_outside_ci`` and the ``lambda_not_squared`` fault.
    * - 4
      - A signed median of ln(elvt/kit) lets states at 3 times and at a third cancel. On the hd release list it
        reads +15% where the unsigned median error is 137%.
      - high
      - Not built. The gate will be e^(median abs ln ratio) - 1 at most 50%, never signed, and a miss will fail CI
        and be investigated rather than moved to the pending list.
-     - Issue 8, with unit cases in which 3 times and a third must fail.
+     - Issue 18, with unit cases in which 3 times and a third must fail.
    * - 5
      - A worker that keeps every plot grows by about 3.5 MB a transient point, far past the machine's memory over
        the release list.
@@ -77,7 +78,7 @@ and its benchmark with issue 7, and the comparison with the kit with issue 8. Ev
      - Fixed for the cache, whose key is the SHA-256 of the deck with every include expanded and the ngspice
        version. The fault's entry will claim signoff's arcs item of nand3_1, where the B-to-Y fall moves by 21%.
      - ``tests/test_engine.py`` (a changed included file and a changed deck each miss), and the
-       ``nand3_long_stack`` fault in issue 4.
+       ``nand3_long_stack`` fault in issue 16.
    * - 9
      - A reader that looks for hdll in the wrong folder, or a misspelt cell such as ``nadn3_1``, would list cells
        as missing twins and go on.
@@ -92,7 +93,7 @@ and its benchmark with issue 7, and the comparison with the kit with issue 8. Ev
      - high
      - Not built. Each internal node's junction current will enter its current balance, X will be defined on the
        channel current, and where the closed form cannot hold its misses will be listed by chain.
-     - Issue 4, with the stack proof on hd and hdll nor4_1.
+     - Issue 16, with the stack proof on hd and hdll nor4_1.
    * - 11
      - The states proof compared the written value with the same run and the same cache entry, so its error was
        zero by construction.
@@ -115,13 +116,13 @@ and its benchmark with issue 7, and the comparison with the kit with issue 8. Ev
      - medium
      - Not built. The rule written on ``signoff/pending`` is that the gated median uses each state's total
        written leakage, and that ratios by pin serve only for diagnosis.
-     - Issue 8.
+     - Issue 18.
    * - 14
      - The variation-aware leakage of a cell is neither defined for a cell nor checked.
      - medium
      - Not built. The rule written on ``signoff/pending`` is that the cell's mean comes from channel currents only
        and is checked by a Monte Carlo on a test copy of one cell.
-     - Issue 5.
+     - Issue 17.
    * - 15
      - Devices fitted only at W = 1 um would carry the leakage of cells whose transistors have other widths.
      - high
@@ -144,14 +145,13 @@ and its benchmark with issue 7, and the comparison with the kit with issue 8. Ev
    * - 18
      - ABC's cell mapper refuses a library of fewer than three cell classes, and the first library has two.
      - low
-     - Worked around. ``yosys/map.ys`` maps to two-input NAND and NOT gates, and ``yosys/first_cells_map.v`` puts
-       them on nand3_1 with one input tied high and on inv_1.
+     - Fixed by case 28. The hand-written mapping onto nand3_1 and inv_1 is gone.
      - ``make yosys``.
    * - 19
      - The hdll CDL gives ``m=`` other than 1 on 217 of its 332 cells (counted in the kit's CDL), which the reader
        does not expand.
      - medium
-     - Refused for now with the line that holds it. Issue 4 or issue 7 will expand m into parallel devices.
+     - Refused for now with the line that holds it. Issue 15 will write m as repeated instances.
      - ``tests/test_netlist.py``.
    * - 20
      - Loading the models through ``.lib sky130.lib.spice tt`` took 5 to 10 s, and each further load in one process
@@ -167,3 +167,64 @@ and its benchmark with issue 7, and the comparison with the kit with issue 8. Ev
      - low
      - Fixed. Run folders are absolute, and each cell works in a folder of its own below its worker's.
      - The ``make lib`` of ``.ci/run``.
+   * - 22
+     - ``elvt leak --kit sky130hdll --cell nand3_1`` ended in "the simulator has exited; start a new process",
+       naming neither the cell nor the cause, and the worker could run nothing more.
+     - medium
+     - Fixed. The point that was loading fails with ngspice's own lines, grouped by fault, the failure names the cell
+       and state, and the next load takes a fresh simulator from a private copy of the library. ``elvt leak`` reports
+       a failed cell and goes on with the others.
+     - ``tests/test_engine.py``, with ``tests/cases/missing_model.spice`` in one process and in a pool of one and of
+       two workers.
+   * - 23
+     - A cell named with the other library's prefix read as "sky130_fd_sc_hd__sky130_fd_sc_hdll__nand3_1 is not in
+       ...".
+     - low
+     - Fixed. The name stops the command, naming the kit that holds the cell.
+     - ``tests/test_kit.py`` and ``tests/test_cli.py``.
+   * - 24
+     - ``elvt sweep --device sky130_fd_pr__nfet_01v8_lvt --vsb 0,5`` simulated and stored a 5 V reverse body bias
+       on a 1.8 V device.
+     - medium
+     - Fixed. A reverse bias above the flavour's supply and a forward bias past 0.55 V, the limit measured on the
+       device sweep page, are refused before any run.
+     - ``tests/test_device.py``, with cases at and just past each limit.
+   * - 25
+     - The writer left out a supply pin that read negative power, so a pin that sinks current did not lower the
+       state's power.
+     - low
+     - Fixed. Each state's group holds the signed sum over the supply pins, and a state without net power is an
+       error. inv_1 at ``!A`` is such a state, lower by 0.025 fW.
+     - ``tests/test_liberty.py`` and ``tests/test_proof.py``, with hand sums in which VPB sinks.
+   * - 26
+     - Nothing stopped a row of an accuracy gate from standing on ``signoff/pending``.
+     - medium
+     - Fixed. ``elvt pending``, which ``make ci`` runs, fails on a ``elvt:proof:NAME`` row whose bench stands in a
+       signoff configuration, on a signoff row of a specification fed by such a bench, and on ``elvt:kit`` once
+       the comparison exists.
+     - ``tests/test_pending.py``, which plants each kind of row on a copy.
+   * - 27
+     - Two sessions in one process that alternate would each run the circuit that the other had loaded last, since
+       a session counted itself loaded until a failure.
+     - high
+     - Fixed. A session loads its deck again whenever the simulator's circuit is not its own.
+     - ``tests/test_engine.py``, two dividers alternating in one process.
+   * - 28
+     - ABC never mapped onto the written Liberty, because a hand-written techmap put NAND and NOT gates on the cells.
+     - medium
+     - Fixed. The first cells hold nand2_1 and buf_1, which ABC's mapper needs, and ``yosys/map.ys`` maps with
+       ``abc -liberty``. It placed two inv_1, one nand2_1 and two nand3_1 on ``tests/cases/design.v``.
+     - ``make yosys``, which fails naming nand2_1 or buf_1 when the library lacks it.
+   * - 29
+     - hd nor4_2 ran for 868 s on its worker with nothing printed until it ended.
+     - low
+     - Fixed. ``elvt leak`` prints a line to stderr when a cell's states and each of its arcs finish, with the arc,
+       its points and its grid, and make passes on each line as it comes.
+     - The ``make lib`` of ``.ci/run``, whose log shows the lines.
+   * - 30
+     - cli.py held the per-cell flow beside the argument parser, and elvt had two Liberty readers and two readers
+       of a subcircuit's ports, which could disagree on one file.
+     - low
+     - Fixed. The flow lives in ``flow.py``, one structured reader in ``liberty.py`` serves the kit's header, its
+       functions and the proof's leakage, and the proof takes a subcircuit's ports from ``netlist.py``.
+     - ``tests/test_liberty.py``, ``tests/test_kit.py`` and ``tests/test_proof.py``.

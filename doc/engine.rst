@@ -36,8 +36,16 @@ simulator's version with ``version -f`` and keeps it for the cache key.
 Every line that ngspice prints is collected. A line on its error stream counts as an error of the current step when
 it holds one of the words ``error``, ``no internal deck``, ``could not find``, ``unknown subckt``, ``unable to find``,
 ``singular matrix``, ``timestep too small``, ``simulation(s) aborted``, ``cannot`` or ``fatal``, unless it is a note,
-a warning or a report of gmin or source stepping. If ngspice asks to exit, the engine refuses every further command,
-and the process has to be started again.
+a warning or a report of gmin or source stepping.
+
+A circuit that ngspice cannot load at all makes it ask to exit. The kit's hdll CDL does this, since ngspice reads
+``topography=normal`` as an undefined parameter and finds no model ``pfet_01v8_hvt`` without its library prefix.
+After such an exit ngspice 45 loads nothing more, not even after ``ngSpice_Reset`` and a second ``ngSpice_Init``,
+and a second ``dlopen`` of the same path returns the same broken library. The point that was loading fails with
+ngspice's own lines, each fault given once with the netlist lines that have it and the missing models counted, as in
+"netlist lines 3, 5, 7: Undefined parameter [normal]; no model pfet_01v8_hvt (3 devices)". The next load in the
+process takes a fresh simulator from a private copy of the library file, whose globals are its own, so the worker
+goes on with its next job.
 
 Sessions
 --------
@@ -67,6 +75,10 @@ points as the table shows.
    * - free
      - ``destroy all``
      - after the vectors are read, and after any failure
+
+The simulator holds one circuit. Each session checks before a point that the circuit in the simulator is its own,
+and loads its deck again when another session's load or a fresh simulator has replaced it, so that two sessions can
+alternate in one process without one running the other's circuit.
 
 Each point comes back as a ``Point``.
 
@@ -175,7 +187,8 @@ Workers
      - jobs go out in list order and results come back in list order, so they do not depend on the number of
        workers
    * - errors
-     - an exception in a worker stops the run with its message
+     - an exception in a worker stops the run with its message. With ``keep_going``, as ``elvt leak`` runs, a
+       failed job comes back as a failure with its message in its place, and the other jobs go on
    * - one job or ``--jobs 1``
      - the job runs in the calling process, in ``build/run/0/``
 

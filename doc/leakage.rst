@@ -44,8 +44,10 @@ The state deck
 ngspice's default gmin of 1e-12 S across each junction would carry 1.8 pA at 1.8 V, more than the channel current
 of an off nfet_01v8 ("elvt: architecture", section 3). ngspice gives a source's current as the current into its positive node,
 so a supply that delivers power reads negative, and elvt takes the power of pin P as minus its level times that
-current. VGND and VNB sit at 0 V and draw no power by this definition. A pin that reads negative power sinks
-current and takes nothing off the state's total.
+current. The power of a state is the signed sum of these powers over the supply pins, so a pin that sinks current
+lowers it. VGND and VNB sit at 0 V and add nothing. inv_1 at ``!A`` is such a state, since VPB sinks 1.4e-17 A there
+and takes 0.025 fW off the 0.225 pW that VPWR delivers. A state whose supplies deliver no net power stops the cell
+with an error, since a cell of transistors cannot give power back.
 
 A state that fails in ngspice stops the cell with ngspice's message, and no Liberty is written for it.
 
@@ -59,21 +61,20 @@ What the Liberty holds
    * - Attribute
      - Value
    * - ``leakage_power`` group
-     - one a state, with its ``when``, ``related_pg_pin : "VPWR"`` and the sum of the powers of the supply pins
-       that draw power in that state. A state in which no pin draws power gets no group.
+     - one a state, with its ``when``, ``related_pg_pin : "VPWR"`` and the state's power
    * - ``cell_leakage_power``
-     - the mean of the state sums over all states, each state equally likely, a state without a group counting as 0
+     - the mean of the states' powers, each state equally likely
    * - unit
      - the kit header's ``leakage_power_unit``, 1 nW, with six significant digits
 
-The sum sits on VPWR because OpenSTA 3.1 leaves out every ``leakage_power`` group whose ``related_pg_pin`` is the
+The state's power sits on VPWR because OpenSTA 3.1 leaves out every ``leakage_power`` group whose ``related_pg_pin`` is the
 nwell pin VPB, and the library's tap cells tie VPB to VPWR. ``tests/test_sta.py`` writes inv_1 with state powers
 rounded from its direct run (0.225 pW at ``!A``, and 0.0082 pW on VPWR with 2.72 pW on VPB at ``A``), whose state
 mean is 1.4766 pW, and reads the leakage of a one-cell design from OpenSTA's ``report_power``. With one group a
 state and pin, OpenSTA reported 0.1166 pW, the VPWR share alone. With one group a state, it reported 1.4766 pW.
 The test keeps both forms, so a change in OpenSTA's reading shows.
 
-The committed sample holds these values, written by ``make lib`` at tt_025C_1v80.
+The committed sample holds these values, written by ``make sample`` from ``make lib`` at tt_025C_1v80 on 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -84,13 +85,37 @@ The committed sample holds these values, written by ``make lib`` at tt_025C_1v80
      - Leakage, pW
    * - inv_1
      - ``!A``
-     - 0.224973
+     - 0.224948
    * - inv_1
      - ``A``
      - 2.72779
    * - inv_1
      - cell mean
-     - 1.47638
+     - 1.47637
+   * - nand2_1
+     - ``!A&!B``
+     - 0.0619801
+   * - nand2_1
+     - ``!A&B``
+     - 0.2249
+   * - nand2_1
+     - ``A&!B``
+     - 0.21677
+   * - nand2_1
+     - ``A&B``
+     - 5.4556
+   * - nand2_1
+     - cell mean
+     - 1.48981
+   * - buf_1
+     - ``!A``
+     - 2.7908
+   * - buf_1
+     - ``A``
+     - 2.79083
+   * - buf_1
+     - cell mean
+     - 2.79081
    * - nand3_1
      - ``!A&!B&!C``
      - 0.0593166
@@ -152,9 +177,9 @@ against fresh transistor runs.
 Each state is built into its own deck and its own session, with no cache, so that nothing of the characterisation
 run is reused. The proof then compares the written and the fresh value of each state as totals. The written total is
 the sum of the state's groups over all pins, and a state without a group counts as written 0. The fresh total is the
-sum of the pins that draw power. A group for a state that the cell lacks, a ``related_pg_pin`` that is not a supply
-pin, two groups for one state and pin, or a state in which no pin draws power in the fresh run stops the proof with
-an error.
+state's power as the design section defines it. A group for a state that the cell lacks, a ``related_pg_pin`` that
+is not a supply pin, two groups for one state and pin, or a state whose supplies deliver no net power in the fresh
+run stops the proof with an error.
 
 A state's excess is its error less its bound, the larger of 5% of the fresh value and a floor. Two bounds are
 checked on every state.

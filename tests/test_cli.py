@@ -14,6 +14,7 @@ CASES = Path(__file__).resolve().parent / "cases"
     ["leak", "--cells", str(CASES / "duplicate_cell.txt")],
     ["leak", "--cells", str(CASES / "no_such_list.txt")],
     ["leak", "--cell", "nadn3_1"],
+    ["leak", "--cell", "sky130_fd_sc_hdll__nand3_1"],
     ["merge", "--kit", "nokit"],
 ])
 def test_bad_input_gives_one_line_and_writes_nothing(arguments, tmp_path, capsys):

@@ -8,6 +8,7 @@ from elvt import cli, device, kit
 
 CASES = Path(__file__).resolve().parent / "cases"
 NFET = "sky130_fd_pr__nfet_01v8"
+LVT = "sky130_fd_pr__nfet_01v8_lvt"
 # architecture section 4 measured 0.21 to 0.217 pA
 OFF_CURRENT = 0.21e-12
 # design review finding 7, at Vbs = +0.30 V
@@ -57,7 +58,7 @@ def test_lengths_start_at_the_flavour_minimum():
 
 
 def test_kit_lengths_and_cell_sizes(nfet, hd):
-    cells = kit.read_cell_list(CASES / "first_cells.txt", hd)
+    cells = kit.read_cell_list(CASES / "inv_nand3.txt", hd)
     sizes = device.cell_geometries(hd, cells, NFET)
     assert sizes == [device.Geometry(0.65, 0.15)]
     swept = device.plan(nfet, True, [0.0], 0.0, sizes)
@@ -81,10 +82,26 @@ def test_biases(nfet):
     assert swept.points == 7 * 4
 
 
-@pytest.mark.parametrize("text", ["0,x", "0,,0.6", "-0.3", "nan"])
+@pytest.mark.parametrize("text", ["0,x", "0,,0.6", "-0.3", "nan", "", "0,abc"])
 def test_garbled_reverse_bias_fails(text):
     with pytest.raises(ValueError, match="--vsb"):
         device.bias_list(text)
+
+
+def test_reverse_bias_up_to_the_supply(nfet):
+    assert nfet.supply == 1.8
+    assert device.plan(nfet, False, device.bias_list("0,1.8"), 0.45, []).vsb[-1] == 1.8
+    with pytest.raises(ValueError, match=r"^--vsb 1.81: above the 1.8 V supply of sky130_fd_pr__nfet_01v8$"):
+        device.plan(nfet, False, device.bias_list("0,1.81"), 0.45, [])
+
+
+def test_forward_bias_up_to_the_limit(nfet):
+    assert device.forward_biases(0.55) == [0.15, 0.3, 0.45]
+    assert device.plan(nfet, False, [0.0], 0.55, []).vsb[0] == -0.45
+    with pytest.raises(ValueError, match=r"^--vbs-fwd 0.56: past the forward bias limit of 0.55 V$"):
+        device.forward_biases(0.56)
+    with pytest.raises(ValueError, match="--vbs-fwd"):
+        device.plan(nfet, False, [0.0], 0.56, [])
 
 
 @pytest.mark.parametrize("arguments", [
@@ -92,14 +109,23 @@ def test_garbled_reverse_bias_fails(text):
     ["--device", NFET, "--kit", "nokit"],
     ["--device", NFET, "--vsb", "0,x"],
     ["--device", NFET, "--vbs-fwd", "-0.15"],
+    ["--device", NFET, "--vbs-fwd", "0.6"],
 ])
 def test_bad_input_gives_one_line_and_writes_nothing(arguments, tmp_path, capsys):
     build = tmp_path / "build"
-    status = cli.main(["--build", str(build), "sweep", "--cells", str(CASES / "first_cells.txt"), *arguments])
+    status = cli.main(["--build", str(build), "sweep", "--cells", str(CASES / "inv_nand3.txt"), *arguments])
     assert status == 1
     error = capsys.readouterr().err
     assert error.startswith("elvt: ") and error.count("\n") == 1, error
     assert not build.exists()
+
+
+def test_reverse_bias_above_the_supply_stops_the_sweep(tmp_path, capsys):
+    arguments = ["--build", str(tmp_path), "sweep", "--device", LVT, "--vsb", "0,5",
+                 "--cells", str(CASES / "inv_nand3.txt")]
+    assert cli.main(arguments) == 1
+    assert capsys.readouterr().err == f"elvt: --vsb 5: above the 1.8 V supply of {LVT}\n"
+    assert list(tmp_path.iterdir()) == []
 
 
 # simulation
@@ -130,7 +156,7 @@ def test_out_of_bin_length_fails_with_ngspice_message(nfet, tmp_path):
 def test_sweep_writes_only_whole_sizes_and_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(device, "sweep_lengths", lambda minimum, l_sweep: [0.10, minimum])
     arguments = ["--build", str(tmp_path / "build"), "sweep", "--device", NFET, "--vsb", "0", "--vbs-fwd", "0",
-                 "--cells", str(CASES / "first_cells.txt"), "--jobs", "1"]
+                 "--cells", str(CASES / "inv_nand3.txt"), "--jobs", "1"]
     assert cli.main(arguments) == 1
     output = capsys.readouterr()
     assert "W 1 L 0.1 Vds 0.05 Vsb 0:" in output.err and "could not find a valid modelname" in output.err

@@ -1,12 +1,15 @@
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from elvt import kit
-from elvt.engine import Cache, EngineError, Session, expand
+from elvt import kit, leakage, netlist, pool, proof
+from elvt.engine import Cache, EngineError, Ngspice, Session, expand
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 LENGTH_DECK = """* one nfet whose length moves between points
 {models}
@@ -98,6 +101,72 @@ def test_failed_point_reloads_and_is_not_cached(nfet, cache_folder):
     assert nfet.loads == loads + 1
     assert again.vectors["vd#branch"][0] != first.vectors["vd#branch"][0]
     assert len(stored(cache_folder, nfet.key({"length": 0.18}, "op", ["vd#branch"]))) == 1
+
+
+# circuits that do not load
+
+@pytest.fixture(scope="module")
+def state_files(models, hd, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("state_files")
+    header = folder / "header.spice"
+    header.write_text(models + "\n")
+    present = folder / "inv_1.spice"
+    present.write_text(netlist.read_cell(hd, "inv_1").text + "\n")
+    return header, present
+
+
+def state_job(cell, netlist_path, header):
+    ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    return (cell, ports, ["A"], {"A": 1}, str(header), str(netlist_path), 25.0, 1.8)
+
+
+def test_exit_on_load_fails_the_point_and_the_next_circuit_runs(state_files, tmp_path):
+    header, present = state_files
+    cell = proof._Ports("missing_model_inv", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A"])
+    setting = proof.decks.header_setting(header, CASES / "missing_model.spice", 25.0, 1.8)
+    point = Session(leakage.state_deck(cell, setting), tmp_path / "bad").run({"level_a": 1.0}, "op", ["vvpwr#branch"])
+    assert point.failed
+    assert "exited" in point.message
+    assert "Undefined parameter [normal]" in point.message
+    assert "no model nfet_missing (1 devices), pfet_missing (1 devices)" in point.message
+    assert Ngspice.get().exited is False
+
+    good = proof._Ports("sky130_fd_sc_hd__inv_1", cell.ports, ["A"])
+    setting = proof.decks.header_setting(header, present, 25.0, 1.8)
+    point = Session(leakage.state_deck(good, setting), tmp_path / "good").run({"level_a": 1.0}, "op",
+                                                                             ["vvpwr#branch"])
+    assert not point.failed, point.message
+    assert point.vectors["vvpwr#branch"][0] < 0
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_pool_reports_the_cell_that_does_not_load_and_runs_the_next(state_files, tmp_path, workers):
+    header, present = state_files
+    jobs = [state_job("missing_model_inv", CASES / "missing_model.spice", header),
+            state_job("sky130_fd_sc_hd__inv_1", present, header)]
+    failed, done = pool.run(proof._state_job, jobs, tmp_path, workers, keep_going=True)
+    assert isinstance(failed, pool.Failed)
+    assert failed.message.startswith("missing_model_inv state A: ngspice could not load the circuit")
+    assert "Undefined parameter [normal]" in failed.message
+    when, power = done
+    assert when == "A" and power["VPB"] > 1e-12
+
+
+def test_pool_without_keep_going_stops_on_the_cell(state_files, tmp_path):
+    header, _ = state_files
+    with pytest.raises(EngineError, match="missing_model_inv state A"):
+        pool.run(proof._state_job, [state_job("missing_model_inv", CASES / "missing_model.spice", header)],
+                 tmp_path, 1)
+
+
+def test_sessions_that_alternate_each_run_their_own_circuit(tmp_path):
+    decks = {ratio: f"* divider\n.param top={ratio}k\nv1 a 0 1\nr1 a b {{top}}\nr2 b 0 1k\n" for ratio in (1, 3)}
+    sessions = {ratio: Session(deck, tmp_path / str(ratio)) for ratio, deck in decks.items()}
+    for _ in range(2):
+        for ratio, session in sessions.items():
+            point = session.run({"top": ratio * 1000.0}, "op", ["b"])
+            assert point.vectors["b"][0] == pytest.approx(1 / (1 + ratio))
+    assert [session.loads for session in sessions.values()] == [2, 2]
 
 
 def test_numpy_parameter_simulates_like_a_float(tmp_path):

@@ -97,7 +97,8 @@ def test_models_without_section(tmp_path):
 # cell lists
 
 def test_first_cells(hd):
-    assert kit.read_cell_list(CASES / "first_cells.txt", hd) == ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand3_1"]
+    assert kit.read_cell_list(CASES / "first_cells.txt", hd) == [
+        "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__nand3_1"]
 
 
 def test_short_names(hd, hdll):
@@ -131,8 +132,18 @@ def test_bad_cell_list(hd, name, number, line, reason):
 def test_other_library_name_rejected(hd, tmp_path):
     path = tmp_path / "cells.txt"
     path.write_text("sky130_fd_sc_hdll__inv_1\n")
-    with pytest.raises(KitError, match=re.escape(f"{path}:1")):
+    with pytest.raises(KitError, match=re.escape(f"{path}:1")) as caught:
         kit.read_cell_list(path, hd)
+    assert "a cell of kit sky130hdll, not of sky130hd; give --kit sky130hdll" in str(caught.value)
+
+
+@pytest.mark.parametrize("kit_name, cell, other", [("sky130hd", "sky130_fd_sc_hdll__nand3_1", "sky130hdll"),
+                                                   ("sky130hdll", "sky130_fd_sc_hd__nand3_1", "sky130hd")])
+def test_full_name_names_the_kit_that_holds_the_cell(kit_name, cell, other):
+    library = kit.resolve(kit_name)
+    with pytest.raises(KitError, match=f"{cell} is a cell of kit {other}, not of {kit_name}; give --kit {other}"):
+        kit.full_name(library, cell)
+    assert kit.full_name(library, "nand3_1") == library.prefix + "nand3_1"
 
 
 def test_missing_cell_list(hd, tmp_path):

@@ -21,10 +21,10 @@ LEAKAGE = [
     StateLeakage({"A": 1, "B": 0}, "A&!B", {"VPWR": 2.5 * PW, "VPB": 0.25 * PW, "VGND": 0.0, "VNB": 0.0}),
     StateLeakage({"A": 1, "B": 1}, "A&B", {"VPWR": 12.5 * PW, "VPB": 0.0, "VGND": -1e-18, "VNB": 0.0}),
 ]
-# per state 1.75, 3.0, 2.75 and 12.5 pW: a mean of 5 pW, written as 0.005 nW
-CELL_LEAKAGE_NW = 0.005
-# one group a state on VPWR holding the state's drawing pins; the -0.5 pW of VPB in !A&B takes nothing off
-GROUPS_NW = [("!A&!B", "VPWR", 0.00175), ("!A&B", "VPWR", 0.003), ("A&!B", "VPWR", 0.00275),
+# net per state, by hand: 1.5 + 0.25, 3.0 - 0.5 where VPB sinks, 2.5 + 0.25 and 12.5 pW, the 1e-18 W that
+# VGND sinks in A&B lying below the six digits written; a mean of 19.5 / 4 = 4.875 pW, written as 0.004875 nW
+CELL_LEAKAGE_NW = 0.004875
+GROUPS_NW = [("!A&!B", "VPWR", 0.00175), ("!A&B", "VPWR", 0.0025), ("A&!B", "VPWR", 0.00275),
              ("A&B", "VPWR", 0.0125)]
 
 
@@ -75,7 +75,7 @@ def leakage_groups(text):
 
 # cell text
 
-def test_one_group_per_state_with_its_drawing_pins(header, model):
+def test_one_group_per_state_with_its_net_power(header, model):
     found = leakage_groups(liberty.write_cell(model, header))
     assert [(when, pin) for when, pin, _ in found] == [(when, pin) for when, pin, _ in GROUPS_NW]
     for (_, _, value), (_, _, expected) in zip(found, GROUPS_NW):
@@ -87,14 +87,17 @@ def test_no_group_on_other_pins(header, model):
     assert {pin for _, pin, _ in found} == {"VPWR"}
 
 
-def test_no_group_for_a_state_drawing_nothing(header, model):
-    quiet = StateLeakage({"A": 1, "B": 1}, "A&B", {"VPWR": 0.0, "VPB": -0.5 * PW, "VGND": 0.0, "VNB": 0.0})
-    text = liberty.write_cell(replace(model, leakage=LEAKAGE[:3] + [quiet]), header)
-    found = leakage_groups(text)
-    assert [when for when, _, _ in found] == ["!A&!B", "!A&B", "A&!B"]
-    # the quiet state still counts in the mean: (1.75 + 3.0 + 2.75 + 0) / 4 pW
-    value = float(re.search(r"cell_leakage_power : ([^;]*);", text).group(1))
-    assert value == pytest.approx(0.001875, rel=1e-6)
+def test_a_sinking_pin_lowers_the_state(header, model):
+    found = dict((when, value) for when, _, value in leakage_groups(liberty.write_cell(model, header)))
+    assert found["!A&B"] == pytest.approx(0.0025, rel=1e-6)
+    assert found["!A&B"] != pytest.approx(0.003, rel=1e-3)
+
+
+@pytest.mark.parametrize("vpb", [-0.5 * PW, 0.0])
+def test_a_state_without_net_power_is_refused(header, model, vpb):
+    quiet = StateLeakage({"A": 1, "B": 1}, "A&B", {"VPWR": 0.0, "VPB": vpb, "VGND": 0.0, "VNB": 0.0})
+    with pytest.raises(ValueError, match="no net power in state A&B"):
+        liberty.write_cell(replace(model, leakage=LEAKAGE[:3] + [quiet]), header)
 
 
 def test_cell_leakage_power_is_mean_of_state_sums(header, model):
@@ -156,6 +159,116 @@ def test_read_back_gives_the_same_watts(merged, model):
         assert value == pytest.approx(watts, rel=1e-6)
     assert found.cell_leakage == pytest.approx(5 * PW, rel=1e-6)
     assert found.inputs == ["A", "B"]
+
+
+def test_read_back_picks_its_cell_from_a_merged_library(header, model, tmp_path):
+    files = []
+    for name, scale in ((CELL, 1.0), ("sky130_fd_sc_hd__nand2_2", 3.0)):
+        states = [replace(state, power={pin: watts * scale for pin, watts in state.power.items()})
+                  for state in model.leakage]
+        files.append(tmp_path / f"{name}.lib")
+        files[-1].write_text(liberty.write_cell(replace(model, name=name, leakage=states), header))
+    path = tmp_path / "elvt_tt.lib"
+    path.write_text(liberty.merge_files(header, "elvt_tt", files))
+    for name, scale in ((CELL, 1.0), ("sky130_fd_sc_hd__nand2_2", 3.0)):
+        found = liberty.read_cell_leakage(path, name)
+        assert [(when, pin) for when, pin, _ in found.groups] == [(when, pin) for when, pin, _ in GROUPS_NW]
+        for (_, _, value), (_, _, nanowatts) in zip(found.groups, GROUPS_NW):
+            assert value == pytest.approx(nanowatts * 1e-9 * scale, rel=1e-6)
+        assert found.cell_leakage == pytest.approx(5 * PW * scale, rel=1e-6)
+
+
+def test_read_back_of_a_cell_merged_twice_fails(header, model, tmp_path):
+    cell_file = tmp_path / f"{CELL}.lib"
+    cell_file.write_text(liberty.write_cell(model, header))
+    copy = tmp_path / "copy.lib"
+    copy.write_text(cell_file.read_text())
+    path = tmp_path / "elvt_tt.lib"
+    path.write_text(liberty.merge_files(header, "elvt_tt", [cell_file, copy]))
+    with pytest.raises(liberty.LibertyError, match=f"cell {CELL} is there 2 times"):
+        liberty.read_cell_leakage(path, CELL)
+
+
+# reader
+
+SMALL = """library ("small") {
+    /* units */
+    time_unit : "1ns";
+    capacitive_load_unit (1, pf);
+    voltage_map ("VPWR", 1.8);
+    voltage_map ("VGND", 0);
+    cell ("inv") {
+        area : 1.25;
+        pin ("A") {
+            direction : input;
+        }
+        pin ("Y") {
+            direction : output;
+            function : "!A";
+        }
+    }
+}
+"""
+
+
+def test_reader_builds_the_groups():
+    library = liberty.parse(SMALL, "small.lib")
+    assert (library.name, library.arguments, library.line) == ("library", ["small"], 1)
+    assert library.attributes == {"time_unit": "1ns"}
+    assert library.complex_attributes == {"capacitive_load_unit": [["1", "pf"]],
+                                          "voltage_map": [["VPWR", "1.8"], ["VGND", "0"]]}
+    assert library.lines["voltage_map"] == [5, 6]
+    (cell,) = library.children("cell")
+    assert (cell.arguments, cell.line, cell.attributes) == (["inv"], 7, {"area": "1.25"})
+    assert [(pin.arguments, pin.line) for pin in cell.children("pin")] == [(["A"], 9), (["Y"], 12)]
+    assert cell.groups[1].attributes == {"direction": "output", "function": "!A"}
+
+
+def test_reader_counts_lines_from_first_line():
+    cell = SMALL[SMALL.index('    cell ("inv")'):SMALL.rindex("}")]
+    assert liberty.parse(cell, "small.lib", first_line=7).children("pin")[1].line == 12
+
+
+def test_attribute_given_twice_fails():
+    text = SMALL.replace("area : 1.25;", "area : 1.25;\n        area : 1.5;")
+    with pytest.raises(liberty.LibertyError, match=r"small\.lib:9: area is given twice in cell \(inv\), first on line 8"):
+        liberty.parse(text, "small.lib")
+
+
+def test_unclosed_group_fails_with_its_line():
+    cut = SMALL[:SMALL.index('        pin ("Y")')]
+    with pytest.raises(liberty.LibertyError, match=r"small\.lib:7: cell \(inv\) has no closing brace"):
+        liberty.parse(cut, "small.lib")
+
+
+def test_extra_closing_brace_fails_with_its_line():
+    with pytest.raises(liberty.LibertyError, match=r"small\.lib:18: a closing brace with no group open"):
+        liberty.parse(SMALL + "}\n", "small.lib")
+
+
+def test_statement_outside_any_group_fails():
+    with pytest.raises(liberty.LibertyError, match=r"small\.lib:18: area outside any group"):
+        liberty.parse(SMALL + "area : 1;\n", "small.lib")
+
+
+def test_garbled_statement_fails_with_its_line():
+    text = SMALL.replace("area : 1.25;", "area = 1.25;")
+    with pytest.raises(liberty.LibertyError, match=r"small\.lib:8: Liberty text does not parse: area = 1\.25;"):
+        liberty.parse(text, "small.lib")
+
+
+def test_header_cut_before_its_first_cell_reads_only_when_allowed():
+    head = SMALL[:SMALL.index('    cell ("inv")')]
+    assert liberty.parse(head, "small.lib", complete=False).attributes == {"time_unit": "1ns"}
+    with pytest.raises(liberty.LibertyError, match=r"small\.lib:1: library \(small\) has no closing brace"):
+        liberty.parse(head, "small.lib")
+
+
+def test_leakage_reading_of_garbled_library_fails(merged, tmp_path):
+    path = tmp_path / "garbled.lib"
+    path.write_text(merged.read_text().replace("related_pg_pin : \"VPWR\";", "related_pg_pin \"VPWR\";", 1))
+    with pytest.raises(liberty.LibertyError, match=re.escape(f"{path}:")):
+        liberty.read_cell_leakage(path, CELL)
 
 
 # opensta

@@ -67,9 +67,9 @@ def test_compare_sums_each_state():
     assert [item.when for item in found] == ["!A", "A"]
     assert found[0].written == pytest.approx(11 * PW)
     assert found[0].direct == pytest.approx(11.3 * PW)
-    # a pin that sinks power takes nothing off the state's total
+    # the 2 fW that VPB sinks comes off the state's total: 3.3 pW - 0.002 pW
     assert found[1].written == pytest.approx(3 * PW)
-    assert found[1].direct == pytest.approx(3.3 * PW)
+    assert found[1].direct == pytest.approx(3.298 * PW, rel=1e-9)
 
 
 def test_state_without_group_counts_as_written_zero():
@@ -86,18 +86,19 @@ def test_state_without_group_counts_as_written_zero():
         assert caught.excess(floor) > 0
 
 
-def test_group_where_the_run_draws_nothing():
+def test_group_on_a_pin_that_sinks():
     direct = {"A": {"VPWR": 3 * PW, "VPB": -1e-15, "VGND": 0.0, "VNB": 0.0}}
     found = proof.compare([("A", "VPWR", 3 * PW), ("A", "VPB", 2 * PW)], direct)
     assert len(found) == 1
     assert found[0].written == pytest.approx(5 * PW)
-    assert found[0].direct == pytest.approx(3 * PW)
+    assert found[0].direct == pytest.approx(2.999 * PW, rel=1e-9)
     assert proof.worst(found, STATE_FLOOR_W).excess(STATE_FLOOR_W) > 0
 
 
-def test_state_where_no_supply_draws_raises():
-    with pytest.raises(ProofError, match="!A"):
-        proof.compare([("A", "VPWR", PW)], {"A": {"VPWR": PW}, "!A": {"VPWR": 0.0, "VPB": -PW}})
+@pytest.mark.parametrize("vpb", [-PW, -2 * PW])
+def test_state_without_net_power_raises(vpb):
+    with pytest.raises(ProofError, match="!A: the supplies deliver no net power"):
+        proof.compare([("A", "VPWR", PW)], {"A": {"VPWR": PW}, "!A": {"VPWR": PW, "VPB": vpb}})
 
 
 # worst

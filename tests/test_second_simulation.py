@@ -61,11 +61,11 @@ def test_energy_of_each_output_edge(edges, cell_text):
     assert rising > 0 > falling
 
 
-def test_input_capacitance_of_each_edge(edges):
+def test_input_capacitance_of_each_edge(edges, cell_text):
     time = edges["time"]
     rise = window(time, -edges["va#branch"], 100e-12, MIDDLE) / VDD
     fall = window(time, edges["va#branch"], MIDDLE, STOP) / VDD
-    pin = re.search(r'pin \("A"\) \{(.*?)\}', SAMPLE.read_text().split('cell ("sky130_fd_sc_hd__inv_1")')[1], re.DOTALL)
-    written = {key: float(liberty.attribute(pin.group(1), key, "sample")) for key in ("rise_capacitance", "fall_capacitance")}
+    (pin,) = [pin for pin in liberty.parse(cell_text, SAMPLE).children("pin") if pin.arguments == ["A"]]
+    written = {key: float(pin.attributes[key]) for key in ("rise_capacitance", "fall_capacitance")}
     assert written["rise_capacitance"] * 1e-12 == pytest.approx(rise, rel=0.05)
     assert written["fall_capacitance"] * 1e-12 == pytest.approx(fall, rel=0.05)

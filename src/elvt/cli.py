@@ -1,79 +1,17 @@
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
-from elvt import decks, device, kit, leakage, liberty, netlist, pool, proof, states, timing
-from elvt.engine import Cache, EngineError
+from elvt import device, flow, kit, liberty, pending, pool, proof, timing
+from elvt.engine import EngineError
 
 DEFAULT_KIT = "sky130hd"
 
 
-def corner_name(header) -> str:
-    return header.operating_conditions
-
-
-def cell_folder(build: Path, library: kit.Library, header) -> Path:
-    return build / "cells" / library.name / corner_name(header)
-
-
-def netlist_file(build: Path, library: kit.Library, cell) -> Path:
-    path = build / "netlists" / library.name / f"{cell.name}.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    if not path.exists() or path.read_text() != cell.text:
-        path.write_text(cell.text)
-    return path.resolve()
-
-
-def drive(cell_name: str) -> float:
-    match = re.search(r"_(\d+)$", cell_name)
-    if not match:
-        raise kit.KitError(f"{cell_name}: no drive strength in the name")
-    return max(1.0, float(match.group(1)))
-
-
-def characterise_cell(job, folder: Path):
-    """One cell in one worker: direct leakage of every state, then every arc in one loaded circuit."""
-    kit_name, cell_name, build, pdk_root = job
-    build = Path(build)
-    library = kit.resolve(kit_name, pdk_root)
-    header = kit.read_header(library.liberty)
-    models, section = kit.models(pdk_root)
-    cell = netlist.read_cell(library, cell_name)
-    setting = decks.kit_setting(models, section, netlist_file(build, library, cell), header.temperature,
-                                header.voltage)
-    cache = Cache(build / "cache")
-    # a folder of the cell's own, since make runs several one-worker targets side by side
-    folder = Path(folder) / cell.name
-    states_power = leakage.direct(cell, setting, folder / "state", cache)
-    (output,) = cell.outputs
-    runner = timing.ArcRunner(cell, output, setting, header, folder / "arc", cache)
-    arcs = []
-    capacitance = {}
-    for arc in states.arcs(cell):
-        sides = [dict(side) for side in arc.side_states]
-        for side in sides:
-            when = states.when(side) if len(sides) > 1 else ""
-            tables = timing.characterise(runner, arc.pin, side, when, arc.sense, drive(cell.name))
-            arcs.append(tables)
-            rise, fall = capacitance.get(arc.pin, (0.0, 0.0))
-            capacitance[arc.pin] = (max(rise, tables.rise_capacitance), max(fall, tables.fall_capacitance))
-    model = liberty.CellModel(cell.name, kit.area(library, cell.name), cell.inputs, output,
-                              netlist.function(cell), states_power, arcs, capacitance)
-    text = liberty.write_cell(model, header)
-    target = cell_folder(build, library, header) / f"{cell.name}.lib"
-    target.parent.mkdir(parents=True, exist_ok=True)
-    partial = target.with_suffix(".partial")
-    partial.write_text(text)
-    partial.replace(target)
-    worst = {name: max(arc.between_share.get(name, 0.0) for arc in arcs) for name in timing.TABLES}
-    return cell.name, target, len(states_power), len(arcs), worst, runner.stalls
-
-
 def command_leak(arguments) -> int:
     library = kit.resolve(arguments.kit, arguments.pdk_root)
-    header = kit.read_header(library.liberty)
+    kit.read_header(library.liberty)
     kit.models(arguments.pdk_root)
     if arguments.cell:
         name = kit.full_name(library, arguments.cell)
@@ -82,33 +20,34 @@ def command_leak(arguments) -> int:
         cells = [name]
     else:
         cells = kit.read_cell_list(arguments.cells, library)
-    # read and check every cell before any simulation, so that a bad list writes nothing
-    for name in cells:
-        cell = netlist.read_cell(library, name)
-        if len(cell.outputs) != 1:
-            raise kit.KitError(f"{name}: elvt characterises cells with one output, this has {cell.outputs}")
-        netlist.check_function(cell, library)
-        kit.area(library, name)
+    flow.check_cells(library, cells)
     build = Path(arguments.build)
-    jobs = [(arguments.kit, name, str(build.resolve()), arguments.pdk_root) for name in cells]
-    for name, target, state_count, arc_count, worst, stalls in pool.run(characterise_cell, jobs, build, arguments.jobs):
+    jobs = [(library, name, str(build.resolve()), arguments.pdk_root) for name in cells]
+    failed = 0
+    for name, result in zip(cells, pool.run(flow.characterise_cell, jobs, build, arguments.jobs, keep_going=True)):
+        if isinstance(result, pool.Failed):
+            message = result.message if result.message.startswith(name) else f"{name}: {result.message}"
+            print(f"elvt: {message}; no Liberty written", file=sys.stderr)
+            failed += 1
+            continue
+        name, target, state_count, arc_count, worst, stalls = result
         between = ", ".join(f"{key} {value:.2f}" for key, value in worst.items())
         print(f"{name}: {state_count} states, {arc_count} arcs, {stalls} stalled transient runs run again, "
               f"worst lookup error between points as a share of {timing.BETWEEN_PCT}% or {timing.BETWEEN_PS} ps: "
               f"{between} -> {target}")
-    return 0
+    return 1 if failed else 0
 
 
 def command_merge(arguments) -> int:
     library = kit.resolve(arguments.kit, arguments.pdk_root)
     header = kit.read_header(library.liberty)
-    folder = cell_folder(Path(arguments.build), library, header)
+    folder = flow.cell_folder(Path(arguments.build), library, header)
     names = kit.read_cell_list(arguments.cells, library) if arguments.cells else None
     files = sorted(folder.glob("*.lib")) if names is None else [folder / f"{name}.lib" for name in names]
     missing = [str(path) for path in files if not path.exists()]
     if missing or not files:
         raise kit.KitError(f"no cell Liberty at {', '.join(missing) or folder}")
-    name = f"{library.name}__{corner_name(header)}"
+    name = f"{library.name}__{flow.corner_name(header)}"
     text = liberty.merge_files(header, name, files)
     target = Path(arguments.output) if arguments.output else Path(arguments.build) / "lib" / f"{name}.lib"
     target.parent.mkdir(parents=True, exist_ok=True)
@@ -158,6 +97,17 @@ def command_sweep(arguments) -> int:
     return 1 if failed else 0
 
 
+def command_pending(arguments) -> int:
+    configs = [Path(path) for path in arguments.config] or sorted(Path("signoff").glob("*.toml"))
+    faults = pending.check(Path(arguments.list), configs, set(parser().command_names))
+    for fault in faults:
+        print(f"elvt: {fault}", file=sys.stderr)
+    if faults:
+        return 1
+    print(Path(arguments.list).read_text(), end="")
+    return 0
+
+
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="elvt", description="Threshold, leakage and timing characterisation")
     top.add_argument("--pdk-root", default=None, help="default: $PDK_ROOT")
@@ -197,6 +147,13 @@ def parser() -> argparse.ArgumentParser:
     devices.add_argument("--kit", default=DEFAULT_KIT)
     devices.add_argument("--jobs", type=int, default=None, help="worker processes (default: the core count)")
     devices.set_defaults(run=command_sweep)
+    unmet = commands.add_parser("pending", help="check the list of unmet figures against the accuracy gates, "
+                                "then print it")
+    unmet.add_argument("--list", default="signoff/pending", help="default: signoff/pending")
+    unmet.add_argument("--config", action="append", default=[],
+                       help="signoff configuration, repeated (default: signoff/*.toml)")
+    unmet.set_defaults(run=command_pending)
+    top.command_names = tuple(commands.choices)
     return top
 
 
@@ -204,7 +161,7 @@ def main(argv=None) -> int:
     arguments = parser().parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (kit.KitError, EngineError, proof.ProofError, ValueError) as error:
+    except (kit.KitError, EngineError, proof.ProofError, pending.PendingError, ValueError) as error:
         print(f"elvt: {error}", file=sys.stderr)
         return 1
 

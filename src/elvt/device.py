@@ -11,11 +11,14 @@ from elvt import decks, kit, netlist, pool
 from elvt.engine import Cache, Point, Session
 
 FLAVOURS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_hvt")
+SUPPLIES = {"nfet_01v8": 1.8, "nfet_01v8_lvt": 1.8, "pfet_01v8": 1.8, "pfet_01v8_hvt": 1.8}
 WIDTH = 1.0
 SWEEP_LENGTHS = (0.15, 0.16, 0.17, 0.18, 0.19, 0.20, 0.21, 0.22, 0.23, 0.25, 0.35, 0.50, 1.0)
 DRAIN_VOLTAGES = (0.05, 0.1, 0.9, 1.8)
 LOCAL_REVERSE = (0.05, 0.15)
 FORWARD_STEP = 0.15
+# the largest forward bias at which ibs at Vgs = 0 stays under 100 nA W/L in every flavour
+FORWARD_LIMIT = 0.55
 GATE_START, GATE_STOP, GATE_STEP = -0.3, 1.8, 0.01
 GATE_VOLTAGES = np.round(np.arange(round((GATE_STOP - GATE_START) / GATE_STEP) + 1) * GATE_STEP + GATE_START, 6)
 OFF_DRAIN = 1.8
@@ -43,6 +46,10 @@ class Device:
     @property
     def sense(self) -> int:
         return 1 if self.name.removeprefix(netlist.DEVICE_PREFIX).startswith("n") else -1
+
+    @property
+    def supply(self) -> float:
+        return SUPPLIES[self.name.removeprefix(netlist.DEVICE_PREFIX)]
 
     def minimum_length(self, width: float) -> float:
         lengths = [bin.lmin for bin in self.bins if bin.wmin <= width <= bin.wmax]
@@ -119,10 +126,12 @@ def reverse_biases(given: list[float]) -> list[float]:
     return sorted({round(value, 6) for value in [*given, *LOCAL_REVERSE]})
 
 
-def forward_biases(limit: float) -> list[float]:
-    if not math.isfinite(limit) or limit < 0:
-        raise ValueError(f"--vbs-fwd {limit}: not a forward bias of 0 V or more")
-    steps = math.floor(limit / FORWARD_STEP + 1e-9)
+def forward_biases(largest: float) -> list[float]:
+    if not math.isfinite(largest) or largest < 0:
+        raise ValueError(f"--vbs-fwd {largest}: not a forward bias of 0 V or more")
+    if largest > FORWARD_LIMIT:
+        raise ValueError(f"--vbs-fwd {largest:g}: past the forward bias limit of {FORWARD_LIMIT:g} V")
+    steps = math.floor(largest / FORWARD_STEP + 1e-9)
     return [round(step * FORWARD_STEP, 6) for step in range(1, steps + 1)]
 
 
@@ -145,6 +154,9 @@ def cell_geometries(library: kit.Library, cells: list[str], device: str) -> list
 
 def plan(device: Device, l_sweep: bool, vsb: list[float], vbs_forward: float,
          cell_sizes: list[Geometry]) -> Plan:
+    above = [value for value in vsb if value > device.supply]
+    if above:
+        raise ValueError(f"--vsb {max(above):g}: above the {device.supply:g} V supply of {device.name}")
     swept = [Geometry(WIDTH, length) for length in sweep_lengths(device.minimum_length(WIDTH), l_sweep)]
     geometries = swept + [geometry for geometry in cell_sizes if geometry not in swept]
     forward = [-value for value in reversed(forward_biases(vbs_forward))]

@@ -4,6 +4,8 @@ import hashlib
 import json
 import os
 import re
+import shutil
+import tempfile
 import threading
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -52,6 +54,11 @@ BENIGN_PATTERNS = re.compile(
     r"trying gmin|trying source|^\s*$",
     re.IGNORECASE,
 )
+# lines left out of the report of a simulator that asked to exit
+EXIT_NOISE = re.compile(r"^numparam warning|^note:|^\s*$|please check your input|cannot recover", re.IGNORECASE)
+EXIT_REPORT_LINES = 8
+MISSING_MODEL = re.compile(r"warning, can't find model '([^']+)'", re.IGNORECASE)
+NETLIST_LINE = re.compile(r"netlist line no\. (\d+): (.*)", re.IGNORECASE)
 
 
 @dataclass
@@ -83,7 +90,9 @@ class Ngspice:
         self.lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
         self.output: list[str] = []
         self.errors: list[str] = []
+        self.stderr: list[str] = []
         self.exited = False
+        self.owner = None
         self._lock = threading.Lock()
         self._callbacks = (
             _SendChar(self._on_char),
@@ -103,7 +112,26 @@ class Ngspice:
     def get(cls) -> "Ngspice":
         if cls._instance is None:
             cls._instance = cls()
+        elif cls._instance.exited:
+            cls._instance = cls.fresh_copy()
         return cls._instance
+
+    @classmethod
+    def fresh_copy(cls) -> "Ngspice":
+        """A simulator from a private copy of the library file.
+
+        ngspice 45 loads nothing more once it has asked to exit, not even after ngSpice_Reset and a second
+        ngSpice_Init, and dlopen of the same path returns the broken library again, so the copy gets its
+        own name and with it its own globals.
+        """
+        source = os.environ.get("ELVT_LIBNGSPICE") or cls._find()
+        folder = tempfile.mkdtemp(prefix="elvt-ngspice-")
+        copy = Path(folder) / Path(source).name
+        try:
+            shutil.copyfile(source, copy)
+            return cls(str(copy))
+        finally:
+            shutil.rmtree(folder, ignore_errors=True)
 
     @staticmethod
     def _find() -> str:
@@ -123,6 +151,7 @@ class Ngspice:
             self.output.append(line)
             if line.startswith("stderr "):
                 body = line[len("stderr "):]
+                self.stderr.append(body.strip())
                 if ERROR_PATTERNS.search(body) and not BENIGN_PATTERNS.search(body):
                     self.errors.append(body.strip())
         return 0
@@ -150,7 +179,39 @@ class Ngspice:
         with self._lock:
             errors, self.errors = self.errors, []
             self.output.clear()
+            self.stderr.clear()
         return errors
+
+    def exit_report(self) -> list[str]:
+        """ngspice's own lines since the last step, for a simulator that asked to exit, warnings last."""
+        with self._lock:
+            lines = []
+            for line in self.stderr:
+                if EXIT_NOISE.search(line):
+                    continue
+                # ngspice names the netlist line on a line of its own before the fault
+                if lines and lines[-1].lower().endswith((":", "from line")):
+                    lines[-1] = f"{lines[-1]} {line}"
+                elif line not in lines:
+                    lines.append(line)
+            self.errors.clear()
+            self.output.clear()
+            self.stderr.clear()
+        # one line a fault, with every netlist line that has it
+        numbered: dict[str, list[str]] = {}
+        for line in lines:
+            match = NETLIST_LINE.match(line)
+            if match:
+                numbered.setdefault(match.group(2), []).append(match.group(1))
+        report = [f"netlist lines {', '.join(numbers)}: {fault}" for fault, numbers in numbered.items()]
+        missing = [match.group(1) for match in map(MISSING_MODEL.match, lines) if match]
+        if missing:
+            report.append("no model " + ", ".join(f"{model} ({missing.count(model)} devices)"
+                                                  for model in dict.fromkeys(missing)))
+        report += sorted((line for line in dict.fromkeys(lines)
+                          if not NETLIST_LINE.match(line) and not MISSING_MODEL.match(line)),
+                         key=lambda line: line.lower().startswith("warning"))
+        return report[:EXIT_REPORT_LINES] or ["ngspice gave no reason"]
 
     def load(self, lines: list[str]) -> None:
         array = (ctypes.c_char_p * (len(lines) + 1))()
@@ -274,8 +335,13 @@ class Session:
             lines.append(".end")
         self.engine.load(lines)
         self.loads += 1
+        if self.engine.exited:
+            # the next load takes a fresh copy of the simulator, so the worker goes on
+            self.loaded = False
+            return ["ngspice could not load the circuit and exited"] + self.engine.exit_report()
         errors = self.engine.take_errors()
         self.loaded = not errors
+        self.engine.owner = self if self.loaded else None
         return errors
 
     def run(self, params: dict, analysis: str, vectors: list[str]) -> Point:
@@ -295,6 +361,11 @@ class Session:
         return point
 
     def simulate(self, params: dict, analysis: str, vectors: list[str]) -> Point:
+        # the simulator holds one circuit, which another session or a fresh copy of the library may have replaced
+        current = Ngspice.get()
+        if current is not self.engine or current.owner is not self:
+            self.engine = current
+            self.loaded = False
         if not self.loaded:
             errors = self._load()
             if errors:
@@ -328,6 +399,7 @@ class Session:
     def _fail(self, params: dict, errors: list[str]) -> Point:
         # after a failed parse ngspice holds no deck, so the next point loads it again
         self.loaded = False
-        self.engine.command("destroy all")
-        self.engine.take_errors()
+        if not self.engine.exited:
+            self.engine.command("destroy all")
+            self.engine.take_errors()
         return Point(dict(params), failed=True, message="; ".join(errors))

@@ -5,6 +5,8 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
+from elvt import liberty
+
 
 class KitError(Exception):
     pass
@@ -139,7 +141,12 @@ def open_text(path: Path):
 
 
 def full_name(library: Library, cell: str) -> str:
-    return cell if cell.startswith(library.prefix) else library.prefix + cell
+    if cell.startswith(library.prefix):
+        return cell
+    for other, entry in KITS.items():
+        if cell.startswith(entry["name"] + "__"):
+            raise KitError(f"{cell} is a cell of kit {other}, not of {library.kit}; give --kit {other}")
+    return library.prefix + cell
 
 
 # cell lists
@@ -173,7 +180,10 @@ def read_cell_list(path: str | Path, library: Library) -> list[str]:
         name = line.strip()
         if not name:
             raise KitError(f"{where}: blank line")
-        short = name.removeprefix(library.prefix)
+        try:
+            short = full_name(library, name).removeprefix(library.prefix)
+        except KitError as error:
+            raise KitError(f"{where}: {error}") from None
         if not CELL_NAME.fullmatch(short):
             raise KitError(f"{where}: not a cell name of the form NAME_DRIVE")
         cell = library.prefix + short
@@ -226,52 +236,7 @@ def area(library: Library, cell: str) -> float:
 
 # liberty reading
 
-LIBERTY_STATEMENT = re.compile(
-    r"""
-    (?P<space>(?:\s|\\\n|/\*.*?\*/)+)
-  | (?P<group>(?P<group_name>\w+)\s*\((?P<group_arguments>(?:"[^"]*"|[^()"])*)\)\s*\{)
-  | (?P<complex>(?P<complex_name>\w+)\s*\((?P<complex_arguments>(?:"[^"]*"|[^()"])*)\)\s*;?)
-  | (?P<simple>(?P<simple_name>\w+)\s*:\s*(?P<simple_value>"[^"]*"|[^;{}"\n]*?)\s*(?:;|(?=\n)))
-  | (?P<end>\})
-    """,
-    re.DOTALL | re.VERBOSE,
-)
-
 CELL_GROUP = re.compile(r"^\s*cell\s*\(")
-
-
-def liberty_statements(text: str, origin: Path, first_line: int = 1):
-    position = 0
-    line = first_line
-    while position < len(text):
-        match = LIBERTY_STATEMENT.match(text, position)
-        if match is None:
-            snippet = text[position:].split("\n", 1)[0].strip()
-            raise KitError(f"{origin}:{line}: Liberty text does not parse: {snippet}")
-        position = match.end()
-        kind = match.lastgroup
-        if kind in ("group", "complex"):
-            arguments = [unquote(value) for value in split_arguments(match.group(kind + "_arguments"))]
-            yield kind, match.group(kind + "_name"), arguments, line
-        elif kind == "simple":
-            yield kind, match.group("simple_name"), unquote(match.group("simple_value")), line
-        elif kind == "end":
-            yield kind, None, None, line
-        line += text.count("\n", match.start(kind), position)
-
-
-def split_arguments(text: str) -> list[str]:
-    text = text.replace("\\\n", " ").strip()
-    if not text:
-        return []
-    return [value.strip() for value in re.findall(r'"[^"]*"|[^,]+', text)]
-
-
-def unquote(value: str) -> str:
-    value = value.strip()
-    if len(value) >= 2 and value[0] == value[-1] == '"':
-        return value[1:-1]
-    return value
 
 
 def read_liberty_cell(library: Library, cell: str) -> tuple[str, int]:
@@ -299,16 +264,12 @@ def read_liberty_cell(library: Library, cell: str) -> tuple[str, int]:
 
 def liberty_functions(library: Library, cell: str) -> dict[str, str]:
     text, first_line = read_liberty_cell(library, cell)
-    functions = {}
-    groups = []
-    for kind, name, value, _ in liberty_statements(text, library.liberty, first_line):
-        if kind == "group":
-            groups.append((name, value))
-        elif kind == "end":
-            groups.pop()
-        elif kind == "simple" and name == "function" and len(groups) == 2 and groups[1][0] == "pin":
-            functions[groups[1][1][0]] = value
-    return functions
+    try:
+        group = liberty.parse(text, library.liberty, first_line)
+    except liberty.LibertyError as error:
+        raise KitError(str(error)) from None
+    return {pin.arguments[0]: pin.attributes["function"] for pin in group.children("pin")
+            if pin.arguments and "function" in pin.attributes}
 
 
 # liberty header
@@ -406,50 +367,38 @@ HEADER_NUMBERS = (
 
 def read_header(path: str | Path) -> Header:
     path = Path(path)
-    text = []
-    with open_text(path) as lines:
-        for line in lines:
+    lines = []
+    with open_text(path) as file:
+        for line in file:
             if CELL_GROUP.match(line):
                 break
-            text.append(line)
-
-    library = None
-    attributes = {}
-    voltage_map = {}
-    capacitive_load_unit = None
-    conditions = {}
-    groups = []
-    for kind, name, value, line in liberty_statements("".join(text), path):
-        depth = len(groups)
-        if kind == "group":
-            if depth == 0:
-                if name != "library" or len(value) != 1:
-                    raise KitError(f"{path}:{line}: expected a library group, found {name}")
-                library = value[0]
-            elif depth == 1 and name == "operating_conditions" and len(value) == 1:
-                conditions[value[0]] = {}
-            groups.append((name, value))
-        elif kind == "end":
-            if not groups:
-                raise KitError(f"{path}:{line}: unmatched closing brace")
-            groups.pop()
-        elif depth == 0:
-            raise KitError(f"{path}:{line}: {name} outside the library group")
-        elif depth == 1 and kind == "simple":
-            attributes[name] = value
-        elif depth == 1 and name == "voltage_map":
-            if len(value) != 2:
-                raise KitError(f"{path}:{line}: voltage_map needs a name and a voltage")
-            voltage_map[value[0]] = header_number(f"voltage_map {value[0]}", value[1], path)
-        elif depth == 1 and name == "capacitive_load_unit":
-            if len(value) != 2:
-                raise KitError(f"{path}:{line}: capacitive_load_unit needs a count and a unit")
-            capacitive_load_unit = (header_number(name, value[0], path), value[1])
-        elif depth == 2 and kind == "simple" and groups[1][0] == "operating_conditions":
-            conditions.get(groups[1][1][0], {})[name] = value
-
-    if library is None:
+            lines.append(line)
+    head = "".join(lines)
+    if not head.strip():
         raise KitError(f"{path}: no library group before the first cell")
+    try:
+        group = liberty.parse(head, path, complete=False)
+    except liberty.LibertyError as error:
+        raise KitError(str(error)) from None
+    if group.name != "library" or len(group.arguments) != 1:
+        raise KitError(f"{path}:{group.line}: expected a library group, found {group.name}")
+
+    voltage_map = {}
+    for arguments, line in zip(group.complex_attributes.get("voltage_map", []), group.lines.get("voltage_map", [])):
+        if len(arguments) != 2:
+            raise KitError(f"{path}:{line}: voltage_map needs a name and a voltage")
+        voltage_map[arguments[0]] = header_number(f"voltage_map {arguments[0]}", arguments[1], path)
+    capacitive_load_unit = None
+    for arguments, line in zip(group.complex_attributes.get("capacitive_load_unit", []),
+                               group.lines.get("capacitive_load_unit", [])):
+        if capacitive_load_unit is not None:
+            raise KitError(f"{path}:{line}: capacitive_load_unit is given twice")
+        if len(arguments) != 2:
+            raise KitError(f"{path}:{line}: capacitive_load_unit needs a count and a unit")
+        capacitive_load_unit = (header_number("capacitive_load_unit", arguments[0], path), arguments[1])
+    attributes = group.attributes
+    conditions = {child.arguments[0]: child.attributes for child in group.children("operating_conditions")
+                  if len(child.arguments) == 1}
 
     def required(key: str) -> str:
         if key not in attributes:
@@ -480,7 +429,7 @@ def read_header(path: str | Path) -> Header:
         condition[key] = header_number(f"operating_conditions {operating} {key}", conditions[operating][key], path)
 
     return Header(
-        library=library,
+        library=group.arguments[0],
         time_unit=required("time_unit"),
         voltage_unit=required("voltage_unit"),
         current_unit=required("current_unit"),

@@ -9,15 +9,16 @@ from elvt.engine import Cache, EngineError, Session
 class StateLeakage:
     state: dict
     when: str
-    power: dict  # watts drawn from each supply pin
-
-    def drawing(self) -> dict:
-        """The supply pins that draw power in this state, one leakage_power group each."""
-        return {pin: value for pin, value in self.power.items() if value > 0}
+    power: dict  # watts delivered by each supply pin, negative where the pin sinks current
 
     @property
     def total(self) -> float:
-        return sum(self.drawing().values())
+        return net_power(self.power)
+
+
+def net_power(power: dict) -> float:
+    """The power that a cell draws: the signed sum over its supply pins, so that a sinking pin lowers it."""
+    return sum(power.values())
 
 
 def state_deck(cell, setting: decks.Setting) -> str:
@@ -54,7 +55,7 @@ def direct(cell, setting: decks.Setting, folder: Path, cache: Cache | None = Non
 
 
 def cell_leakage(results: list[StateLeakage]) -> float:
-    """The mean over equally likely input states of the power drawn from all supply pins."""
+    """The mean over equally likely input states of the net power of the supply pins."""
     if not results:
         raise ValueError("no states")
     return sum(result.total for result in results) / len(results)

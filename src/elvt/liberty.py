@@ -48,17 +48,19 @@ def table(name: str, kind: str, arc, values, indent: str) -> list[str]:
 def write_cell(model: CellModel, header) -> str:
     scale = header.leakage_power_watts
     lines = [f'cell ("{model.name}") {{', f"    area : {number(model.area)};"]
+    quiet = [state.when for state in model.leakage if state.total <= 0]
+    if quiet:
+        raise ValueError(f"{model.name}: the supplies deliver no net power in state {quiet[0]}")
     mean = sum(state.total for state in model.leakage) / len(model.leakage)
     lines.append(f"    cell_leakage_power : {number(mean / scale)};")
     # one group a state on VPWR, holding the n-well's share too: the library's tap cells tie VPB to VPWR,
     # and OpenSTA 3.1 leaves out a group whose related_pg_pin is an nwell pin (tests/test_sta.py)
     for state in model.leakage:
-        if state.total > 0:
-            lines += ["    leakage_power () {",
-                      f'        when : "{state.when}";',
-                      '        related_pg_pin : "VPWR";',
-                      f"        value : {number(state.total / scale)};",
-                      "    }"]
+        lines += ["    leakage_power () {",
+                  f'        when : "{state.when}";',
+                  '        related_pg_pin : "VPWR";',
+                  f"        value : {number(state.total / scale)};",
+                  "    }"]
     for pin, kind, bias in PG_PINS:
         lines += [f'    pg_pin ("{pin}") {{', f'        voltage_name : "{pin}";', f"        pg_type : {kind};"]
         if bias:
@@ -163,38 +165,110 @@ class LibertyError(Exception):
     pass
 
 
-def group_body(text: str, start: int, origin: str) -> tuple[str, int]:
-    """The text inside the braces that open at or after start, and the index past the closing brace."""
-    opening = text.index("{", start)
-    depth = 0
-    for position in range(opening, len(text)):
-        if text[position] == "{":
-            depth += 1
-        elif text[position] == "}":
-            depth -= 1
-            if depth == 0:
-                return text[opening + 1:position], position + 1
-    raise LibertyError(f"{origin}: unbalanced braces in the group at offset {start}")
+STATEMENT = re.compile(
+    r"""
+    (?P<space>(?:\s|\\\n|/\*.*?\*/)+)
+  | (?P<group>(?P<group_name>\w+)\s*\((?P<group_arguments>(?:"[^"]*"|[^()"])*)\)\s*\{)
+  | (?P<complex>(?P<complex_name>\w+)\s*\((?P<complex_arguments>(?:"[^"]*"|[^()"])*)\)\s*;?)
+  | (?P<simple>(?P<simple_name>\w+)\s*:\s*(?P<simple_value>"[^"]*"|[^;{}"\n]*?)\s*(?:;|(?=\n)))
+  | (?P<end>\})
+    """,
+    re.DOTALL | re.VERBOSE,
+)
 
 
-def groups(text: str, kind: str, origin: str) -> list[tuple[str, str]]:
-    """Every top-level group of a kind in text, as (its argument, its body)."""
-    found = []
-    pattern = re.compile(r"\b" + re.escape(kind) + r'\s*\(\s*"?([^")]*)"?\s*\)\s*\{')
+def statements(text: str, origin, first_line: int = 1):
     position = 0
-    while True:
-        match = pattern.search(text, position)
-        if not match:
-            return found
-        body, position = group_body(text, match.start(), origin)
-        found.append((match.group(1), body))
+    line = first_line
+    while position < len(text):
+        match = STATEMENT.match(text, position)
+        if match is None:
+            snippet = text[position:].split("\n", 1)[0].strip()
+            raise LibertyError(f"{origin}:{line}: Liberty text does not parse: {snippet}")
+        position = match.end()
+        kind = match.lastgroup
+        if kind in ("group", "complex"):
+            arguments = [unquote(value) for value in split_arguments(match.group(kind + "_arguments"))]
+            yield kind, match.group(kind + "_name"), arguments, line
+        elif kind == "simple":
+            yield kind, match.group("simple_name"), unquote(match.group("simple_value")), line
+        elif kind == "end":
+            yield kind, None, None, line
+        line += text.count("\n", match.start(kind), position)
 
 
-def attribute(body: str, key: str, origin: str) -> str | None:
-    values = re.findall(r"\b" + re.escape(key) + r'\s*:\s*("[^"]*"|[^;]*);', body)
-    if len(values) > 1:
-        raise LibertyError(f"{origin}: {key} is given {len(values)} times")
-    return values[0].strip().strip('"') if values else None
+def split_arguments(text: str) -> list[str]:
+    text = text.replace("\\\n", " ").strip()
+    if not text:
+        return []
+    return [value.strip() for value in re.findall(r'"[^"]*"|[^,]+', text)]
+
+
+def unquote(value: str) -> str:
+    value = value.strip()
+    if len(value) >= 2 and value[0] == value[-1] == '"':
+        return value[1:-1]
+    return value
+
+
+@dataclass
+class Group:
+    name: str
+    arguments: list
+    line: int
+    attributes: dict = field(default_factory=dict)  # name -> value
+    complex_attributes: dict = field(default_factory=dict)  # name -> [arguments, ...]
+    groups: list = field(default_factory=list)
+    lines: dict = field(default_factory=dict)  # attribute name -> [line of each statement, ...]
+
+    def children(self, name: str) -> list:
+        return [group for group in self.groups if group.name == name]
+
+    def title(self) -> str:
+        return f"{self.name} ({', '.join(self.arguments)})"
+
+
+def parse(text: str, origin, first_line: int = 1, complete: bool = True) -> Group:
+    """The one top-level group of text, with everything inside it.
+
+    With complete False the text may stop inside its groups, as the head of a file cut before its
+    first cell does; groups still open at the end close there.
+    """
+    top = None
+    chain = []
+    for kind, name, value, line in statements(text, origin, first_line):
+        if kind == "end":
+            if not chain:
+                raise LibertyError(f"{origin}:{line}: a closing brace with no group open")
+            chain.pop()
+            continue
+        if not chain and kind != "group":
+            raise LibertyError(f"{origin}:{line}: {name} outside any group")
+        if kind == "group":
+            group = Group(name, value, line)
+            if chain:
+                chain[-1].groups.append(group)
+            elif top is None:
+                top = group
+            else:
+                raise LibertyError(f"{origin}:{line}: group {group.title()} after the end of {top.title()}")
+            chain.append(group)
+            continue
+        owner = chain[-1]
+        repeated = name in owner.lines if kind == "simple" else name in owner.attributes
+        if repeated:
+            raise LibertyError(f"{origin}:{line}: {name} is given twice in {owner.title()}, "
+                               f"first on line {owner.lines[name][0]}")
+        if kind == "simple":
+            owner.attributes[name] = value
+        else:
+            owner.complex_attributes.setdefault(name, []).append(value)
+        owner.lines.setdefault(name, []).append(line)
+    if top is None:
+        raise LibertyError(f"{origin}:{first_line}: no Liberty group")
+    if chain and complete:
+        raise LibertyError(f"{origin}:{chain[-1].line}: {chain[-1].title()} has no closing brace")
+    return top
 
 
 @dataclass
@@ -211,33 +285,36 @@ def read_cell_leakage(path: Path, cell: str) -> CellLeakage:
         text = Path(path).read_text()
     except OSError as error:
         raise LibertyError(f"{origin}: {error.strerror}") from None
-    unit = attribute(text[:text.find("cell (") if "cell (" in text else len(text)], "leakage_power_unit", origin)
+    library = parse(text, origin)
+    unit = library.attributes.get("leakage_power_unit")
     match = re.fullmatch(r"(\d+\.?\d*|\.\d+)?\s*([munpf]?)W", unit or "")
     if not match:
         raise LibertyError(f"{origin}: leakage_power_unit {unit!r} does not parse")
     scale = float(match.group(1) or 1) * {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}[match.group(2)]
-    cells = [body for name, body in groups(text, "cell", origin) if name == cell]
+    cells = [group for group in library.children("cell") if group.arguments == [cell]]
     if len(cells) != 1:
         raise LibertyError(f"{origin}: cell {cell} is there {len(cells)} times")
     body = cells[0]
-    inputs = [name for name, pin in groups(body, "pin", origin)
-              if attribute(pin, "direction", f"{origin}: {cell}/{name}") == "input"]
+    inputs = [pin.arguments[0] for pin in body.children("pin")
+              if pin.arguments and pin.attributes.get("direction") == "input"]
     found = []
-    for _, group in groups(body, "leakage_power", origin):
-        when = attribute(group, "when", f"{origin}: {cell}")
-        pin = attribute(group, "related_pg_pin", f"{origin}: {cell}")
-        value = attribute(group, "value", f"{origin}: {cell}")
+    for group in body.children("leakage_power"):
+        when = group.attributes.get("when")
+        pin = group.attributes.get("related_pg_pin")
+        value = group.attributes.get("value")
         if when is None or pin is None or value is None:
-            lacking = ", ".join(key for key, found in (("when", when), ("related_pg_pin", pin), ("value", value))
-                                if found is None)
-            raise LibertyError(f"{origin}: {cell} state {when or '(no when)'}: a leakage_power group lacks {lacking}")
+            lacking = ", ".join(key for key, given in (("when", when), ("related_pg_pin", pin), ("value", value))
+                                if given is None)
+            raise LibertyError(f"{origin}:{group.line}: {cell} state {when or '(no when)'}: "
+                               f"a leakage_power group lacks {lacking}")
         try:
             found.append((when, pin, float(value) * scale))
         except ValueError:
-            raise LibertyError(f"{origin}: {cell} state {when} pin {pin}: value {value!r} does not parse") from None
-    total = attribute(body, "cell_leakage_power", f"{origin}: {cell}")
+            raise LibertyError(f"{origin}:{group.lines['value'][0]}: {cell} state {when} pin {pin}: "
+                               f"value {value!r} does not parse") from None
+    total = body.attributes.get("cell_leakage_power")
     try:
         cell_leakage = float(total) * scale
     except (TypeError, ValueError):
-        raise LibertyError(f"{origin}: {cell}: cell_leakage_power {total!r} does not parse") from None
+        raise LibertyError(f"{origin}:{body.line}: {cell}: cell_leakage_power {total!r} does not parse") from None
     return CellLeakage(cell, inputs, found, cell_leakage)

@@ -1,9 +1,18 @@
 import multiprocessing
 import os
 from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
+from elvt.engine import EngineError
+from elvt.kit import KitError
+
 _worker_folder: Path | None = None
+
+
+@dataclass(frozen=True)
+class Failed:
+    message: str
 
 
 def _start(folders) -> None:
@@ -13,20 +22,30 @@ def _start(folders) -> None:
     os.environ["OMP_NUM_THREADS"] = "1"
 
 
+def _guarded(function, job, folder, keep_going: bool):
+    if not keep_going:
+        return function(job, folder)
+    try:
+        return function(job, folder)
+    except (EngineError, KitError, ValueError) as error:
+        return Failed(str(error))
+
+
 def _call(task):
-    function, argument = task
-    return function(argument, _worker_folder)
+    function, argument, keep_going = task
+    return _guarded(function, argument, _worker_folder, keep_going)
 
 
 def default_jobs() -> int:
     return len(os.sched_getaffinity(0))
 
 
-def run(function, jobs_list: list, build: Path, jobs: int | None = None) -> list:
+def run(function, jobs_list: list, build: Path, jobs: int | None = None, keep_going: bool = False) -> list:
     """Runs function(job, run_folder) for each job, one worker process a core and one run folder a worker.
 
     Jobs go out in list order and results come back in that order, so they do not depend on the
-    number of workers. A worker's exception stops the run with its message.
+    number of workers. A worker's exception stops the run with its message, or with keep_going comes
+    back as a Failed result in the job's place while the other jobs go on.
     """
     build = Path(build).resolve()
     jobs = jobs or default_jobs()
@@ -34,7 +53,7 @@ def run(function, jobs_list: list, build: Path, jobs: int | None = None) -> list
     if jobs == 1:
         folder = build / "run" / "0"
         folder.mkdir(parents=True, exist_ok=True)
-        return [function(job, folder) for job in jobs_list]
+        return [_guarded(function, job, folder, keep_going) for job in jobs_list]
     context = multiprocessing.get_context("spawn")
     manager = context.Manager()
     folders = manager.Queue()
@@ -42,6 +61,6 @@ def run(function, jobs_list: list, build: Path, jobs: int | None = None) -> list
         folders.put(str(build / "run" / str(index)))
     with ProcessPoolExecutor(max_workers=jobs, mp_context=context, initializer=_start,
                              initargs=(folders,)) as executor:
-        results = list(executor.map(_call, [(function, job) for job in jobs_list]))
+        results = list(executor.map(_call, [(function, job, keep_going) for job in jobs_list]))
     manager.shutdown()
     return results

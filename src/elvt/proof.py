@@ -3,8 +3,9 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from elvt import decks, leakage, liberty, pool, states
+from elvt import decks, leakage, liberty, netlist, pool, states
 from elvt.engine import EngineError, Session
+from elvt.kit import KitError
 
 # the specification's bound on each state
 STATE_PCT = 5.0
@@ -21,7 +22,7 @@ class ProofError(Exception):
 class Comparison:
     when: str
     written: float  # watts, summed over the state's leakage_power groups
-    direct: float  # watts, summed over the supply pins that draw power in the fresh run
+    direct: float  # watts, the signed sum over the supply pins in the fresh run
     pins: str
 
     @property
@@ -38,30 +39,23 @@ class Comparison:
         return 100 * self.error / abs(self.direct)
 
 
-@dataclass(frozen=True)
-class Subcircuit:
-    name: str
-    ports: list
-
-
-def read_subcircuit(path: Path, cell: str) -> Subcircuit:
+def subcircuit_ports(path: Path, cell: str) -> list[str]:
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise ProofError(f"{path}: {error.strerror}") from None
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return Subcircuit(cell, words[2:])
-    raise ProofError(f"{path}: no .subckt {cell}")
+        entries = netlist.index(Path(path))
+    except KitError as error:
+        raise ProofError(str(error)) from None
+    if cell not in entries:
+        raise ProofError(f"{path}: no .subckt {cell}")
+    return list(entries[cell].ports)
 
 
 def compare(written: list, direct: dict) -> list[Comparison]:
-    """Each state's written leakage against the fresh run, as totals over the supply pins.
+    """Each state's written leakage against the fresh run, as net totals over the supply pins.
 
-    written holds (when, related_pg_pin, watts); direct maps each when string to watts by supply pin.
-    A state with no group counts as written 0; a group for a state the cell lacks, a pin that is not
-    a supply, or a second group for one state and pin is an error.
+    written holds (when, related_pg_pin, watts); direct maps each when string to the signed power of each
+    supply pin. A state with no group counts as written 0; a group for a state the cell lacks, a pin that
+    is not a supply, a second group for one state and pin, or a fresh state whose supplies deliver no net
+    power is an error.
     """
     totals = {when: 0.0 for when in direct}
     seen = set()
@@ -76,11 +70,11 @@ def compare(written: list, direct: dict) -> list[Comparison]:
         totals[when] += value
     comparisons = []
     for when, powers in direct.items():
-        drawing = {pin: value for pin, value in powers.items() if value > 0}
-        if not drawing:
-            raise ProofError(f"state {when}: no supply draws power in the fresh run")
-        pins = " ".join(f"{pin} {value * 1e12:.6f}" for pin, value in sorted(drawing.items()))
-        comparisons.append(Comparison(when, totals[when], sum(drawing.values()), pins))
+        net = leakage.net_power(powers)
+        if net <= 0:
+            raise ProofError(f"state {when}: the supplies deliver no net power in the fresh run")
+        pins = " ".join(f"{pin} {value * 1e12:.6f}" for pin, value in sorted(powers.items()) if value)
+        comparisons.append(Comparison(when, totals[when], net, pins))
     return comparisons
 
 
@@ -133,12 +127,12 @@ def states_command(arguments) -> int:
         written = liberty.read_cell_leakage(Path(arguments.liberty), arguments.cell)
     except liberty.LibertyError as error:
         raise ProofError(str(error)) from None
-    circuit = read_subcircuit(Path(arguments.netlist), arguments.cell)
-    unknown = [pin for pin in written.inputs if pin not in circuit.ports]
+    ports = subcircuit_ports(Path(arguments.netlist), arguments.cell)
+    unknown = [pin for pin in written.inputs if pin not in ports]
     if unknown:
         raise ProofError(f"{arguments.cell}: Liberty inputs {unknown} are not ports of the netlist")
-    inputs = [port for port in circuit.ports if port in written.inputs]
-    cell = _Ports(arguments.cell, circuit.ports, inputs)
+    inputs = [port for port in ports if port in written.inputs]
+    cell = _Ports(arguments.cell, ports, inputs)
     jobs = [(cell.name, cell.ports, cell.inputs, state, str(Path(arguments.header).resolve()),
              str(Path(arguments.netlist).resolve()), temp, vdd) for state in states.input_states(cell)]
     folder = Path(os.environ.get("SIGNOFF_DIR", Path(arguments.build) / "proof" / arguments.cell))

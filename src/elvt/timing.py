@@ -61,6 +61,7 @@ class ArcTables:
     rise_capacitance: float = 0.0
     fall_capacitance: float = 0.0
     between_share: dict = field(default_factory=dict)  # worst lookup error as a share of the bound
+    points: int = 0
 
 
 def crossing(time: np.ndarray, wave: np.ndarray, level: float, rising: bool, after: float = 0.0) -> float:
@@ -294,4 +295,4 @@ def characterise(runner: ArcRunner, pin: str, side: dict, when: str, sense: str,
                           f"after {REFINE_ROUNDS} refinements")
     capacitance_point = simulate(slews[len(slews) // 2], loads[0])
     return ArcTables(pin, runner.output, sense, when, slews, loads, tables,
-                     capacitance_point["rise_capacitance"], capacitance_point["fall_capacitance"], worst)
+                     capacitance_point["rise_capacitance"], capacitance_point["fall_capacitance"], worst, len(points))

@@ -1,0 +1,179 @@
+Device sweep
+============
+
+Design
+------
+
+``elvt sweep`` measures the drain current of one device flavour against its gate voltage, as the data for the fit of
+threshold, DIBL, body effect and swing, which is not built yet. A sweep point is one DC sweep of the gate at one
+geometry, one drain voltage and one body bias. All the points of a geometry run in one session on one loaded deck
+(see the engine page), and the geometries are shared out among the worker processes. Voltages and currents are taken
+in the sense of the device, so that a pfet reads like an nfet. Vsb is the reverse body bias, and a forward bias is
+stored as a negative Vsb.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Axis
+     - Values
+   * - geometry
+     - W = 1 um at the flavour's minimum length, which is 0.15 um for all four flavours, and with ``--l-sweep``
+       each longer length of 0.16, 0.17, 0.18, 0.19, 0.20, 0.21, 0.22, 0.23, 0.25, 0.35, 0.50 and 1.0 um. The
+       (W, L) of the flavour's transistors in the cells of ``--cells`` follow.
+   * - Vsb, reverse
+     - the values of ``--vsb``, with 0.05 and 0.15 V added
+   * - Vsb, forward
+     - -0.15 V, -0.30 V and so on, down to the last step of 0.15 V within ``--vbs-fwd``
+   * - Vds
+     - 0.05, 0.1, 0.9 and 1.8 V
+   * - Vgs
+     - -0.3 to 1.8 V in 0.01 V steps, 211 values
+
+Each point stores five currents, each over the gate axis.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Current
+     - Value
+   * - ``source``
+     - the current of the source's voltage source
+   * - ``ibs``
+     - the source-bulk junction current of the BSIM4 instance
+   * - ``ibd``
+     - the drain-bulk junction current of the BSIM4 instance
+   * - ``channel``
+     - ``source`` less ``ibs``
+   * - ``drain_bulk``
+     - ``igidl`` plus ``isub`` less ``ibd``, the current from drain to bulk
+
+Under forward body bias the source-bulk junction carries most of the source current ("Design review of the elvt
+plan", finding 7), so a threshold or a swing read from the source current would describe the junction. The sweep
+stores the channel current for them. The currents go to ``build/sweep/<device>.npz`` as arrays over geometry, Vsb,
+Vds and Vgs, with a JSON index beside it that lists each geometry and, for a geometry that failed, the point and
+ngspice's message. A failed point stops its geometry, and only whole geometries are stored.
+
+The sweep deck
+--------------
+
+``decks/idvg.sp`` holds the device as one instance with a voltage source on each terminal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Setting
+     - Value
+   * - models
+     - the includes of the kit's ``tt`` section of ``libs.tech/combined/sky130.lib.spice``
+   * - device
+     - the flavour's subcircuit with ``w``, ``l``, ``ad``, ``as``, ``pd`` and ``ps`` as parameters
+   * - ``ad``, ``as``, ``pd``, ``ps``
+     - 0, since the hd SPICE netlists give none
+   * - ``vgate``
+     - swept by ``dc vgate`` over the gate axis times the sense
+   * - ``vdrain``
+     - the sense times Vds
+   * - ``vsource``
+     - 0 V
+   * - ``vbulk``
+     - minus the sense times Vsb
+   * - ``.temp``
+     - 25 C
+   * - ``.option gmin``
+     - 1e-15 S
+   * - saved vectors
+     - ``i(vsource)`` and the instance's ``ibs``, ``ibd``, ``igidl`` and ``isub``
+
+The sense is 1 for an nfet and -1 for a pfet.
+
+Limits on the body bias
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - Bias
+     - Limit
+     - Reason
+   * - reverse, ``--vsb``
+     - the flavour's supply, 1.8 V for the four 01v8 flavours
+     - a 1.8 V device is not biased past its supply
+   * - forward, ``--vbs-fwd``
+     - 0.55 V
+     - the largest bias on a 0.05 V grid at which ibs at Vgs = 0 stays under the threshold current 100 nA W/L in
+       every flavour
+
+A bias at its limit is accepted. A bias past it stops the command with one line that names the option, the value
+and the limit, before any simulation and before anything is written. The supply of each flavour is a property of
+the flavour in ``device.py``.
+
+The threshold current is the constant-current criterion of the threshold voltage. A junction current below it leaves
+the source current near the threshold mostly channel current. The table gives ibs at Vgs = 0 in nA, the largest over
+the four drain voltages, with its share of the criterion in brackets, and the ratio of ibs to the channel current at
+0.55 V over the four drain voltages. At W = 1 um and L = 0.15 um the criterion is 667 nA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 14 14 14 24
+
+   * - Flavour
+     - 0.45 V
+     - 0.50 V
+     - 0.55 V
+     - 0.60 V
+     - ibs / channel at 0.55 V
+   * - nfet_01v8
+     - 7.66 (0.011)
+     - 34.5 (0.052)
+     - 155 (0.23)
+     - 699 (1.05)
+     - 2.4e3 to 1.9e4
+   * - nfet_01v8_lvt
+     - 7.66 (0.011)
+     - 34.5 (0.052)
+     - 155 (0.23)
+     - 699 (1.05)
+     - 6.2e2 to 4.9e3
+   * - pfet_01v8
+     - 3.80 (0.0057)
+     - 15.9 (0.024)
+     - 66.1 (0.099)
+     - 275 (0.41)
+     - 4.0 to 88
+   * - pfet_01v8_hvt
+     - 11.4 (0.017)
+     - 53.9 (0.081)
+     - 253 (0.38)
+     - 1183 (1.77)
+     - 1.4e5 to 1.1e6
+
+At 0.60 V ibs passes the criterion in three of the four flavours, so the limit is 0.55 V, and the default
+``--vbs-fwd`` of 0.45 V lies inside it. The last column shows that at Vgs = 0 the junction current outweighs the
+channel current even at the limit.
+
+The figures come from one run of ``python benchmarks/forward_bias.py BUILD`` on 2026-12-22, which calls the sweep's
+own ``device.run_geometries`` and writes its runs under ``BUILD/benchmarks/forward_bias/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Setting
+     - Value
+   * - devices
+     - the four flavours at W = 1 um and L = 0.15 um, on the sweep deck with ngspice 45
+   * - forward bias
+     - 0 to 0.9 V in 0.05 V steps, given as Vsb of 0 to -0.9 V
+   * - Vds
+     - the sweep's four drain voltages
+   * - read at
+     - Vgs = 0
+   * - workers
+     - 2
+
+The runs give ``ad``, ``as``, ``pd`` and ``ps`` of 0, as the sweep does, so the forward limit must be measured again
+when the sweep takes the cells' junction sizes.

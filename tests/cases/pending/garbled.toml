@@ -1,0 +1,3 @@
+kind = "models"
+[[bench]
+name = "states"

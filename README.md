@@ -6,10 +6,10 @@ Voltage Variation on High-Performance Circuits" (DIBL and body effect in section
 in section 4.1.2, the stack effect in section 4.2.1), and it writes the per-state leakage and NLDM timing of
 sky130_fd_sc_hd cells as Liberty that OpenSTA and Yosys read.
 
-This release builds sky130_fd_sc_hd inv_1 and nand3_1 at tt_025C_1v80 end to end, with the leakage taken from
+This release builds sky130_fd_sc_hd inv_1, nand2_1, buf_1 and nand3_1 at tt_025C_1v80 end to end, with the leakage taken from
 direct transistor runs. The device sweep and fit, the stack factor, variation, the leakage from the fitted model,
 the hdll cells, the release list, the hd and hdll twins and the comparison with the kit's tables are not built
-yet. Each of them stands on `signoff/pending`, which `make pending` prints.
+yet. Each of them stands on `signoff/pending`, which `make pending` checks and prints.
 
 ## The two commands
 
@@ -31,8 +31,9 @@ library and repeats the OpenSTA and Yosys checks, without the sign-off.
 CI runs `bash .ci/run`. It installs make and patch with apt-get when either is missing, stops with a message for
 each required tool that is not on the machine, runs `make ci`, and then runs `signoff run signoff/hd.toml` in full.
 It prints the sign-off's output and last line and `signoff/pending`, and it fails when any step fails or when that
-last line is not `SIGNOFF PASS`. The Makefile sets make's job count to the number of cores and builds one cell a
-target.
+last line is not `SIGNOFF PASS`. The Makefile sets make's job count to the number of cores, builds one cell a
+target and passes on each line of output as it comes, so that the progress lines of cells built side by side stay
+whole.
 
 | target | what it does |
 |---|---|
@@ -40,12 +41,12 @@ target.
 | `make setup` | `.venv` with elvt and its Python dependencies |
 | `make lib` | one Liberty a cell under `build/cells/`, then the merged library under `build/lib/` |
 | `make sta` | OpenSTA reads the merged library (`sta/read_libs.tcl`) and must print no warning or error |
-| `make yosys` | Yosys maps `tests/cases/design.v` (`yosys/map.ys`), and OpenSTA times the mapped netlist (`sta/time_design.tcl`) with no warning, error, unconstrained path or missing path |
+| `make yosys` | Yosys maps `tests/cases/design.v` onto the library with ABC (`abc -liberty` in `yosys/map.ys`), and fails naming nand2_1 or buf_1 when the library lacks it, since ABC's mapper needs both; OpenSTA times the mapped netlist (`sta/time_design.tcl`) with no warning, error, unconstrained path or missing path |
 | `make signoff` | `signoff run signoff/hd.toml` |
 | `make ci` | the test command: `test`, `lib`, `sta`, `yosys` and `pending`, without the sign-off |
 | `make test` | `python3 -m pytest -q tests` |
 | `make sample` | copies the merged library to `liberty/` |
-| `make pending` | prints `signoff/pending` |
+| `make pending` | `elvt pending`: checks `signoff/pending` against the accuracy gates, then prints it |
 | `make clean` | removes `build/` |
 
 ## Tools that elvt needs and does not install
@@ -74,12 +75,13 @@ to every command.
 
 | command | options | what it does |
 |---|---|---|
-| `elvt leak` | `--cell NAME` or `--cells FILE` (one of the two), `--kit` (default `sky130hd`), `--jobs N` (default: the core count) | checks every listed cell against the kit, then writes the per-state leakage and NLDM tables of each as `build/cells/<library>/<corner>/<cell>.lib` |
+| `elvt leak` | `--cell NAME` or `--cells FILE` (one of the two), `--kit` (default `sky130hd`), `--jobs N` (default: the core count) | checks every listed cell against the kit, then writes the per-state leakage and NLDM tables of each as `build/cells/<library>/<corner>/<cell>.lib`, printing a line to stderr as each cell's states and each arc finish. A cell that fails is named with ngspice's message and gets no Liberty, the other cells go on, and the command exits 1 |
 | `elvt merge` | `--kit` (default `sky130hd`), `--cells FILE` (default: every cell file of the corner), `--output PATH` (default `build/lib/<library>__<corner>.lib`) | puts the kit's header (units, thresholds, operating condition) and the cell files into one library |
-| `elvt sweep` | `--device D` (required), `--l-sweep`, `--vsb LIST` (default `0,0.6`), `--vbs-fwd V` (default 0.45), `--cells FILE` (default `tests/cases/first_cells.txt`), `--kit`, `--jobs N` | Id(Vgs) of one device flavour from -0.3 to 1.8 V at Vds 0.05, 0.1, 0.9 and 1.8 V, over lengths, reverse and forward body biases, with the channel current, ibs, ibd and the drain-to-bulk current, as `build/sweep/<device>.npz` with a JSON index |
+| `elvt sweep` | `--device D` (required), `--l-sweep`, `--vsb LIST` (default `0,0.6`), `--vbs-fwd V` (default 0.45), `--cells FILE` (default `tests/cases/first_cells.txt`), `--kit`, `--jobs N` | Id(Vgs) of one device flavour from -0.3 to 1.8 V at Vds 0.05, 0.1, 0.9 and 1.8 V, over lengths, reverse and forward body biases, with the channel current, ibs, ibd and the drain-to-bulk current, as `build/sweep/<device>.npz` with a JSON index. A reverse bias above the flavour's supply (1.8 V) or a forward bias past 0.55 V is refused before any run |
+| `elvt pending` | `--list PATH` (default `signoff/pending`), `--config PATH`, repeated (default: `signoff/*.toml`) | fails naming each row of the list that stands on an accuracy gate, that is a `elvt:proof:NAME` row where a configuration runs `elvt proof NAME`, a `NAME:spec:ROW` row on a row that such a bench feeds, or `elvt:kit` once `elvt kit` exists; otherwise prints the list |
 | `elvt proof states` | `--cell NAME` and `--liberty PATH` (both required), `--header` (default `$SIGNOFF_HEADER`), `--netlist` (default `$SIGNOFF_NETLIST`), `--jobs N` | compares each state's written leakage with a fresh transistor run and prints the figures that `signoff/hd.toml` bounds, reading the supply and temperature from `$SIGNOFF_VDD` and `$SIGNOFF_TEMP` |
 
-A cell name may be given with or without its library prefix (`inv_1` or `sky130_fd_sc_hd__inv_1`). A cell list
+A cell name may be given with or without its library prefix (`inv_1` or `sky130_fd_sc_hd__inv_1`), and a name with the other library's prefix stops the command naming the kit that holds it. A cell list
 holds one cell a line, and a blank, repeated, malformed or unknown line stops the command before any simulation.
 `elvt proof` refuses every kind of proof other than `states` until it is built.
 
@@ -98,10 +100,11 @@ Everything that elvt writes goes under `build/`, which is never committed.
 | `build/sta/`, `build/yosys/` | the OpenSTA and Yosys logs and the mapped netlist `build/yosys/design.v` |
 | `build/signoff/hd/`, `build/signoff-hd.txt` | signoff's own report and the sign-off output kept by `.ci/run` |
 | `build/benchmarks/solver_noise/` | the runs of `benchmarks/solver_noise.py` |
+| `build/benchmarks/forward_bias/` | the runs of `benchmarks/forward_bias.py` |
 
 The merged library of the first cells is committed as a sample, `liberty/sky130_fd_sc_hd__tt_025C_1v80.lib`, written
 by `make sample`. Its `[[rebuilt]]` row in `signoff/hd.toml` compares it with the library built afresh, so that a
 change which moves a committed value shows in the sign-off until the sample is written again.
 
-The design of the engine, the leakage and the timing, and the project's own review table, are in the reference
-pages under `doc/`.
+The design of the engine, the leakage, the timing and the device sweep with its limits on the body bias, and the
+project's own review table, are in the reference pages under `doc/`.
