@@ -10,8 +10,7 @@ BUILD := build
 CORNER := tt_025C_1v80
 HD := sky130_fd_sc_hd
 HD_CELLS := tests/cases/first_cells.txt
-HD_NAMES := $(shell cat $(HD_CELLS))
-HD_CELL_FILES := $(foreach cell,$(HD_NAMES),$(BUILD)/cells/$(HD)/$(CORNER)/$(cell).lib)
+HD_CELL_STAMP := $(BUILD)/cells/$(HD)/$(CORNER)/cells.done
 HD_LIB := $(BUILD)/lib/$(HD)__$(CORNER).lib
 SOURCES := $(wildcard src/elvt/*.py src/elvt/decks/*.sp src/elvt/decks/*.py)
 
@@ -32,11 +31,12 @@ $(SETUP): pyproject.toml
 
 lib: $(HD_LIB)
 
-# one cell a target and one worker a target, so that make's own -j fans the cells out
-$(BUILD)/cells/$(HD)/$(CORNER)/%.lib: $(SOURCES) | $(SETUP)
-	$(ELVT) --build $(BUILD) leak --kit sky130hd --cell $* --jobs 1
+# elvt shares the states and arcs of every cell among its own workers, one a core, so make runs it once
+$(HD_CELL_STAMP): $(SOURCES) $(HD_CELLS) | $(SETUP)
+	$(ELVT) --build $(BUILD) leak --kit sky130hd --cells $(HD_CELLS) --jobs $(JOBS)
+	touch $@
 
-$(HD_LIB): $(HD_CELL_FILES) $(HD_CELLS) | $(SETUP)
+$(HD_LIB): $(HD_CELL_STAMP) | $(SETUP)
 	$(ELVT) --build $(BUILD) merge --kit sky130hd --cells $(HD_CELLS) --output $@
 
 test: $(SETUP)

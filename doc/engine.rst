@@ -192,10 +192,30 @@ Workers
    * - one job or ``--jobs 1``
      - the job runs in the calling process, in ``build/run/0/``
 
-A job of ``elvt leak`` is one cell, so all the points of a cell stay in one process on one loaded circuit for its
-states and another for its arcs. The Makefile sets make's own job count to the number of cores and starts each cell
-as its own target with ``--jobs 1``, so that the total number of simulators never exceeds the core count.
+``elvt leak`` hands out one job for the states of each cell and one for each of its sensitisations, an arc under one
+side state, so that the arcs of a slow cell run side by side rather than in series on one worker.
 
-Each cell works in a folder of its own below the worker's, ``build/run/<k>/<cell>/``, because cell targets that
-make runs at the same time are each a worker numbered 0. The run folders are absolute paths, since a session changes
-directory into its folder before each point.
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Property
+     - Behaviour
+   * - job
+     - a cell's states, or one arc of it under one side state, each in its own loaded circuit
+   * - order
+     - slowest first by a cost fixed from the netlist, the transistor count times the drive for an arc, and far less
+       for the states, so that the order never depends on timings or on the number of workers
+   * - run folder
+     - ``build/run/<k>/<cell>/states/`` or ``build/run/<k>/<cell>/arc_<n>/``
+   * - progress
+     - a line to stderr as each job ends, with the arc, its points, its grid and its stalled runs
+   * - results
+     - a cell's Liberty is written once all its jobs have run, from the results in the cell's own order. A cell with
+       a failed job gets no Liberty, its failures are printed, the other cells are written and the command exits 1
+
+The Makefile runs ``elvt leak`` once over the cell list with ``--jobs`` at the core count, so that one scheduler owns
+the cores, and make only merges the cell files. ``tests/test_flow.py`` builds nand2_1 on one and on three workers,
+from a small grid and a cache of each run's own, and finds the two Liberty files equal to the byte.
+
+The run folders are absolute paths, since a session changes directory into its folder before each point.

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from elvt import device, flow, kit, liberty, pending, pool, proof, timing
+from elvt import device, flow, kit, liberty, pending, proof, timing
 from elvt.engine import EngineError
 
 DEFAULT_KIT = "sky130hd"
@@ -21,20 +21,17 @@ def command_leak(arguments) -> int:
     else:
         cells = kit.read_cell_list(arguments.cells, library)
     flow.check_cells(library, cells)
-    build = Path(arguments.build)
-    jobs = [(library, name, str(build.resolve()), arguments.pdk_root) for name in cells]
     failed = 0
-    for name, result in zip(cells, pool.run(flow.characterise_cell, jobs, build, arguments.jobs, keep_going=True)):
-        if isinstance(result, pool.Failed):
-            message = result.message if result.message.startswith(name) else f"{name}: {result.message}"
-            print(f"elvt: {message}; no Liberty written", file=sys.stderr)
+    for result in flow.characterise(library, cells, Path(arguments.build), arguments.pdk_root, arguments.jobs):
+        if result.failures:
+            for failure in result.failures:
+                print(f"elvt: {failure}; no Liberty written for {result.name}", file=sys.stderr)
             failed += 1
             continue
-        name, target, state_count, arc_count, worst, stalls = result
-        between = ", ".join(f"{key} {value:.2f}" for key, value in worst.items())
-        print(f"{name}: {state_count} states, {arc_count} arcs, {stalls} stalled transient runs run again, "
-              f"worst lookup error between points as a share of {timing.BETWEEN_PCT}% or {timing.BETWEEN_PS} ps: "
-              f"{between} -> {target}")
+        between = ", ".join(f"{key} {value:.2f}" for key, value in result.worst.items())
+        print(f"{result.name}: {result.states} states, {result.arcs} arcs, {result.stalls} stalled transient runs "
+              f"run again, worst lookup error between points as a share of {timing.BETWEEN_PCT}% or "
+              f"{timing.BETWEEN_PS} ps: {between} -> {result.target}")
     return 1 if failed else 0
 
 

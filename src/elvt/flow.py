@@ -1,9 +1,47 @@
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
-from elvt import decks, kit, leakage, liberty, netlist, states, timing
+from elvt import decks, kit, leakage, liberty, netlist, pool, states, timing
 from elvt.engine import Cache
+
+
+@dataclass(frozen=True)
+class Job:
+    """One loaded circuit's work: the states of a cell, or one arc of it under one side state."""
+
+    library: kit.Library
+    cell: str
+    number: int  # 0 for the states, else the sensitisation's place among the cell's arcs
+    count: int  # the cell's sensitisations
+    pin: str = ""
+    side: tuple = ()  # (pin, level) pairs
+    when: str = ""
+    sense: str = ""
+    cost: float = 0.0
+
+    @property
+    def name(self) -> str:
+        return f"{self.cell} states" if self.number == 0 else f"{self.cell} arc {self.number} of {self.count}"
+
+
+@dataclass(frozen=True)
+class Work:
+    build: str
+    pdk_root: str | None
+    grid: timing.Grid
+
+
+@dataclass
+class CellResult:
+    name: str
+    target: Path | None = None
+    states: int = 0
+    arcs: int = 0
+    worst: dict | None = None
+    stalls: int = 0
+    failures: list | None = None
 
 
 def corner_name(header) -> str:
@@ -18,7 +56,9 @@ def netlist_file(build: Path, library: kit.Library, cell) -> Path:
     path = build / "netlists" / library.name / f"{cell.name}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     if not path.exists() or path.read_text() != cell.text:
-        path.write_text(cell.text)
+        partial = path.with_name(f"{path.name}.{id(cell)}.partial")
+        partial.write_text(cell.text)
+        partial.replace(path)
     return path.resolve()
 
 
@@ -39,40 +79,65 @@ def check_cells(library: kit.Library, names: list[str]) -> None:
         kit.area(library, name)
 
 
+def cell_jobs(library: kit.Library, name: str) -> list[Job]:
+    cell = netlist.read_cell(library, name)
+    size = len(cell.transistors)
+    sensitised = [(arc, side) for arc in states.arcs(cell) for side in arc.side_states]
+    jobs = [Job(library, name, 0, len(sensitised), cost=size * 2 ** len(cell.inputs) / 1000)]
+    for number, (arc, side) in enumerate(sensitised, 1):
+        when = states.when(side) if len(arc.side_states) > 1 else ""
+        jobs.append(Job(library, name, number, len(sensitised), arc.pin, side, when, arc.sense,
+                        size * drive(name)))
+    return jobs
+
+
+def order(jobs: list[Job]) -> list[Job]:
+    # slowest first by a cost fixed from the netlist, so that the order never depends on timings or workers
+    return sorted(jobs, key=lambda job: -job.cost)
+
+
 def progress(text: str) -> None:
-    # one whole line a write, so that make's line-synchronised output keeps the lines of parallel cells apart
+    # one whole line a write, so that the lines of parallel workers stay whole
     sys.stderr.write(text + "\n")
     sys.stderr.flush()
 
 
-def characterise_cell(job, folder: Path):
-    """One cell in one worker: direct leakage of every state, then every arc in one loaded circuit."""
-    library, cell_name, build, pdk_root = job
-    build = Path(build)
-    header = kit.read_header(library.liberty)
-    models, section = kit.models(pdk_root)
-    cell = netlist.read_cell(library, cell_name)
-    setting = decks.kit_setting(models, section, netlist_file(build, library, cell), header.temperature,
-                                header.voltage)
-    cache = Cache(build / "cache")
-    # a folder of the cell's own, since make runs several one-worker targets side by side
-    folder = Path(folder) / cell.name
-    states_power = leakage.direct(cell, setting, folder / "state", cache)
-    progress(f"{cell.name}: {len(states_power)} states")
+def setting(job: Job, work: Work):
+    header = kit.read_header(job.library.liberty)
+    models, section = kit.models(work.pdk_root)
+    cell = netlist.read_cell(job.library, job.cell)
+    path = netlist_file(Path(work.build), job.library, cell)
+    return cell, header, decks.kit_setting(models, section, path, header.temperature, header.voltage)
+
+
+def run_job(task, folder: Path):
+    """One job in its own loaded circuit and its own run folder."""
+    job, work = task
+    cell, header, kit_setting = setting(job, work)
+    cache = Cache(Path(work.build) / "cache")
+    folder = Path(folder) / cell.name / ("states" if job.number == 0 else f"arc_{job.number}")
+    if job.number == 0:
+        found = leakage.direct(cell, kit_setting, folder, cache)
+        progress(f"{job.name}: {len(found)} states")
+        return found
     (output,) = cell.outputs
-    runner = timing.ArcRunner(cell, output, setting, header, folder / "arc", cache)
-    sensitised = [(arc, dict(side)) for arc in states.arcs(cell) for side in arc.side_states]
-    arcs = []
+    runner = timing.ArcRunner(cell, output, kit_setting, header, folder, cache)
+    tables = timing.characterise(runner, job.pin, dict(job.side), job.when, job.sense, drive(cell.name), work.grid)
+    progress(f"{job.name}, {job.pin} to {output}{' when ' + job.when if job.when else ''}: {tables.points} points, "
+             f"grid {len(tables.slews)} x {len(tables.loads)}, {runner.stalls} stalled runs run again")
+    return tables, runner.stalls
+
+
+def write_cell(library: kit.Library, name: str, results: list, build: Path) -> CellResult:
+    header = kit.read_header(library.liberty)
+    cell = netlist.read_cell(library, name)
+    states_power = results[0]
+    arcs = [tables for tables, _ in results[1:]]
     capacitance = {}
-    for number, (arc, side) in enumerate(sensitised, 1):
-        when = states.when(side) if len(arc.side_states) > 1 else ""
-        tables = timing.characterise(runner, arc.pin, side, when, arc.sense, drive(cell.name))
-        arcs.append(tables)
-        rise, fall = capacitance.get(arc.pin, (0.0, 0.0))
-        capacitance[arc.pin] = (max(rise, tables.rise_capacitance), max(fall, tables.fall_capacitance))
-        progress(f"{cell.name}: arc {number} of {len(sensitised)}, {arc.pin} to {output}"
-                 f"{' when ' + when if when else ''}, {tables.points} points, "
-                 f"grid {len(tables.slews)} x {len(tables.loads)}")
+    for tables in arcs:
+        rise, fall = capacitance.get(tables.pin, (0.0, 0.0))
+        capacitance[tables.pin] = (max(rise, tables.rise_capacitance), max(fall, tables.fall_capacitance))
+    (output,) = cell.outputs
     model = liberty.CellModel(cell.name, kit.area(library, cell.name), cell.inputs, output,
                               netlist.function(cell), states_power, arcs, capacitance)
     text = liberty.write_cell(model, header)
@@ -81,5 +146,25 @@ def characterise_cell(job, folder: Path):
     partial = target.with_suffix(".partial")
     partial.write_text(text)
     partial.replace(target)
-    worst = {name: max(arc.between_share.get(name, 0.0) for arc in arcs) for name in timing.TABLES}
-    return cell.name, target, len(states_power), len(arcs), worst, runner.stalls
+    worst = {key: max(tables.between_share.get(key, 0.0) for tables in arcs) for key in timing.TABLES}
+    return CellResult(name, target, len(states_power), len(arcs), worst, sum(stalls for _, stalls in results[1:]))
+
+
+def characterise(library: kit.Library, names: list[str], build: Path, pdk_root: str | None,
+                 workers: int | None = None, grid: timing.Grid = timing.Grid()) -> list[CellResult]:
+    """Every cell's states and arcs as jobs shared among the workers, then one Liberty a cell whose jobs all ran."""
+    build = Path(build).resolve()
+    jobs = [job for name in names for job in cell_jobs(library, name)]
+    work = Work(str(build), pdk_root, grid)
+    ordered = order(jobs)
+    done = dict(zip(ordered, pool.run(run_job, [(job, work) for job in ordered], build, workers, keep_going=True)))
+    results = []
+    for name in names:
+        own = [job for job in jobs if job.cell == name]
+        failures = [done[job].message if done[job].message.startswith(name) else f"{job.name}: {done[job].message}"
+                    for job in own if isinstance(done[job], pool.Failed)]
+        if failures:
+            results.append(CellResult(name, failures=failures))
+        else:
+            results.append(write_cell(library, name, [done[job] for job in own], build))
+    return results

@@ -253,9 +253,18 @@ def misses(slews, loads, tables, point, simulated, time_unit, worst) -> bool:
     return missed
 
 
-def characterise(runner: ArcRunner, pin: str, side: dict, when: str, sense: str, drive: float) -> ArcTables:
-    slews = list(SLEWS_NS)
-    loads = [load * drive for load in LOADS_PF_DRIVE_1]
+@dataclass(frozen=True)
+class Grid:
+    """The index points that an arc starts from, before refinement adds any."""
+
+    slews: tuple = SLEWS_NS  # library time unit
+    loads: tuple = LOADS_PF_DRIVE_1  # library capacitance unit, times the cell's drive
+
+
+def characterise(runner: ArcRunner, pin: str, side: dict, when: str, sense: str, drive: float,
+                 grid: Grid = Grid()) -> ArcTables:
+    slews = list(grid.slews)
+    loads = [load * drive for load in grid.loads]
     points: dict = {}
 
     def simulate(slew, load):

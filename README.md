@@ -31,15 +31,15 @@ library and repeats the OpenSTA and Yosys checks, without the sign-off.
 CI runs `bash .ci/run`. It installs make and patch with apt-get when either is missing, stops with a message for
 each required tool that is not on the machine, runs `make ci`, and then runs `signoff run signoff/hd.toml` in full.
 It prints the sign-off's output and last line and `signoff/pending`, and it fails when any step fails or when that
-last line is not `SIGNOFF PASS`. The Makefile sets make's job count to the number of cores, builds one cell a
-target and passes on each line of output as it comes, so that the progress lines of cells built side by side stay
-whole.
+last line is not `SIGNOFF PASS`. The Makefile runs `elvt leak` once over the cell list with as many workers as there
+are cores, and elvt shares the states and arcs of all the cells among them. make's own job count is the core count
+too, and it passes on each line of output as it comes.
 
 | target | what it does |
 |---|---|
 | `make` (`all`) | `setup`, `lib`, `sta`, `yosys` and `signoff` |
 | `make setup` | `.venv` with elvt and its Python dependencies |
-| `make lib` | one Liberty a cell under `build/cells/`, then the merged library under `build/lib/` |
+| `make lib` | `elvt leak` over the cell list, one Liberty a cell under `build/cells/`, then the merged library under `build/lib/` |
 | `make sta` | OpenSTA reads the merged library (`sta/read_libs.tcl`) and must print no warning or error |
 | `make yosys` | Yosys maps `tests/cases/design.v` onto the library with ABC (`abc -liberty` in `yosys/map.ys`), and fails naming nand2_1 or buf_1 when the library lacks it, since ABC's mapper needs both; OpenSTA times the mapped netlist (`sta/time_design.tcl`) with no warning, error, unconstrained path or missing path |
 | `make signoff` | `signoff run signoff/hd.toml` |
@@ -75,7 +75,7 @@ to every command.
 
 | command | options | what it does |
 |---|---|---|
-| `elvt leak` | `--cell NAME` or `--cells FILE` (one of the two), `--kit` (default `sky130hd`), `--jobs N` (default: the core count) | checks every listed cell against the kit, then writes the per-state leakage and NLDM tables of each as `build/cells/<library>/<corner>/<cell>.lib`, printing a line to stderr as each cell's states and each arc finish. A cell that fails is named with ngspice's message and gets no Liberty, the other cells go on, and the command exits 1 |
+| `elvt leak` | `--cell NAME` or `--cells FILE` (one of the two), `--kit` (default `sky130hd`), `--jobs N` (default: the core count) | checks every listed cell against the kit, then writes the per-state leakage and NLDM tables of each as `build/cells/<library>/<corner>/<cell>.lib`, as jobs of a cell's states or of one arc under one side state, shared among the workers slowest first, printing a line to stderr as each job ends. A cell that fails is named with ngspice's message and gets no Liberty, the other cells go on, and the command exits 1 |
 | `elvt merge` | `--kit` (default `sky130hd`), `--cells FILE` (default: every cell file of the corner), `--output PATH` (default `build/lib/<library>__<corner>.lib`) | puts the kit's header (units, thresholds, operating condition) and the cell files into one library |
 | `elvt sweep` | `--device D` (required), `--l-sweep`, `--vsb LIST` (default `0,0.6`), `--vbs-fwd V` (default 0.45), `--cells FILE` (default `tests/cases/first_cells.txt`), `--kit`, `--jobs N` | Id(Vgs) of one device flavour from -0.3 to 1.8 V at Vds 0.05, 0.1, 0.9 and 1.8 V, over lengths, reverse and forward body biases, with the channel current, ibs, ibd and the drain-to-bulk current, as `build/sweep/<device>.npz` with a JSON index. A reverse bias above the flavour's supply (1.8 V) or a forward bias past 0.55 V is refused before any run |
 | `elvt pending` | `--list PATH` (default `signoff/pending`), `--config PATH`, repeated (default: `signoff/*.toml`) | fails naming each row of the list that stands on an accuracy gate, that is a `elvt:proof:NAME` row where a configuration runs `elvt proof NAME`, a `NAME:spec:ROW` row on a row that such a bench feeds, or `elvt:kit` once `elvt kit` exists; otherwise prints the list |
