@@ -3,7 +3,8 @@ Design review
 
 The design review of "elvt: architecture" worked concrete cases in ngspice on the combined tt models before any code existed and
 found eleven failures. A second review (issue 10) added four more cases, building the first cells brought six of
-elvt's own, and trying the landed slice as a new user would (issue 13) brought seven more. The table gives each case
+elvt's own, trying the landed slice as a new user would (issue 13) brought nine more, and the work on transient
+steps (issue 14) three more. The table gives each case
 once, with its severity, the fix or the reason why there is none yet, and the test or run that covers it, or the
 issue that will. Sweep and fit come with issue 3, the hdll netlists with issue 15, the stack with issue 16,
 variation with issue 17, the method's leakage and the ``when_swap`` fault with issue 6, the release list and its
@@ -139,9 +140,11 @@ benchmark with issue 7, and the comparison with the kit with issue 18. Every ite
    * - 17
      - ngspice 45 stalls on some transient points at a breakpoint with a step of 1e-23 s.
      - medium
-     - Fixed. The holds are lengthened and the point run again, within a counted number of tries, and a failed run
-       never gives a value.
-     - The nand3_1 build of ``make lib``.
+     - Fixed at its cause. Equal steps through a long hold drift in time until the stop time or a corner lies a few
+       hundred units in the last place ahead, which ngspice can neither reach nor drop. The step control bounds tmax
+       by the hold over 50, and 8,281 points that stalled on 128 runs before stalled on none. The retry on a longer
+       hold stays as a net and its count is printed.
+     - The timing page, the ``make lib`` of ``.ci/run`` and ``benchmarks/points.py``.
    * - 18
      - ABC's cell mapper refuses a library of fewer than three cell classes, and the first library has two.
      - low
@@ -228,3 +231,26 @@ benchmark with issue 7, and the comparison with the kit with issue 18. Every ite
      - Fixed. The flow lives in ``flow.py``, one structured reader in ``liberty.py`` serves the kit's header, its
        functions and the proof's leakage, and the proof takes a subcircuit's ports from ``netlist.py``.
      - ``tests/test_liberty.py``, ``tests/test_kit.py`` and ``tests/test_proof.py``.
+   * - 31
+     - Every transient step was bounded by a twentieth of the ramp, at most 5 ps, over the whole window, so a point
+       at 1.2 pF took about 10^4 steps, and a cell's arcs ran in series on one worker. hd nor4_2 took 861 s.
+     - high
+     - Fixed. Under the step control ``EDGES`` ngspice takes long steps in the holds, and ``elvt leak`` hands out a
+       job for each arc under each side state, slowest first. nor4_2 on 8 workers took 241 s with jobs by arc
+       alone and 29.5 s with both.
+     - ``benchmarks/points.py`` (5.65 times the points a second), ``tests/test_timing.py`` and
+       ``tests/test_flow.py``.
+   * - 32
+     - With long steps allowed, ngspice's default charge tolerance of 1e-14 C let one step cross a whole output edge
+       of a small load, and the trapezoidal rule put energies up to 1,050 fJ off at 0.5 to 1.2 pF.
+     - high
+     - Fixed. The arc deck sets ``chgtol=1e-17`` and Gear's method, and every delay and slew lies within a quarter
+       of the bound between points of the fine-step run.
+     - ``tests/test_timing.py``, inv_1 at the grid's corners against ``FINE``.
+   * - 33
+     - The control of the first cells was itself up to 0.30 of the bound between points away from a converged
+       fine-step run, at the smallest loads, where a 5 ps step meets a 10 to 35 ps output edge.
+     - low
+     - Fixed by case 32, which lies within 0.19 of it. ``FINE`` has converged, since halving its step moved nothing
+       by more than 0.06.
+     - ``benchmarks/points.py``.

@@ -5,8 +5,9 @@ Design
 ------
 
 elvt writes NLDM tables of delay, output transition and internal energy for every arc of a cell, indexed by input
-slew and output load. All the points of a cell run on one loaded arc deck, in one session, with the slew, the load
-and the side inputs as parameters (see the engine page). Each point ramps one input up and back down, so one
+slew and output load. All the points of one arc under one side state run on one loaded arc deck, in one session,
+with the slew, the load and the side inputs as parameters, and the arcs of a cell run as jobs of their own on the
+workers (see the engine page). Each point ramps one input up and back down, so one
 transient run gives both output edges of the arc. The tables start on a fixed grid, and elvt adds index points
 until a bilinear lookup between grid points agrees with a simulation there within its bound.
 
@@ -25,8 +26,8 @@ The arc deck
 
 ``decks/arc.sp`` holds the cell as one instance with VPWR and VPB at the supply voltage and VGND and VNB at 0, a
 piecewise-linear source on every input and a capacitor from the output to ground. It takes the
-same model includes, netlist and ``.temp`` as the state deck of the leakage page, and it sets no gmin, so ngspice's
-default applies.
+same model includes, netlist and ``.temp`` as the state deck of the leakage page, and the options of its step
+control. It sets no gmin, so ngspice's default applies.
 
 .. list-table::
    :header-rows: 1
@@ -81,14 +82,85 @@ each found by linear interpolation between samples and searched from the start o
 transition is the time between the output's lower and upper slew thresholds, divided by the derate. The first edge
 is read from ``start`` and the second from the middle of the run.
 
-The time step of the transient is a twentieth of the longer ramp, at most 5 ps, and the run stops 20 steps after the
-second hold, rounded to four significant digits. The transient command gives no tmax, so ngspice takes the time
-step as its largest step.
+Step control
+------------
+
+A point's transient runs under the step control ``timing.EDGES``. ngspice takes short steps at the edges and long
+ones in the holds, where the circuit rests, and the circuit moves from point to point by ``alter`` on the input
+sources and the load, without the ``reset`` that ``alterparam`` needs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Setting
+     - Value
+   * - options
+     - ``.option method=gear reltol=1e-4 trtol=1 chgtol=1e-17`` in the arc deck
+   * - time step
+     - a twentieth of the longer ramp, at most 5 ps
+   * - largest step (tmax)
+     - the hold over 50
+   * - hold
+     - the larger of 1 ns and three times the longer ramp plus 40 kOhm times the load
+   * - stop
+     - 20 steps after the second hold, rounded to four significant digits
+   * - move between points
+     - ``alter cload`` and ``alter @v<pin>[pwl]`` on every input, with the corners that the deck's parameters give
+
+ngspice's default charge tolerance of 1e-14 C outweighs the charge of a small load, so with long steps allowed its
+truncation-error test let one step cross a whole output edge. At 1e-17 C the edges keep short steps. Gear's method
+keeps the energies within 1 fJ where the trapezoidal rule, with the same tolerances, put them up to 36 fJ off. A
+``reset`` costs about 5 ms and 2.6 ms a transistor, more than the transient of a small cell under this control, while
+the moves by ``alter`` cost about 0.1 ms. The cache key of a point holds the commands of its move, so a change in how
+they are written changes the key. A hold costs about 50 steps however long it is, so holds are twice as long as under
+the earlier control, and a point seldom has to run again to settle.
+
+``timing.FIXED`` is the control of the first cells. It bounded every step by the same time step over the whole
+window, left tmax to ngspice, moved by ``alterparam`` and ``reset``, and held for 20 kOhm times the load.
+``timing.FINE`` is the reference that both are measured against, a fiftieth of the ramp at most 2 ps with
+``reltol=1e-4``. A run at half that step and ``reltol=1e-5`` moved no delay or slew by more than 0.06 of the bound
+between points, so ``FINE`` has converged.
+
+``benchmarks/points.py`` runs the 10 by 10 starting grid of inv_1's arc and nand3_1's three arcs under ``FIXED`` and
+``EDGES``, each arc in a worker of its own with no cache, and nine points of each arc under all three controls. The
+nine are the corners, the centres of the edges and the centre of the grid, which give the smallest and the largest
+load at the smallest, the middle and the largest slew. It prints ``name = number`` lines. One run on 2026-12-22 on 8
+cores gave these figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - ``FIXED``
+     - ``EDGES``
+   * - points a second per core
+     - 8.97
+     - 50.7
+   * - transient runs for 400 points
+     - 472
+     - 400
+   * - stalled runs
+     - 0
+     - 0
+   * - largest change of a delay against ``FINE``, as a share of the bound between points
+     - 0.063
+     - 0.103
+   * - largest change of a slew against ``FINE``, as a share of the bound between points
+     - 0.297
+     - 0.190
+
+``EDGES`` runs 5.65 times the points a second of ``FIXED``, and every delay and slew lies within a quarter of the
+bound between points of the fine run (``timing.STEP_SHARE``). ``FIXED`` itself did not, at 0.297 for a slew, since its
+5 ps step with linear interpolation across a 10 to 35 ps output edge sits further from the converged answer.
+``tests/test_timing.py`` runs inv_1 at the four corners of the grid under ``EDGES`` and ``FINE`` and holds every
+change within that quarter, and tests ``timing.step_change`` just past a quarter in both regimes of the bound.
 
 Settling
 --------
 
-Each hold starts at the larger of 1 ns and three times the longer ramp plus 20 kOhm times the load. The output must
+Each hold starts at the length that the step control gives. The output must
 lie within 0.1% of the swing of a rail at the middle and at the end of the run, since the energy takes off the
 leakage read at the end of each half. When it does not, the holds are doubled and the point is run again. A point has
 at most ``SETTLE_TRIES`` (5) runs in all, and a point without a clean run in that many stops the cell with the
@@ -97,12 +169,23 @@ messages of every try. An output that does not change between the start and the 
 The ngspice 45 stall
 --------------------
 
-ngspice 45 can stall on a settled circuit at a breakpoint, where it takes a step of 1e-23 s and gives up with
-"Timestep too small ... trouble with node vc#branch". This happened on 3 of about 1,000 points of nand3_1 (the
-nand3_1 build of ``make lib``). When a run fails with "timestep too small", the holds are lengthened by 17%, which moves
-the breakpoints and leaves the measured edges as they were, and the point is run again. These runs count among the
-``SETTLE_TRIES``, and a failed run never gives a value. tmax is left to ngspice because, with an explicit tmax,
-ngspice 45 stalled the same way on a last step at the stop time on some points.
+Under ``FIXED``, ngspice 45 stalled on some points at a breakpoint with a step of about 1e-23 s and gave up with
+"Timestep too small ... trouble with node vc#branch", on 6 runs of the four first cells in one ``make lib``. In a
+settled hold every step is the largest step, and repeated additions of it round the same way. After 1,525 steps of
+5 ps the time lay 6.95e-22 s, 210 units in the last place, short of the 5 ps grid that the steps had laid from the last
+corner, and the stop time and some input corners fall on that grid. ngspice ends a run only within 100 units in the
+last place of the stop time and drops a breakpoint only within 1e-10 times tmax, so it forced a step of under
+1e-21 s, which did not converge and was cut until it fell under the smallest step allowed. Every stop time on the grid
+stalled, while one 110 units in the last place past it ran through. ``.option minbreak`` cannot help, since the
+transient of a ``tran`` command takes every option but that one.
+
+``EDGES`` removes the cause. With tmax at a fiftieth of the hold, a hold takes about 50 steps, over which the drift
+stays within tens of units in the last place. Over three lists of points of inv_1, inv_8 and nand3_1, 8,281 points in
+all (a stress list of 200 points an arc at slews of 0.49 to 1.5 ns, a 19 by 19 grid with its midpoints and a 37 by 37
+grid, run from scratch scripts on 2026-12-22), ``FIXED`` stalled on 128 runs and ``EDGES`` on none. The four first
+cells built with no stall under ``EDGES``. The retry stays as a net. A run that fails with "timestep too small" has
+its holds lengthened by 17% and runs again within ``SETTLE_TRIES``, and ``elvt leak`` prints the count of such runs
+for every arc and cell.
 
 The grid and its refinement
 ---------------------------
@@ -150,7 +233,7 @@ table, and the grid is simulated again. If the centres still miss after ``REFINE
 and no Liberty is written for it. ``elvt leak`` prints, for each table, the worst lookup error between points as a
 share of the bound.
 
-Starting from 10 by 10, ``make lib`` ended with these grids of slews by loads.
+Starting from 10 by 10, ``make lib`` under ``EDGES`` ended with these grids of slews by loads on 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -160,8 +243,14 @@ Starting from 10 by 10, ``make lib`` ended with these grids of slews by loads.
      - Grid
    * - inv_1, A to Y
      - 14 by 18
+   * - nand2_1, A to Y
+     - 13 by 17
+   * - nand2_1, B to Y
+     - 13 by 15
+   * - buf_1, A to X
+     - 11 by 12
    * - nand3_1, A to Y
-     - 12 by 17
+     - 12 by 16
    * - nand3_1, B to Y
      - 12 by 14
    * - nand3_1, C to Y
@@ -192,4 +281,4 @@ Signoff holds pin capacitance and the sum of an arc's rise and fall energy withi
 runs. ``tests/test_second_simulation.py`` holds each edge apart: a deck written without elvt's templates drives
 inv_1 at a slew of 53 ps into 6.5 fF, and the written ``rise_power``, ``fall_power``, ``rise_capacitance`` and
 ``fall_capacitance`` at that grid point must lie within 5% of it, ``fall_power`` within 0.05 fJ besides. The two
-energies have opposite signs there (4.86 fJ and -1.59 fJ in the committed sample), so an exchange of the edges fails the test.
+energies have opposite signs there (4.91 fJ and -1.64 fJ in the committed sample of 2026-12-22), so an exchange of the edges fails the test.

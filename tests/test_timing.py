@@ -201,3 +201,50 @@ def test_within(time_unit, simulated, table_value, outside):
 
 def test_within_exact_value():
     assert timing.within(1.0, 1.0, 1e-9) <= 0
+
+
+# step control
+
+def changes(value, reference):
+    point = {name: value for name in timing.TABLES}
+    return timing.step_change(point, {name: reference for name in timing.TABLES}, NS)
+
+
+@pytest.mark.parametrize("reference, past", [(0.1, 0.25 * 0.0025 * 1.001), (0.01, 0.25 * 0.001 * 1.001)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_step_change_just_past_a_quarter(reference, past, sign):
+    # 100 ps is held to 2.5%, 10 ps to the 1 ps floor; a quarter of each, in either direction
+    assert max(changes(reference + sign * past, reference).values()) > timing.STEP_SHARE
+    assert max(changes(reference + sign * past / 1.002, reference).values()) <= timing.STEP_SHARE
+
+
+def test_step_change_of_each_table_apart():
+    point = {"cell_rise": 0.1, "cell_fall": 0.1025, "rise_transition": 0.05, "fall_transition": 0.0505}
+    reference = {"cell_rise": 0.1, "cell_fall": 0.1, "rise_transition": 0.05, "fall_transition": 0.05}
+    found = timing.step_change(point, reference, NS)
+    assert found == pytest.approx({"cell_rise": 0.0, "cell_fall": 1.0, "rise_transition": 0.0,
+                                   "fall_transition": 0.4})
+
+
+def test_step_change_lacking_a_table_fails():
+    with pytest.raises(KeyError):
+        timing.step_change({"cell_rise": 0.1}, {name: 0.1 for name in timing.TABLES}, NS)
+
+
+def test_edges_against_the_fine_run_at_the_grid_corners(hd, tmp_path):
+    from elvt import decks, flow, kit, netlist
+
+    header = kit.read_header(hd.liberty)
+    cell = netlist.read_cell(hd, "inv_1")
+    models, section = kit.models()
+    setting = decks.kit_setting(models, section, flow.netlist_file(tmp_path, hd, cell), header.temperature,
+                                header.voltage)
+    runners = {steps.name: timing.ArcRunner(cell, "Y", setting, header, tmp_path / steps.name, None, steps)
+               for steps in (timing.EDGES, timing.FINE)}
+    worst = 0.0
+    for slew in (timing.SLEWS_NS[0], timing.SLEWS_NS[-1]):
+        for load in (timing.LOADS_PF_DRIVE_1[0], timing.LOADS_PF_DRIVE_1[-1]):
+            edges, fine = (runners[name].point("A", {}, slew, load) for name in ("edges", "fine"))
+            worst = max(worst, *timing.step_change(edges, fine, header.time_seconds).values())
+    assert worst <= timing.STEP_SHARE
+    assert runners["edges"].stalls == 0

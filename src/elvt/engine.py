@@ -299,8 +299,10 @@ class Cache:
 class Session:
     """One loaded circuit; points move between parameter values with alterparam and reset."""
 
-    def __init__(self, deck: str, folder: Path | str, cache: Cache | None = None):
+    def __init__(self, deck: str, folder: Path | str, cache: Cache | None = None, mover=None):
         self.deck = deck
+        # mover(params) gives the commands that take the loaded circuit to a point, in place of alterparam and reset
+        self.mover = mover
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.cache = cache or Cache(None)
@@ -321,8 +323,11 @@ class Session:
         return self._key_base
 
     def key(self, params: dict, analysis: str, vectors: list[str]) -> str:
-        point = json.dumps({"params": {k: repr(float(v)) for k, v in sorted(params.items())},
-                            "analysis": analysis, "vectors": list(vectors)}, sort_keys=True)
+        fields = {"params": {k: repr(float(v)) for k, v in sorted(params.items())}, "analysis": analysis,
+                  "vectors": list(vectors)}
+        if self.mover is not None:
+            fields["moves"] = self.mover(params)
+        point = json.dumps(fields, sort_keys=True)
         return hashlib.sha256((self.key_base() + point).encode()).hexdigest()
 
     def _load(self) -> list[str]:
@@ -371,10 +376,14 @@ class Session:
             if errors:
                 return self._fail(params, errors)
         os.chdir(self.folder)
-        for name, value in params.items():
-            self.engine.command(f"alterparam {name}={float(value)!r}")
-        if params:
-            self.engine.command("reset")
+        if self.mover is not None:
+            for command in self.mover(params):
+                self.engine.command(command)
+        else:
+            for name, value in params.items():
+                self.engine.command(f"alterparam {name}={float(value)!r}")
+            if params:
+                self.engine.command("reset")
         errors = self.engine.take_errors()
         if errors:
             return self._fail(params, errors)

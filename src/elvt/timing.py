@@ -15,10 +15,48 @@ BETWEEN_PCT = 2.5
 BETWEEN_PS = 1.0
 REFINE_ROUNDS = 3
 SETTLE_TRIES = 5
+# own bound on a step control's change against the fine-step run, a share of the bound between points
+STEP_SHARE = 0.25
 
 
 class StalledStep(EngineError):
     pass
+
+
+@dataclass(frozen=True)
+class StepControl:
+    """How ngspice steps through a transient point, and how the circuit moves between points."""
+
+    name: str
+    options: str  # the arc deck's .option line
+    step_share: float  # tstep as a share of the input ramp
+    step_limit: float  # the largest tstep, seconds
+    hold_resistance: float  # ohms; a hold lasts three ramps and this times the load, 1 ns at least
+    hold_steps: int = 0  # tmax is the hold over this many steps, or left to ngspice at 0
+    alter: bool = False  # move by alter on the sources and the load, not by alterparam and reset
+
+    def hold(self, ramp: float, load: float) -> float:
+        return max(1e-9, 3 * ramp + self.hold_resistance * load)
+
+    def analysis(self, ramp: float, settle: float, stop: float) -> str:
+        step = self.step(ramp)
+        if not self.hold_steps:
+            return f"tran {step:.4g} {stop:.4g}"
+        return f"tran {step:.4g} {stop:.4g} 0 {settle / self.hold_steps:.4g}"
+
+    def step(self, ramp: float) -> float:
+        return min(ramp * self.step_share, self.step_limit)
+
+
+# Gear's method with a charge tolerance far under the default 1e-14 C, which outweighs a small load's charge
+# and lets one step cross an edge; the hold's bound on tmax keeps equal steps through a long hold from
+# drifting in time until ngspice 45 stalls just short of the next breakpoint (doc/timing.rst). A hold costs
+# about 50 steps however long it is, so holds are long enough that a point seldom runs again to settle.
+EDGES = StepControl("edges", ".option method=gear reltol=1e-4 trtol=1 chgtol=1e-17", 1 / 20, 5e-12, 4e4, 50, True)
+# the control of the first cells, which bounds every step by the ramp over the whole window
+FIXED = StepControl("fixed", "", 1 / 20, 5e-12, 2e4)
+# the reference that both are measured against
+FINE = StepControl("fine", ".option reltol=1e-4", 1 / 50, 2e-12, 4e4)
 
 
 @dataclass(frozen=True)
@@ -114,7 +152,7 @@ def bilinear(xs, ys, table, x: float, y: float) -> float:
                  + (1 - u) * v * table[i, j + 1] + u * v * table[i + 1, j + 1])
 
 
-def arc_deck(cell, output: str, setting: decks.Setting) -> str:
+def arc_deck(cell, output: str, setting: decks.Setting, steps: StepControl = EDGES) -> str:
     parameters = "\n".join(
         f".param {decks.parameter(pin, 'level')}=0 {decks.parameter(pin, 'switch')}=0" for pin in cell.inputs
     )
@@ -126,18 +164,27 @@ def arc_deck(cell, output: str, setting: decks.Setting) -> str:
             f"v{pin.lower()} {pin} 0 pwl(0 {{{low}}} {{start}} {{{low}}} {{start+ramp_rise}} {{{high}}}"
             f" {{start+ramp_rise+settle}} {{{high}}} {{start+ramp_rise+settle+ramp_fall}} {{{low}}})"
         )
-    deck = decks.render(
-        "arc.sp", cell=cell.name, models=setting.models, temp=setting.temp, netlist=setting.netlist,
-        parameters=parameters, ports=" ".join(cell.ports), vdd=setting.vdd, inputs="\n".join(lines),
-        output=output,
+    return decks.render(
+        "arc.sp", cell=cell.name, models=setting.models, temp=setting.temp, options=steps.options,
+        netlist=setting.netlist, parameters=parameters, ports=" ".join(cell.ports), vdd=setting.vdd,
+        inputs="\n".join(lines), output=output,
     )
-    return deck.replace(".param ramp=50p", ".param ramp_rise=50p ramp_fall=50p")
+
+
+def input_corners(params: dict, pin: str, vdd: float) -> list[float]:
+    """The corners of one input's source as the arc deck writes them, as time and level pairs."""
+    low = params[decks.parameter(pin, "level")] * vdd
+    high = (params[decks.parameter(pin, "level")] + params[decks.parameter(pin, "switch")]) * vdd
+    start, rise, settle, fall = params["start"], params["ramp_rise"], params["settle"], params["ramp_fall"]
+    return [0.0, low, start, low, start + rise, high, start + rise + settle, high,
+            start + rise + settle + fall, low]
 
 
 class ArcRunner:
     """Simulates points of the arcs of one cell in one loaded circuit."""
 
-    def __init__(self, cell, output, setting: decks.Setting, header, folder: Path, cache: Cache | None = None):
+    def __init__(self, cell, output, setting: decks.Setting, header, folder: Path, cache: Cache | None = None,
+                 steps: StepControl = EDGES):
         self.cell = cell
         self.output = output
         self.setting = setting
@@ -146,22 +193,33 @@ class ArcRunner:
         self.time_unit = header.time_seconds
         self.capacitance_unit = header.capacitance_farads
         self.energy_unit = header.capacitance_farads * header.voltage_volts ** 2
-        self.session = Session(arc_deck(cell, output, setting), folder, cache)
+        self.steps = steps
+        self.session = Session(arc_deck(cell, output, setting, steps), folder, cache,
+                               self.moves if steps.alter else None)
         self.stalls = 0
+
+    def moves(self, params: dict) -> list[str]:
+        """The commands that take the loaded circuit to a point without a reset, which costs far more than the
+        transient of a small cell."""
+        commands = [f"alter cload {params['load']!r}"]
+        for pin in self.cell.inputs:
+            corners = " ".join(repr(float(value)) for value in input_corners(params, pin, self.vdd))
+            commands.append(f"alter @v{pin.lower()}[pwl] = [ {corners} ]")
+        return commands
 
     def point(self, pin: str, side: dict, slew: float, load: float) -> dict:
         """One ramp up and down on pin at slew (library time unit) into load (library capacitance unit)."""
         ramp_rise = self.thresholds.ramp(slew * self.time_unit, True)
         ramp_fall = self.thresholds.ramp(slew * self.time_unit, False)
         load_farads = load * self.capacitance_unit
-        settle = max(1e-9, 3 * max(ramp_rise, ramp_fall) + 2e4 * load_farads)
+        settle = self.steps.hold(max(ramp_rise, ramp_fall), load_farads)
         messages = []
         for _ in range(SETTLE_TRIES):
             try:
                 result = self._try(pin, side, ramp_rise, ramp_fall, load_farads, settle)
             except StalledStep as error:
-                # ngspice 45 can stall on a step of 1e-23 s at a breakpoint of a settled circuit; a longer
-                # window moves the breakpoints and leaves the measured edges as they were
+                # a net for the stall that the hold's bound on tmax removes: a longer window moves the
+                # breakpoints and leaves the measured edges as they were
                 messages.append(str(error))
                 self.stalls += 1
                 settle *= 1.17
@@ -181,12 +239,10 @@ class ArcRunner:
             params[decks.parameter(other, "level")] = float(side.get(other, 0)) if other != pin else 0.0
             params[decks.parameter(other, "switch")] = 1.0 if other == pin else 0.0
         middle = start + ramp_rise + settle
-        step = min(max(ramp_rise, ramp_fall) / 20, 5e-12)
-        # end a few steps past a round figure; tmax is left to ngspice, which takes tstep, because an
-        # explicit tmax made ngspice 45 stall on a last step of 1e-23 s at tstop on some points
-        stop = float(f"{middle + ramp_fall + settle + 20 * step:.4g}")
+        ramp = max(ramp_rise, ramp_fall)
+        stop = float(f"{middle + ramp_fall + settle + 20 * self.steps.step(ramp):.4g}")
         names = ["time", pin.lower(), self.output.lower(), f"v{pin.lower()}#branch", "vvpwr#branch", "vvpb#branch"]
-        point = self.session.run(params, f"tran {step:.4g} {stop:.4g}", names)
+        point = self.session.run(params, self.steps.analysis(ramp, settle, stop), names)
         if point.failed:
             if "timestep too small" in point.message.lower():
                 raise StalledStep(point.message)
@@ -240,6 +296,12 @@ def between_bound(simulated: float, time_unit: float) -> float:
 def within(table_value: float, simulated: float, time_unit: float) -> float:
     """How far a table value lies past the bound between points; 0 or less is inside."""
     return abs(table_value - simulated) - between_bound(simulated, time_unit)
+
+
+def step_change(point: dict, reference: dict, time_unit: float) -> dict:
+    """Each delay and slew of a point against the same point under another step control, as a share of the
+    bound between points."""
+    return {name: abs(point[name] - reference[name]) / between_bound(reference[name], time_unit) for name in TABLES}
 
 
 def misses(slews, loads, tables, point, simulated, time_unit, worst) -> bool:

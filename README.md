@@ -101,6 +101,7 @@ Everything that elvt writes goes under `build/`, which is never committed.
 | `build/signoff/hd/`, `build/signoff-hd.txt` | signoff's own report and the sign-off output kept by `.ci/run` |
 | `build/benchmarks/solver_noise/` | the runs of `benchmarks/solver_noise.py` |
 | `build/benchmarks/forward_bias/` | the runs of `benchmarks/forward_bias.py` |
+| `build/benchmarks/points/` | the runs of `benchmarks/points.py`, which times the step controls of the arc runner |
 
 The merged library of the first cells is committed as a sample, `liberty/sky130_fd_sc_hd__tt_025C_1v80.lib`, written
 by `make sample`. Its `[[rebuilt]]` row in `signoff/hd.toml` compares it with the library built afresh, so that a
