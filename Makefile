@@ -14,10 +14,10 @@ HD_CELL_STAMP := $(BUILD)/cells/$(HD)/$(CORNER)/cells.done
 HD_LIB := $(BUILD)/lib/$(HD)__$(CORNER).lib
 SOURCES := $(wildcard src/elvt/*.py src/elvt/decks/*.sp src/elvt/decks/*.py)
 
-.PHONY: all setup lib ci test sta yosys signoff pending sample clean
+.PHONY: all setup sweep fit lib ci test sta yosys signoff pending sample clean
 .DELETE_ON_ERROR:
 
-all: lib sta yosys signoff
+all: fit lib sta yosys signoff
 
 setup: $(SETUP)
 
@@ -29,10 +29,28 @@ $(SETUP): pyproject.toml
 	$(VENV)/bin/pip install -q -e '.[test]'
 	touch $@
 
+FLAVOURS := nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_hvt
+SWEEPS := $(foreach flavour,$(FLAVOURS),$(BUILD)/sweep/sky130_fd_pr__$(flavour).npz)
+FITS := $(foreach flavour,$(FLAVOURS),$(BUILD)/fit/sky130_fd_pr__$(flavour).json)
+
+sweep: $(SWEEPS)
+
+fit: $(FITS)
+
+# each sweep shares its geometries among all the cores, so one recipe runs them one after another
+$(SWEEPS) &: $(SOURCES) $(HD_CELLS) | $(SETUP)
+	for flavour in $(FLAVOURS); do \
+		$(ELVT) --build $(BUILD) sweep --device sky130_fd_pr__$$flavour --l-sweep --vsb 0,0.6 --vbs-fwd 0.45 \
+			--cells $(HD_CELLS) --jobs $(JOBS) || exit 1; done
+
+$(FITS) &: $(SWEEPS) | $(SETUP)
+	$(ELVT) --build $(BUILD) fit
+
 lib: $(HD_LIB)
 
 # elvt shares the states and arcs of every cell among its own workers, one a core, so make runs it once
-$(HD_CELL_STAMP): $(SOURCES) $(HD_CELLS) | $(SETUP)
+# after the fit, so that the sweeps and the cells do not share the cores
+$(HD_CELL_STAMP): $(SOURCES) $(HD_CELLS) | $(SETUP) $(FITS)
 	$(ELVT) --build $(BUILD) leak --kit sky130hd --cells $(HD_CELLS) --jobs $(JOBS)
 	touch $@
 
@@ -66,7 +84,7 @@ yosys: $(HD_LIB)
 	@if grep -Ei 'warning|error|unconstrained|no paths' $(BUILD)/yosys/time_design.log; then \
 		echo "OpenSTA: the mapped design does not time cleanly"; exit 1; fi
 
-signoff: $(HD_LIB)
+signoff: $(HD_LIB) $(FITS)
 	signoff run signoff/hd.toml
 
 sample: $(HD_LIB)
@@ -76,7 +94,7 @@ sample: $(HD_LIB)
 pending: | $(SETUP)
 	@$(ELVT) pending
 
-ci: test lib sta yosys pending
+ci: test fit lib sta yosys pending
 
 clean:
 	rm -rf $(BUILD)

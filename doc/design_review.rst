@@ -3,8 +3,8 @@ Design review
 
 The design review of "elvt: architecture" worked concrete cases in ngspice on the combined tt models before any code existed and
 found eleven failures. A second review (issue 10) added four more cases, building the first cells brought six of
-elvt's own, trying the landed slice as a new user would (issue 13) brought nine more, and the work on transient
-steps (issue 14) three more. The table gives each case
+elvt's own, trying the landed slice as a new user would (issue 13) brought nine more, the work on transient
+steps (issue 14) three more, and the fit (issue 3) five more. The table gives each case
 once, with its severity, the fix or the reason why there is none yet, and the test or run that covers it, or the
 issue that will. Sweep and fit come with issue 3, the hdll netlists with issue 15, the stack with issue 16,
 variation with issue 17, the method's leakage and the ``when_swap`` fault with issue 6, the release list and its
@@ -25,9 +25,11 @@ benchmark with issue 7, and the comparison with the kit with issue 18. Every ite
        on its own fit lengths, by -16% to +86% for nfet_01v8 and about 100 times for pfet_01v8_hvt at
        L = 0.15 um.
      - high
-     - Not built. The model will be anchored at the measured off point, with swing, drain and body terms fitted in
-       the off region, interpolated in L only inside one model bin and proven at lengths inside bins.
-     - Issue 3, with the device proof (``ioff_worst_error_pct`` at most 5) and the ``dibl_sign`` fault.
+     - Fixed. The model is anchored at the measured off point and holds the off region's gate, drain and body terms
+       as local slopes between swept biases, interpolated in L only inside one model bin. It lies within 1.7% of
+       fresh runs at 288 points at lengths that no fit used.
+     - The ``devices`` bench of ``signoff/hd.toml`` (``ioff_worst_error_pct`` at most 5), ``tests/test_fit.py``
+       and the ``dibl_sign`` fault.
    * - 2
      - The closed form of the stack factor with the chord body slope gives X = 10.4 against 13.5 direct for an
        nfet_01v8 two-stack at L = 0.15 um.
@@ -69,9 +71,11 @@ benchmark with issue 7, and the comparison with the kit with issue 18. Every ite
      - Under forward body bias the source-bulk junction carries most of an nfet_01v8's source current, so a swing
        read from the source current is wrong.
      - high
-     - Not built. The sweep will store the channel current as the source current less ibs, keep ibs and ibd beside
-       it, and give each device the cells' ad, as, pd and ps.
-     - Issue 3, with a sweep at Vbs = 0.45 V.
+     - Fixed. The sweep stores the channel current as the source current less ibs with ibs and ibd beside it, the
+       fit refuses a sweep whose channel current reads a swing more than 5% from that of the source current less
+       ibs under forward bias, and the proof compares channel with channel and total with total. ad, as, pd and
+       ps stay 0 because the hd SPICE gives none.
+     - ``tests/test_fit.py``, and the forward points of the device proof.
    * - 8
      - Doubling the length of one stacked transistor of nand3_1 moves no state by more than 0.034 pW, and a cache
        keyed on the deck's text would serve results from before the change.
@@ -127,9 +131,10 @@ benchmark with issue 7, and the comparison with the kit with issue 18. Every ite
    * - 15
      - Devices fitted only at W = 1 um would carry the leakage of cells whose transistors have other widths.
      - high
-     - Not built. The rule written on ``signoff/pending`` is to sweep and fit at every (W, L) of the release list's
-       cells and to prove those widths.
-     - Issue 3.
+     - Fixed for the cells of a list. The sweep and the fit take every (W, L) of the list's cells on its own key,
+       and a width that was not swept is an error, never a scaled value. The release list's sizes come with it,
+       and an unseen width in the proof comes with issue 15.
+     - ``tests/test_fit.py``, and the sizes of ``make fit``.
    * - 16
      - OpenSTA 3.1 leaves out ``leakage_power`` groups whose ``related_pg_pin`` is the nwell pin VPB, and so loses
        most of the leakage of a state whose output is low.
@@ -254,3 +259,36 @@ benchmark with issue 7, and the comparison with the kit with issue 18. Every ite
      - Fixed by case 32, which lies within 0.19 of it. ``FINE`` has converged, since halving its step moved nothing
        by more than 0.06.
      - ``benchmarks/points.py``.
+   * - 34
+     - The off current bends with Vds, so with the sweep's first four drain voltages a single drain slope missed
+       by up to 32% at Vds 0.5 V, and interpolation between 0.1 and 0.9 V by up to 14%.
+     - high
+     - Fixed. The sweep takes nine drain voltages from 0.05 to 1.8 V, and the proof runs at 0.3 and 1.0 V.
+     - The device proof.
+   * - 35
+     - Under forward bias a single body slope from the reverse biases missed by 40 to 53% at Vbs 0.3 V, and one
+       from the forward biases by 12 to 18%.
+     - high
+     - Fixed. The body term is a local slope on each interval of the swept biases, at each drain voltage.
+     - The device proof at forward Vbs 0.3 V.
+   * - 36
+     - A gate term linear in log over Vgs -0.1 to 0.2 V missed by 17% at Vgs -0.05 V on pfet_01v8 at
+       L = 0.165 um, where a stack's upper device sits.
+     - medium
+     - Fixed. The model holds the swept gate voltages of the off region, -0.3 to 0.3 V in 10 mV steps.
+     - The device proof at Vgs -0.05 V.
+   * - 37
+     - The channel current's own swing moves by 6 to 16% from Vbs 0 to forward 0.45 V on the nfets at every swept
+       geometry, and by up to 6.5% on the pfets, so a rule holding the forward swing within 5% of the 0 V value
+       fails on clean data.
+     - medium
+     - The fit holds the stored channel current to the source current less ibs instead, which catches the fault
+       of finding 7, and prints the largest move of the forward swing in its table. The issue's rule as written is
+       not applied.
+     - ``tests/test_fit.py``.
+   * - 38
+     - W = 1 um lies on the edge of two width bins of every flavour, so a search for the one bin that holds a
+       geometry found two.
+     - low
+     - Fixed. A length is placed by the length ranges of the bins that hold its width, which agree there.
+     - ``tests/test_fit.py``.

@@ -5,7 +5,7 @@ Design
 ------
 
 ``elvt sweep`` measures the drain current of one device flavour against its gate voltage, as the data for the fit of
-threshold, DIBL, body effect and swing, which is not built yet. A sweep point is one DC sweep of the gate at one
+threshold, DIBL, body effect, swing and the off-current model (see the method page). A sweep point is one DC sweep of the gate at one
 geometry, one drain voltage and one body bias. All the points of a geometry run in one session on one loaded deck
 (see the engine page), and the geometries are shared out among the worker processes. Voltages and currents are taken
 in the sense of the device, so that a pfet reads like an nfet. Vsb is the reverse body bias, and a forward bias is
@@ -19,14 +19,17 @@ stored as a negative Vsb.
      - Values
    * - geometry
      - W = 1 um at the flavour's minimum length, which is 0.15 um for all four flavours, and with ``--l-sweep``
-       each longer length of 0.16, 0.17, 0.18, 0.19, 0.20, 0.21, 0.22, 0.23, 0.25, 0.35, 0.50 and 1.0 um. The
-       (W, L) of the flavour's transistors in the cells of ``--cells`` follow.
+       each longer length of 0.155, 0.16, 0.17, 0.175, 0.18, 0.19, 0.20, 0.21, 0.22, 0.23, 0.24, 0.25, 0.27, 0.29,
+       0.31, 0.33, 0.35, 0.40, 0.45, 0.50, 0.60, 0.75, 0.90 and 1.0 um, so that each model bin holds five or more
+       and none lies at a length of the device proof. The (W, L) of the flavour's transistors in the cells of
+       ``--cells`` follow.
    * - Vsb, reverse
      - the values of ``--vsb``, with 0.05 and 0.15 V added
    * - Vsb, forward
      - -0.15 V, -0.30 V and so on, down to the last step of 0.15 V within ``--vbs-fwd``
    * - Vds
-     - 0.05, 0.1, 0.9 and 1.8 V
+     - 0.05, 0.1, 0.2, 0.4, 0.6, 0.9, 1.2, 1.5 and 1.8 V, dense enough that the off current's bend with Vds can
+       be interpolated
    * - Vgs
      - -0.3 to 1.8 V in 0.01 V steps, 211 values
 
@@ -113,8 +116,8 @@ the flavour in ``device.py``.
 
 The threshold current is the constant-current criterion of the threshold voltage. A junction current below it leaves
 the source current near the threshold mostly channel current. The table gives ibs at Vgs = 0 in nA, the largest over
-the four drain voltages, with its share of the criterion in brackets, and the ratio of ibs to the channel current at
-0.55 V over the four drain voltages. At W = 1 um and L = 0.15 um the criterion is 667 nA.
+the four drain voltages of that run, with its share of the criterion in brackets, and the ratio of ibs to the
+channel current at 0.55 V over the same drain voltages. At W = 1 um and L = 0.15 um the criterion is 667 nA.
 
 .. list-table::
    :header-rows: 1
@@ -169,7 +172,7 @@ own ``device.run_geometries`` and writes its runs under ``BUILD/benchmarks/forwa
    * - forward bias
      - 0 to 0.9 V in 0.05 V steps, given as Vsb of 0 to -0.9 V
    * - Vds
-     - the sweep's four drain voltages
+     - 0.05, 0.1, 0.9 and 1.8 V, the drain voltages of the sweep at that time
    * - read at
      - Vgs = 0
    * - workers

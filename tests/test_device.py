@@ -52,8 +52,9 @@ def test_lengths_start_at_the_flavour_minimum():
     made = made_device("short_bins.spice")
     assert made.minimum_length(device.WIDTH) == 0.17
     swept = device.plan(made, True, [0.0], 0.0, [])
-    assert [geometry.length for geometry in swept.geometries] == [0.17, 0.18, 0.19, 0.2, 0.21, 0.22, 0.23,
-                                                                  0.25, 0.35, 0.5, 1.0]
+    assert [geometry.length for geometry in swept.geometries] == [
+        0.17, 0.175, 0.18, 0.19, 0.2, 0.21, 0.22, 0.23, 0.24, 0.25, 0.27, 0.29, 0.31, 0.33, 0.35, 0.4, 0.45, 0.5, 0.6,
+        0.75, 0.9, 1.0]
     assert [geometry.length for geometry in device.plan(made, False, [0.0], 0.0, []).geometries] == [0.17]
 
 
@@ -79,7 +80,7 @@ def test_biases(nfet):
     assert device.forward_biases(0) == []
     swept = device.plan(nfet, False, device.bias_list("0,0.6"), 0.45, [])
     assert swept.vsb == (-0.45, -0.3, -0.15, 0.0, 0.05, 0.15, 0.6)
-    assert swept.points == 7 * 4
+    assert swept.points == 7 * len(device.DRAIN_VOLTAGES)
 
 
 @pytest.mark.parametrize("text", ["0,x", "0,,0.6", "-0.3", "nan", "", "0,abc"])
@@ -160,11 +161,11 @@ def test_sweep_writes_only_whole_sizes_and_fails(monkeypatch, tmp_path, capsys):
     assert cli.main(arguments) == 1
     output = capsys.readouterr()
     assert "W 1 L 0.1 Vds 0.05 Vsb 0:" in output.err and "could not find a valid modelname" in output.err
-    assert "24 simulated, 0 from the cache" in output.out
+    assert f"{2 * 3 * len(device.DRAIN_VOLTAGES)} simulated, 0 from the cache" in output.out
     folder = tmp_path / "build" / "sweep"
     stored = np.load(folder / f"{NFET}.npz")
     assert list(stored["length"]) == [0.15, 0.15] and list(stored["width"]) == [1.0, 0.65]
-    assert stored["source"].shape == (2, 3, 4, len(device.GATE_VOLTAGES))
+    assert stored["source"].shape == (2, 3, len(device.DRAIN_VOLTAGES), len(device.GATE_VOLTAGES))
     assert list(stored["axes"]) == list(device.AXES)
     assert np.isfinite(stored["source"]).all()
     index = json.loads((folder / f"{NFET}.json").read_text())
@@ -173,4 +174,4 @@ def test_sweep_writes_only_whole_sizes_and_fails(monkeypatch, tmp_path, capsys):
 
     monkeypatch.setattr(device, "sweep_lengths", lambda minimum, l_sweep: [minimum])
     assert cli.main(arguments) == 0
-    assert "0 simulated, 24 from the cache" in capsys.readouterr().out
+    assert f"0 simulated, {2 * 3 * len(device.DRAIN_VOLTAGES)} from the cache" in capsys.readouterr().out

@@ -45,8 +45,14 @@ def test_a_proof_row_on_a_gate_fails(copy):
 
 
 def test_a_proof_row_without_a_bench_passes(copy):
-    assert "elvt:proof:devices" in (copy / "pending").read_text()
+    assert "elvt:proof:stack" in (copy / "pending").read_text()
     assert faults(copy) == []
+
+
+def test_the_device_proof_row_on_its_gate_fails(copy):
+    plant(copy, "elvt:proof:devices    the device proof misses")
+    (found,) = faults(copy)
+    assert "elvt proof devices" in found
 
 
 @pytest.mark.parametrize("key", ["hd:spec:state_worst_excess_inv_1", "hd:spec:state_worst_*", "*:spec:*"])

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from elvt import device, flow, kit, liberty, pending, proof, timing
+from elvt import devices_proof, device, fit, flow, kit, liberty, pending, proof, timing
 from elvt.engine import EngineError
 
 DEFAULT_KIT = "sky130hd"
@@ -55,8 +55,35 @@ def command_merge(arguments) -> int:
 
 def command_proof(arguments) -> int:
     if arguments.what == "states":
+        if not arguments.cell or not arguments.liberty:
+            raise proof.ProofError("proof states needs --cell and --liberty")
         return proof.states_command(arguments)
+    if arguments.what == "devices":
+        return devices_proof.devices_command(arguments)
     raise kit.KitError(f"proof {arguments.what} is not built yet; see signoff/pending")
+
+
+def command_fit(arguments) -> int:
+    names = [device.device_name(name) for name in arguments.device] or \
+        [device.netlist.DEVICE_PREFIX + flavour for flavour in device.FLAVOURS]
+    models, section = kit.models(arguments.pdk_root)
+    lines = kit.model_section(models, section)
+    build = Path(arguments.build)
+    fits = []
+    for name in names:
+        flavour = device.read_device(name, lines)
+        tables = fit.read_sweep(build / "sweep" / f"{name}.npz")
+        fits.append(fit.fit_device(name, tables, flavour.bins, device.TEMPERATURE))
+    for fitted in fits:
+        target = fit.write(fitted, build / "fit")
+        print("\n".join(fit.table_lines(fitted)))
+        print(f"-> {target}")
+    if arguments.plots:
+        from elvt import plots
+
+        for path in plots.draw(fits, build / "sweep", build / "plots"):
+            print(f"-> {path}")
+    return 0
 
 
 def command_sweep(arguments) -> int:
@@ -126,9 +153,9 @@ def parser() -> argparse.ArgumentParser:
     merge.set_defaults(run=command_merge)
 
     check = commands.add_parser("proof", help="compare written figures with fresh ngspice runs")
-    check.add_argument("what", choices=["states"])
-    check.add_argument("--cell", required=True)
-    check.add_argument("--liberty", required=True)
+    check.add_argument("what", choices=["states", "devices"])
+    check.add_argument("--cell", help="states: the cell")
+    check.add_argument("--liberty", help="states: the merged library")
     check.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     check.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     check.add_argument("--jobs", type=int, default=None)
@@ -144,6 +171,12 @@ def parser() -> argparse.ArgumentParser:
     devices.add_argument("--kit", default=DEFAULT_KIT)
     devices.add_argument("--jobs", type=int, default=None, help="worker processes (default: the core count)")
     devices.set_defaults(run=command_sweep)
+    fitting = commands.add_parser("fit", help="Vt, DIBL, body effect, swing, lambda and the off-current model of "
+                                  "each swept device")
+    fitting.add_argument("--device", action="append", default=[], help="repeated (default: the four flavours)")
+    fitting.add_argument("--plots", action="store_true", help="Id(Vgs) and Vt(L) as PNG under build/plots")
+    fitting.set_defaults(run=command_fit)
+
     unmet = commands.add_parser("pending", help="check the list of unmet figures against the accuracy gates, "
                                 "then print it")
     unmet.add_argument("--list", default="signoff/pending", help="default: signoff/pending")
@@ -158,7 +191,8 @@ def main(argv=None) -> int:
     arguments = parser().parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (kit.KitError, EngineError, proof.ProofError, pending.PendingError, ValueError) as error:
+    except (kit.KitError, EngineError, proof.ProofError, pending.PendingError, fit.FitError,
+            devices_proof.DeviceProofError, ValueError) as error:
         print(f"elvt: {error}", file=sys.stderr)
         return 1
 

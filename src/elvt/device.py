@@ -13,8 +13,11 @@ from elvt.engine import Cache, Point, Session
 FLAVOURS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_hvt")
 SUPPLIES = {"nfet_01v8": 1.8, "nfet_01v8_lvt": 1.8, "pfet_01v8": 1.8, "pfet_01v8_hvt": 1.8}
 WIDTH = 1.0
-SWEEP_LENGTHS = (0.15, 0.16, 0.17, 0.18, 0.19, 0.20, 0.21, 0.22, 0.23, 0.25, 0.35, 0.50, 1.0)
-DRAIN_VOLTAGES = (0.05, 0.1, 0.9, 1.8)
+# five or more lengths in every model bin, none at the device proof's lengths of 0.165, 0.215 and 0.30 um
+SWEEP_LENGTHS = (0.15, 0.155, 0.16, 0.17, 0.175, 0.18, 0.19, 0.20, 0.21, 0.22, 0.23, 0.24, 0.25, 0.27, 0.29, 0.31, 0.33,
+                 0.35, 0.40, 0.45, 0.50, 0.60, 0.75, 0.90, 1.0)
+# the off region's drain term bends, so it is swept densely enough to interpolate; the proof runs at 0.3 and 1.0 V
+DRAIN_VOLTAGES = (0.05, 0.1, 0.2, 0.4, 0.6, 0.9, 1.2, 1.5, 1.8)
 LOCAL_REVERSE = (0.05, 0.15)
 FORWARD_STEP = 0.15
 # the largest forward bias at which ibs at Vgs = 0 stays under 100 nA W/L in every flavour

@@ -1,0 +1,279 @@
+Method
+======
+
+Design
+------
+
+``elvt fit`` turns the sweeps of the device page into the quantities of "Effect of MOSFET Threshold Voltage
+Variation on High-Performance Circuits" and into an off-current model. For each flavour it reads
+``build/sweep/<device>.npz`` and writes ``build/fit/<device>.json`` with one entry for each swept geometry, the
+lengths at W = 1 um and the cells' sizes alike. An entry holds the geometry, its quantities and its off-current
+model. The command prints one table for each flavour with one row for each geometry, and ``make fit`` runs it
+after the sweeps. With ``--plots`` it also draws Id(Vgs) at W = 1 um for each flavour and the Vt(L) roll-off of the
+four flavours as PNG under ``build/plots/``.
+
+Voltages and currents are taken in the sense of the device, as in the sweep, so the Vt of a pfet is positive and a
+forward body bias is a negative Vsb. The fit runs at 25 C and Vdd = 1.8 V, and the fit file records both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Column
+     - Unit
+     - Value
+   * - ``W um``, ``L um``
+     - um
+     - the geometry
+   * - ``Vt lin mV``
+     - mV
+     - Vt at Vds 0.05 V and Vsb 0
+   * - ``Vt sat mV``
+     - mV
+     - Vt at Vds 1.8 V and Vsb 0
+   * - ``DIBL mV/V``
+     - mV/V
+     - DIBL
+   * - ``kg rev``, ``res mV``
+     - V/V, mV
+     - the reverse body slope and its rms residual
+   * - ``kg fwd``, ``res mV``
+     - V/V, mV
+     - the forward body slope and its rms residual
+   * - ``gamma``, ``2phiF V``, ``res mV``
+     - V^1/2, V, mV
+     - the body-effect curve and its rms residual
+   * - ``S mV/dec``, ``res dec``
+     - mV/decade, decades
+     - the swing and the rms residual of log10 of the current about its line
+   * - ``So mV/dec``
+     - mV/decade
+     - the gate swing of the off-current model
+   * - ``kgo``
+     - V/V
+     - the local body slope of the off-current model
+   * - ``Ioff A``
+     - A
+     - the channel current at Vgs 0, Vds 1.8 V and Vsb 0
+   * - ``lambda nm``, ``c 1/um2``, ``res``
+     - nm, 1/um^2, none
+     - the local lambda of Ioff(L), its curvature and the rms residual of ln Ioff, or ``-`` where no model bin at
+       W = 1 um holds five swept lengths, as at the cells' widths
+
+The quantities
+--------------
+
+Each quantity but lambda comes from the geometry's own sweep. The body slopes, the body-effect curve and the swing
+are read at Vds 0.05 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Quantity
+     - Definition
+   * - Vt
+     - the gate voltage at which the magnitude of the channel current first rises through 100 nA W/L, linear in
+       log|I| between the two gate points around it
+   * - DIBL
+     - -(Vt(1.8 V) - Vt(0.05 V)) / 1.75 V, at Vsb 0
+   * - kgamma
+     - dVt/dVsb as a least-squares line over Vsb 0 and the reverse biases, and another over Vsb 0 and the forward
+       biases, each with its rms residual
+   * - gamma, 2phiF
+     - the least-squares fit of Vt = Vt0 + gamma (sqrt(2phiF + Vsb) - sqrt(2phiF)) over all swept biases, with
+       2phiF held above the largest forward bias so that the root stays real
+   * - S
+     - 1 over the least-squares slope of log10|I| against Vgs at Vsb 0, over the gate points whose current lies
+       between 3 and 1 decades under 100 nA W/L
+   * - lambda
+     - at each swept length L0 at W = 1 um, the least-squares fit of ln Ioff = a + b (L - L0) + c (L - L0)^2 over
+       the five swept lengths nearest to L0 inside its model bin, with lambda = -1/b
+
+The thesis reads the threshold in the linear region and in saturation, takes DIBL as the shift of the threshold
+with drain voltage, and writes the body term of the threshold as the root form above ("Effect of MOSFET Threshold
+Voltage Variation on High-Performance Circuits", section 3.1). It takes the off current to fall as e^(-L/lambda)
+and uses lambda to turn the within-die spread of channel length into the rise of a chip's mean leakage ("Effect of
+MOSFET Threshold Voltage Variation on High-Performance Circuits", section 4.1.2). One exponent holds only near L0,
+so the fit prints the curvature c beside it. A length on the edge of two bins takes the bin with more swept
+lengths. A gate sweep in which the current never rises through the criterion, or a swing window with fewer than
+three gate points, stops the fit with the geometry named.
+
+The off-current model
+---------------------
+
+The model gives the channel current of the off region at any bias inside the sweep. For one geometry it is a table
+T of log10 of the measured channel current less the drain factor log10(1 - e^(-Vds/vT)), over the swept Vsb, the
+swept Vds and the gate voltages from -0.3 to 0.3 V. vT is kT/q at the fit's temperature. The current at a bias is
+
+    log10 I = T(Vsb, Vds, Vgs) + log10(1 - e^(-Vds/vT))
+
+with T linear between grid points on every axis. At Vgs 0, Vds = Vdd and Vsb 0 the model returns the measured off
+current, which anchors it there. The thesis scales the off current by 10^(-(dVg + lambda_d dVd + kgamma dVb)/S)
+with one swing, one DIBL factor and one body coefficient, for Vds above 3kT/q ("Effect of MOSFET Threshold Voltage
+Variation on High-Performance Circuits", section 4.2.1). In this model the gate, drain and body terms So, lambda_o
+and kgamma_o are the local slopes of T on each grid interval, each depending on the other two biases, and the
+drain factor carries the current below 3kT/q.
+
+The fit reports the terms about the off point. They describe the model, and the current always comes from the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 55
+
+   * - Figure
+     - Key in the fit file
+     - Definition
+   * - So
+     - ``swing_off_mv_per_decade``
+     - 1 over the least-squares slope of T against Vgs over -0.1 to 0.2 V at Vds 1.8 V and Vsb 0, with its rms
+       residual in decades as ``swing_off_residual_decades``
+   * - lambda_o
+     - ``lambda_o``
+     - one value for each interval between swept drain voltages, the rise of T at Vgs 0 and Vsb 0 across the
+       interval over its width, times So
+   * - kgamma_o
+     - ``k_gamma_o_local``
+     - the fall of T at Vgs 0 and Vds 1.8 V against Vsb, as a least-squares line through Vsb 0 over the reverse
+       biases up to 0.15 V, times So
+   * - Ioff
+     - ``off_current_a``
+     - the measured channel current at the off point
+
+The model also keeps ibs at Vgs 0 and Vds 1.8 V at each swept Vsb. The total current of a device is the channel
+current plus this junction term, log-linear in Vsb between swept biases, or linear where the two neighbours differ
+in sign. The source junction sees only Vsb, so the same term serves at every gate and drain voltage. The
+drain-to-bulk current at Vsb 0 over the swept Vds and the off region's gate voltages is kept in the model for the
+leakage step and is no part of its current. A bias outside the swept ranges, or a Vds of 0 or below, stops with
+an error that names the value.
+
+A swept geometry is read as it is. A length between swept lengths is interpolated quadratic in L on log10 of the
+current, through the three swept lengths of the same width nearest to it inside the one model bin that holds it
+strictly inside its length range. The junction term is interpolated the same way on the log of its magnitude, or on
+its value where the three differ in sign. A length on a bin edge or in no bin, a bin with fewer than three swept
+lengths at that width, and a width that was not swept each stop with an error, since a fit is never scaled across
+a width.
+
+Why the model is a table
+------------------------
+
+The single-exponent form built on the constant-current Vt and one swing misses Ioff on its own fit lengths by -16%
+to +86% on nfet_01v8 ("Design review of the elvt plan", finding 1). On the fits of ``make fit`` of 2026-12-22, the
+form 100 nA W/L times 10^(-Vt sat / S) misses by -14% to +94% on nfet_01v8 and reads 17 to 195 times the
+measured value on pfet_01v8_hvt at W = 1 um.
+
+Single terms fitted in the off region miss as well. Runs of 2026-12-22 with scratch scripts against the sweeps of
+``make fit`` found a single forward body slope off by 12 to 18% at forward Vbs 0.3 V, a single drain slope off by up
+to 32% at Vds 0.5 V, and a gate term linear in log over Vgs -0.1 to 0.2 V off by 17% at Vgs -0.05 V on pfet_01v8
+at L = 0.165 um. The model therefore keeps the measured table, and the sweep takes nine drain voltages and 25
+lengths at W = 1 um (see the device page) so that the steps between grid points stay short.
+
+The channel current under forward bias
+--------------------------------------
+
+Under forward bias the source junction carries most of the source current ("Design review of the elvt plan",
+finding 7), so the sweep stores the channel current as the source current less ibs. The fit refuses a sweep whose
+stored channel current does not match that difference. At each forward Vsb it reads the swing at Vds 0.05 V from
+both, and stops with both figures when they differ by more than 5% of the second, a bound of the project's own.
+
+The check compares two readings at one bias and does not hold a forward swing to its value at Vbs 0, because the
+channel current's own swing moves with forward bias. On the fits of 2026-12-22 it moves between Vbs 0 and forward
+0.45 V by 6 to 16% on the nfets at every swept geometry, as from 91.0 to 103.3 mV/decade on nfet_01v8 at
+L = 0.15 um, and by less than 7% on the pfets, as from 124.1 to 126.8 mV/decade on pfet_01v8_hvt at L = 0.15 um.
+The fit file keeps each forward swing, keyed by its Vsb, as ``forward_swing_mv_per_decade`` beside S.
+
+The device proof
+----------------
+
+``elvt proof devices`` compares the off-current model of each flavour with fresh ngspice runs at lengths that the
+fit did not sweep. It runs under signoff as the ``devices`` bench of ``signoff/hd.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Input
+     - Source
+   * - device models
+     - ``--header``, by default ``$SIGNOFF_HEADER``, included in place of the kit's section
+   * - temperature and supply
+     - ``$SIGNOFF_TEMP`` and ``$SIGNOFF_VDD``, both required, which must equal those of each fit
+   * - fits
+     - ``build/fit/<device>.json`` of the four flavours
+   * - run folder
+     - ``$SIGNOFF_DIR``, or ``build/proof/devices`` outside signoff
+
+The points are the products of the values in ``devices_proof.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - Axis
+     - Name
+     - Values
+   * - W
+     -
+     - 1 um
+   * - L
+     - ``LENGTHS``
+     - 0.165, 0.215 and 0.30 um
+   * - Vsb
+     - ``BODY``
+     - 0, 0.1 and -0.3 V
+   * - Vds
+     - ``DRAIN``
+     - 0.3, 1.0 and 1.8 V
+   * - Vgs
+     - ``GATE``
+     - 0 and -0.05 V
+
+A length that is a swept length, or that does not lie strictly inside one model bin, stops the proof, so every
+point is interpolated in L. Vds 0.3 and 1.0 V and Vsb 0.1 V lie between swept biases, and the other biases and both
+gate voltages lie on the sweep's grid. Each point compares the model's channel current with the fresh channel
+current. Under forward bias it also compares the total, the model's channel current plus its junction term, with
+the fresh source current. Each length of each flavour runs on the sweep deck in a job of its own with no cache, so
+nothing of the sweep is reused, and a failed run stops the proof with ngspice's message.
+
+The error of a point is the model's current less the direct one, in % of the magnitude of the direct one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Output
+     - Value
+   * - table
+     - each point with its flavour, geometry and biases, its model and direct currents in A and its error
+   * - ``worst point``
+     - the point of the largest error magnitude
+   * - ``ioff_points``
+     - the number of points compared
+   * - ``ioff_worst_error_pct``
+     - the largest error magnitude, which the ``ioff_worst_error`` row of ``signoff/hd.toml`` holds to at most 5
+
+The ``dibl_sign`` fault (``tests/faults/dibl_sign.patch``) mirrors the off region's drain term about Vdd in the
+fit, so that T at each Vds becomes 2 T(Vdd) - T and the off current rises where Vds falls. The model stays exact at
+Vds = Vdd. Signoff's fault entry applies the patch, fits again and expects the ``ioff_worst_error`` row to fail.
+
+Results
+-------
+
+The figures of the last run stand in the closing note of issue 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Value
+     - Run
+   * - ``ioff_points``
+     -
+     -
+   * - ``ioff_worst_error_pct``
+     -
+     -
+   * - worst point
+     -
+     -

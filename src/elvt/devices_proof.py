@@ -1,0 +1,132 @@
+import math
+import os
+from dataclasses import dataclass
+from itertools import product
+from pathlib import Path
+
+import numpy as np
+
+from elvt import decks, device, fit, pool
+
+# the specification's bound on each point
+IOFF_PCT = 5.0
+# lengths that no fit uses, each strictly inside a model bin, with drain and body biases on and off the swept grid
+LENGTHS = (0.165, 0.215, 0.30)
+BODY = (0.0, 0.1, -0.3)
+DRAIN = (0.3, 1.0, 1.8)
+GATE = (0.0, -0.05)
+
+
+class DeviceProofError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    device: str
+    width: float
+    length: float
+    vgs: float
+    vds: float
+    vsb: float
+    kind: str  # channel, or total with the source junction
+    model: float
+    direct: float
+
+    @property
+    def error_pct(self) -> float:
+        if self.direct == 0:
+            raise DeviceProofError(f"{self.label()}: the direct run gives no current")
+        return 100 * (self.model - self.direct) / abs(self.direct)
+
+    def label(self) -> str:
+        return (f"{self.device.removeprefix(device.netlist.DEVICE_PREFIX)} W {self.width:g} L {self.length:g} "
+                f"Vgs {self.vgs:g} Vds {self.vds:g} Vsb {self.vsb:g} {self.kind}")
+
+
+def worst(points: list[Point]) -> Point:
+    if not points:
+        raise DeviceProofError("nothing to compare")
+    return max(points, key=lambda point: abs(point.error_pct))
+
+
+def within(point: Point) -> bool:
+    return abs(point.error_pct) <= IOFF_PCT
+
+
+def unseen(fitted: dict, width: float, length: float) -> None:
+    """A proof point must lie strictly inside a bin at a length that the fit did not sweep."""
+    for entry in fitted["geometries"]:
+        if math.isclose(entry["geometry"]["width"], width, abs_tol=1e-9) and \
+                math.isclose(entry["geometry"]["length"], length, abs_tol=1e-9):
+            raise DeviceProofError(f"{fitted['device']} W {width:g} L {length:g} is a length that the fit used")
+    fit.bin_of(fitted["bins"], width, length)
+
+
+def direct_job(task, folder: Path):
+    name, width, length, header, temperature = task
+    flavour = device.read_device(name, Path(header).read_text().splitlines())
+    setting = decks.Setting(f".include {header}", None, temperature, fit.VDD)
+    # no cache, so that nothing of the sweep is reused
+    sweeper = device.Sweeper(flavour, setting, Path(folder) / f"proof_{flavour.name}_{length:g}")
+    outcome = sweeper.geometry(device.Geometry(width, length), BODY, DRAIN)
+    if outcome.failure is not None:
+        where = outcome.failure
+        raise DeviceProofError(f"{name} W {width:g} L {length:g} Vds {where['vds']:g} Vsb {where['vsb']:g}: "
+                                  f"{where['message']}")
+    return outcome.values
+
+
+def compare(fitted: dict, width: float, length: float, values: dict) -> list[Point]:
+    points = []
+    for (row, vsb), (column, vds), vgs in product(enumerate(BODY), enumerate(DRAIN), GATE):
+        gate = int(np.flatnonzero(np.isclose(device.GATE_VOLTAGES, vgs, atol=1e-9))[0])
+        kinds = [("channel", "channel", False)] + ([("total", "source", True)] if vsb < 0 else [])
+        for kind, stored, total in kinds:
+            model = fit.off_current(fitted, width, length, vgs, vds, vsb, total)
+            points.append(Point(fitted["device"], width, length, vgs, vds, vsb, kind, model,
+                                float(values[stored][row, column, gate])))
+    return points
+
+
+def environment_number(name: str) -> float:
+    value = os.environ.get(name)
+    if value is None:
+        raise DeviceProofError(f"${name} is not set; run under signoff or set it")
+    try:
+        return float(value)
+    except ValueError:
+        raise DeviceProofError(f"${name} = {value!r} does not parse") from None
+
+
+def devices_command(arguments) -> int:
+    if not arguments.header or not Path(arguments.header).is_file():
+        raise DeviceProofError(f"no SPICE header at {arguments.header!r}: set $SIGNOFF_HEADER or give --header")
+    temperature = environment_number("SIGNOFF_TEMP")
+    vdd = environment_number("SIGNOFF_VDD")
+    folder = Path(arguments.build) / "fit"
+    fits = {}
+    for flavour in device.FLAVOURS:
+        fitted = fit.read(folder / f"{device.netlist.DEVICE_PREFIX}{flavour}.json")
+        if not math.isclose(fitted["temperature_c"], temperature) or not math.isclose(fitted["vdd"], vdd):
+            raise DeviceProofError(f"{fitted['device']} was fitted at {fitted['temperature_c']:g} C and "
+                                   f"{fitted['vdd']:g} V, the corner is at {temperature:g} C and {vdd:g} V")
+        fits[fitted["device"]] = fitted
+    tasks = []
+    for name, fitted in fits.items():
+        for length in LENGTHS:
+            unseen(fitted, device.WIDTH, length)
+            tasks.append((name, device.WIDTH, length, str(Path(arguments.header).resolve()), temperature))
+    run_folder = Path(os.environ.get("SIGNOFF_DIR", Path(arguments.build) / "proof" / "devices"))
+    results = pool.run(direct_job, tasks, run_folder, arguments.jobs)
+    points = [point for task, values in zip(tasks, results)
+              for point in compare(fits[task[0]], task[1], task[2], values)]
+    print(f"{'point':<58} {'model A':>12} {'direct A':>12} {'error %':>9}")
+    for point in points:
+        print(f"{point.label():<58} {point.model:12.4e} {point.direct:12.4e} {point.error_pct:+9.3f}")
+    found = worst(points)
+    print(f"worst point: {found.label()}")
+    print(f"ioff_points = {len(points)}")
+    print(f"ioff_points_outside = {sum(not within(point) for point in points)}")
+    print(f"ioff_worst_error_pct = {abs(found.error_pct):.6g}")
+    return 0

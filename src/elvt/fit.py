@@ -1,0 +1,475 @@
+import json
+import math
+import zipfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import curve_fit
+
+from elvt import device
+
+I_CRITICAL = 100e-9  # A, times W/L, the constant-current threshold criterion
+VDD = 1.8
+BOLTZMANN_EV = 8.617333262e-5
+# the swing window, in decades under the criterion
+SWING_DECADES = (3.0, 1.0)
+# the off region's gate voltages that the model holds, and the window of its reported swing
+OFF_GATES = (-0.3, 0.3)
+OFF_GATE = (-0.1, 0.2)
+# the local body slope of the off region, over reverse biases up to this
+LOCAL_REVERSE = 0.15
+# own bound on the stored channel current against the source current less ibs, as a share of its swing
+CHANNEL_SWING_SHARE = 0.05
+LAMBDA_LENGTHS = 5
+
+
+class FitError(Exception):
+    pass
+
+
+@dataclass
+class Table:
+    """One swept geometry: currents in the device's sense over Vsb, Vds and Vgs."""
+
+    geometry: dict
+    vsb: np.ndarray
+    vds: np.ndarray
+    vgs: np.ndarray
+    currents: dict  # name -> array [vsb, vds, vgs]
+
+    @property
+    def width(self) -> float:
+        return float(self.geometry["width"])
+
+    @property
+    def length(self) -> float:
+        return float(self.geometry["length"])
+
+    def current(self, name: str, vsb: float, vds: float) -> np.ndarray:
+        return self.currents[name][index_of(self.vsb, vsb, "Vsb"), index_of(self.vds, vds, "Vds")]
+
+
+def index_of(axis: np.ndarray, value: float, name: str) -> int:
+    found = np.flatnonzero(np.isclose(axis, value, atol=1e-9))
+    if len(found) != 1:
+        raise FitError(f"the sweep has no {name} of {value:g} V")
+    return int(found[0])
+
+
+def thermal_voltage(temperature: float) -> float:
+    return BOLTZMANN_EV * (temperature + 273.15)
+
+
+# sweep files
+
+def read_sweep(path: Path) -> list[Table]:
+    path = Path(path)
+    try:
+        stored = np.load(path, allow_pickle=False)
+    except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
+        raise FitError(f"cannot read sweep {path}: {error}") from None
+    if not isinstance(stored, np.lib.npyio.NpzFile):
+        raise FitError(f"sweep {path} is a single array, not an npz archive")
+    with stored:
+        needed = ("vsb", "vds", "vgs", "width", "length", *device.STORED)
+        missing = [name for name in needed if name not in stored.files]
+        if missing:
+            raise FitError(f"sweep {path} lacks {', '.join(missing)}")
+        vsb, vds, vgs = (member(stored, path, name, 1) for name in ("vsb", "vds", "vgs"))
+        widths, lengths = member(stored, path, "width", 1), member(stored, path, "length", 1)
+        shape = (len(widths), len(vsb), len(vds), len(vgs))
+        arrays = {}
+        for name in device.STORED:
+            values = member(stored, path, name, 4)
+            if values.shape != shape:
+                raise FitError(f"sweep {path}: {name} is {values.shape}, the axes give {shape}")
+            arrays[name] = values
+        sizes = {name: member(stored, path, name, 1) for name in ("drain_area", "source_area", "drain_perimeter",
+                                                                  "source_perimeter") if name in stored.files}
+    uneven = [name for name, values in {"length": lengths, **sizes}.items() if len(values) != len(widths)]
+    if uneven:
+        raise FitError(f"sweep {path}: {', '.join(uneven)} and width hold different numbers of geometries")
+    if not len(widths):
+        raise FitError(f"sweep {path} holds no geometry")
+    tables = []
+    for number in range(len(widths)):
+        geometry = {"width": float(widths[number]), "length": float(lengths[number])}
+        geometry.update({name: float(values[number]) for name, values in sizes.items()})
+        tables.append(Table(geometry, vsb, vds, vgs, {name: arrays[name][number] for name in device.STORED}))
+    for table in tables:
+        check_channel(table, path)
+    return tables
+
+
+def member(stored, path: Path, name: str, axes: int) -> np.ndarray:
+    try:
+        values = np.asarray(stored[name], float)
+    except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
+        raise FitError(f"sweep {path}: {name} does not read as numbers: {error}") from None
+    if values.ndim != axes:
+        raise FitError(f"sweep {path}: {name} has {values.ndim} axes, not {axes}")
+    if not np.isfinite(values).all():
+        raise FitError(f"sweep {path}: {name} holds values that are not finite")
+    return values
+
+
+def check_channel(table: Table, path: Path) -> None:
+    """The stored channel current must be the source current less ibs, or a swing read under forward bias
+    would describe the source junction ("Design review of the elvt plan", finding 7)."""
+    for bias in table.vsb[table.vsb < 0]:
+        where = f"sweep {path}: W {table.width:g} L {table.length:g} at forward Vbs {-bias:g} V"
+        try:
+            stored = swing(table, float(bias), "channel")
+            derived = swing(table, float(bias), None)
+        except FitError as error:
+            raise FitError(f"{where}: {error}") from None
+        if abs(stored - derived) > CHANNEL_SWING_SHARE * derived:
+            raise FitError(f"{where} reads a swing of {stored:.1f} mV/dec from its channel current against "
+                           f"{derived:.1f} from the source current less ibs")
+
+
+# the thesis's quantities
+
+def threshold(vgs: np.ndarray, current: np.ndarray, level: float) -> float:
+    """The gate voltage at which |current| first rises through level, linear in log|current|."""
+    magnitude = np.abs(current)
+    above = np.flatnonzero(magnitude >= level)
+    if not len(above) or above[0] == 0:
+        raise FitError(f"the current never rises through {level:.3g} A inside the gate sweep")
+    upper = above[0]
+    low, high = math.log(magnitude[upper - 1]), math.log(magnitude[upper])
+    share = (math.log(level) - low) / (high - low)
+    return float(vgs[upper - 1] + share * (vgs[upper] - vgs[upper - 1]))
+
+
+def criterion(table: Table) -> float:
+    return I_CRITICAL * table.width / table.length
+
+
+def swing(table: Table, vsb: float, name: str | None, vds: float = 0.05) -> float:
+    """mV a decade from the least-squares slope of log|I| between 3 and 1 decades under the criterion."""
+    if name is None:
+        current = table.current("source", vsb, vds) - table.current("ibs", vsb, vds)
+    else:
+        current = table.current(name, vsb, vds)
+    slope, _ = swing_slope(table.vgs, current, criterion(table))
+    return 1000 / slope
+
+
+def swing_slope(vgs: np.ndarray, current: np.ndarray, level: float) -> tuple[float, float]:
+    magnitude = np.abs(current)
+    window = (magnitude > level / 10 ** SWING_DECADES[0]) & (magnitude < level / 10 ** SWING_DECADES[1])
+    if window.sum() < 3:
+        raise FitError(f"fewer than three gate points between {SWING_DECADES[0]:g} and {SWING_DECADES[1]:g} decades "
+                       f"under {level:.3g} A")
+    logs = np.log10(magnitude[window])
+    slope, intercept = np.polyfit(vgs[window], logs, 1)
+    residual = float(np.sqrt(np.mean((slope * vgs[window] + intercept - logs) ** 2)))
+    return float(slope), residual
+
+
+def body_line(vsb: np.ndarray, vt: np.ndarray) -> tuple[float, float]:
+    slope, intercept = np.polyfit(vsb, vt, 1)
+    return float(slope), float(np.sqrt(np.mean((slope * vsb + intercept - vt) ** 2)))
+
+
+def body_curve(vsb: np.ndarray, vt: np.ndarray) -> tuple[float, float, float]:
+    """gamma and 2 phi_F of Vt = Vt0 + gamma (sqrt(2 phi_F + Vsb) - sqrt(2 phi_F)), with the rms residual."""
+    def form(bias, vt0, gamma, phi):
+        return vt0 + gamma * (np.sqrt(phi + bias) - np.sqrt(phi))
+
+    floor = max(0.0, -float(vsb.min())) + 1e-3
+    try:
+        values, _ = curve_fit(form, vsb, vt, p0=(float(vt[np.argmin(np.abs(vsb))]), 0.4, max(0.7, floor + 0.1)),
+                              bounds=([-2.0, 0.0, floor], [2.0, 5.0, 5.0]), maxfev=20000)
+    except RuntimeError as error:
+        raise FitError(f"the body-effect curve does not fit: {error}") from None
+    residual = float(np.sqrt(np.mean((form(vsb, *values) - vt) ** 2)))
+    return float(values[1]), float(values[2]), residual
+
+
+def quantities(table: Table) -> dict:
+    level = criterion(table)
+    low, high = 0.05, VDD
+    vt_low = threshold(table.vgs, table.current("channel", 0.0, low), level)
+    vt_high = threshold(table.vgs, table.current("channel", 0.0, high), level)
+    biases = np.array(table.vsb)
+    vt_body = np.array([threshold(table.vgs, table.current("channel", float(bias), low), level) for bias in biases])
+    reverse, forward = biases >= 0, biases <= 0
+    found = {
+        "vt_low_v": vt_low,
+        "vt_high_v": vt_high,
+        "dibl_mv_per_v": -(vt_high - vt_low) / (high - low) * 1000,
+        "vt_by_vsb_v": dict(zip(map(float, biases), map(float, vt_body))),
+    }
+    found["body_reverse"], found["body_reverse_residual_mv"] = body_line(biases[reverse], vt_body[reverse])
+    found["body_reverse_residual_mv"] *= 1000
+    if forward.sum() >= 2:
+        found["body_forward"], found["body_forward_residual_mv"] = body_line(biases[forward], vt_body[forward])
+        found["body_forward_residual_mv"] *= 1000
+    gamma, phi, residual = body_curve(biases, vt_body)
+    found.update(gamma=gamma, two_phi_f_v=phi, body_curve_residual_mv=residual * 1000)
+    slope, residual = swing_slope(table.vgs, table.current("channel", 0.0, low), level)
+    found.update(swing_mv_per_decade=1000 / slope, swing_residual_decades=residual)
+    found["forward_swing_mv_per_decade"] = {float(bias): swing(table, float(bias), "channel")
+                                            for bias in biases[biases < 0]}
+    return found
+
+
+# the off-current model
+
+def off_model(table: Table, temperature: float) -> dict:
+    """The off-current model anchored at the measured off point.
+
+    log10 I = T(Vgs, Vds, Vsb) + log10(1 - e^(-Vds/vT)), where T is the measured log of the channel current
+    less the drain's own factor, on the swept grid of the off region, and linear between grid points on every
+    axis. The gate, drain and body terms of the thesis (S_o, lambda_o and k_gamma_o) are thus local slopes on
+    each interval, and each keeps its dependence on the other biases. The anchor is the grid point at Vgs = 0,
+    Vds = Vdd and Vsb = 0, where the model gives the measured off current.
+    """
+    thermal = thermal_voltage(temperature)
+    zero = index_of(table.vgs, 0.0, "Vgs")
+    off = abs(float(table.current("channel", 0.0, VDD)[zero]))
+    if off <= 0:
+        raise FitError(f"W {table.width:g} L {table.length:g}: no channel current at the off point")
+    gates = (table.vgs >= OFF_GATES[0] - 1e-9) & (table.vgs <= OFF_GATES[1] + 1e-9)
+    logs = np.empty((len(table.vsb), len(table.vds), int(gates.sum())))
+    for row, bias in enumerate(table.vsb):
+        for column, drain in enumerate(table.vds):
+            current = np.abs(table.current("channel", float(bias), float(drain))[gates])
+            if (current <= 0).any():
+                raise FitError(f"W {table.width:g} L {table.length:g}: no channel current at Vsb {bias:g} V, "
+                               f"Vds {drain:g} V in the off region")
+            logs[row, column] = np.log10(current) - math.log10(1 - math.exp(-drain / thermal))
+    zero_bias, high = index_of(table.vsb, 0.0, "Vsb"), index_of(table.vds, VDD, "Vds")
+    window = (table.vgs[gates] >= OFF_GATE[0] - 1e-9) & (table.vgs[gates] <= OFF_GATE[1] + 1e-9)
+    slope, intercept = np.polyfit(table.vgs[gates][window], logs[zero_bias, high][window], 1)
+    residual = float(np.sqrt(np.mean((slope * table.vgs[gates][window] + intercept
+                                      - logs[zero_bias, high][window]) ** 2)))
+    swing_off = 1 / slope
+    at_zero = int(np.flatnonzero(np.isclose(table.vgs[gates], 0.0, atol=1e-9))[0])
+    local = (table.vsb > 0) & (table.vsb <= LOCAL_REVERSE + 1e-9)
+    shifts = logs[local, high, at_zero] - logs[zero_bias, high, at_zero]
+    junctions = [float(table.current("ibs", float(bias), VDD)[zero]) for bias in table.vsb]
+    return {
+        "off_current_a": off,
+        "temperature_c": temperature,
+        "vsb": list(map(float, table.vsb)),
+        "vds": list(map(float, table.vds)),
+        "vgs": list(map(float, table.vgs[gates])),
+        "log_channel": np.round(logs, 7).tolist(),
+        "swing_off_mv_per_decade": float(swing_off * 1000),
+        "swing_off_residual_decades": residual,
+        "lambda_o": list(map(float, np.diff(logs[zero_bias, :, at_zero]) / np.diff(table.vds) * swing_off)),
+        "k_gamma_o_local": float(-np.sum(table.vsb[local] * shifts) / np.sum(table.vsb[local] ** 2) * swing_off),
+        "junction_a": junctions,
+        "drain_bulk_a": [list(map(float, table.current("drain_bulk", 0.0, float(drain))[gates]))
+                         for drain in table.vds],
+    }
+
+
+def interpolate(axis: list, value: float, name: str, what: str) -> tuple[int, float]:
+    axis = np.asarray(axis, float)
+    if value < axis[0] - 1e-9 or value > axis[-1] + 1e-9:
+        raise FitError(f"{what}: {name} {value:g} V lies outside the swept {axis[0]:g} to {axis[-1]:g} V")
+    lower = int(np.clip(np.searchsorted(axis, value) - 1, 0, len(axis) - 2))
+    return lower, float((value - axis[lower]) / (axis[lower + 1] - axis[lower]))
+
+
+def channel_log(model: dict, vgs: float, vds: float, vsb: float) -> float:
+    """log10 of the channel current of the off-current model at one bias."""
+    if vds <= 0:
+        raise FitError(f"the off-current model holds for Vds above 0, not {vds:g} V")
+    thermal = thermal_voltage(model["temperature_c"])
+    table = np.asarray(model["log_channel"], float)
+    value = 0.0
+    corners = [interpolate(model[axis], bias, axis.capitalize(), "off-current model")
+               for axis, bias in (("vsb", vsb), ("vds", vds), ("vgs", vgs))]
+    for offsets in np.ndindex(2, 2, 2):
+        weight = 1.0
+        place = []
+        for (lower, share), offset in zip(corners, offsets):
+            weight *= share if offset else 1 - share
+            place.append(lower + offset)
+        value += weight * table[tuple(place)]
+    return value + math.log10(1 - math.exp(-vds / thermal))
+
+
+def junction(model: dict, vsb: float) -> float:
+    """The source-bulk junction current at Vgs = 0 and Vds = Vdd, log-linear between swept biases."""
+    values = np.asarray(model["junction_a"], float)
+    axis = np.asarray(model["vsb"], float)
+    if vsb < axis[0] - 1e-9 or vsb > axis[-1] + 1e-9:
+        raise FitError(f"Vsb {vsb:g} V lies outside the swept {axis[0]:g} to {axis[-1]:g} V")
+    upper = int(np.clip(np.searchsorted(axis, vsb), 1, len(axis) - 1))
+    left, right = values[upper - 1], values[upper]
+    share = (vsb - axis[upper - 1]) / (axis[upper] - axis[upper - 1])
+    if left * right > 0:
+        return float(np.sign(left) * math.exp((1 - share) * math.log(abs(left)) + share * math.log(abs(right))))
+    return float((1 - share) * left + share * right)
+
+
+# lengths
+
+def bin_of(bins: list, width: float, length: float) -> tuple[float, float]:
+    """The one model bin that holds (width, length) strictly inside its length range."""
+    # a width on the edge of two width bins lies in both, which share their length ranges
+    ranges = {(entry["lmin"], entry["lmax"]) for entry in bins if entry["wmin"] <= width <= entry["wmax"]
+              and entry["lmin"] < length < entry["lmax"]}
+    if len(ranges) != 1:
+        raise FitError(f"W {width:g} L {length:g} lies strictly inside {len(ranges)} length ranges of the model "
+                       f"bins, not one")
+    return ranges.pop()
+
+
+def neighbours(fitted: list, bins: list, width: float, length: float) -> list:
+    """The three swept lengths at this width nearest to length, inside its model bin."""
+    low, high = bin_of(bins, width, length)
+    inside = [entry for entry in fitted if math.isclose(entry["geometry"]["width"], width, abs_tol=1e-9)
+              and low - 1e-9 <= entry["geometry"]["length"] <= high + 1e-9]
+    if len(inside) < 3:
+        raise FitError(f"W {width:g} L {length:g}: {len(inside)} swept lengths in the bin {low:g} to {high:g} um, "
+                       f"and a fit is interpolated over three")
+    return sorted(inside, key=lambda entry: abs(entry["geometry"]["length"] - length))[:3]
+
+
+def geometry_entry(fitted: list, width: float, length: float) -> dict | None:
+    for entry in fitted:
+        if math.isclose(entry["geometry"]["width"], width, abs_tol=1e-9) and \
+                math.isclose(entry["geometry"]["length"], length, abs_tol=1e-9):
+            return entry
+    return None
+
+
+def quadratic(lengths: list, values: list, length: float) -> float:
+    return float(np.polyval(np.polyfit(lengths, values, 2), length))
+
+
+def off_current(fitted: dict, width: float, length: float, vgs: float, vds: float, vsb: float,
+                total: bool = False) -> float:
+    """The channel current of a device from its fit, or with total the source current with its junction.
+
+    A swept geometry is read as it is. A length that was not swept is interpolated inside its model bin,
+    quadratic in L on log10 of the current at the three nearest swept lengths of the same width. A width
+    that was not swept is an error, since a fit is never scaled across a width.
+    """
+    entries = fitted["geometries"]
+    exact = geometry_entry(entries, width, length)
+    chosen = [exact] if exact else neighbours(entries, fitted["bins"], width, length)
+    logs = [channel_log(entry["model"], vgs, vds, vsb) for entry in chosen]
+    channel = 10 ** (logs[0] if exact else quadratic([entry["geometry"]["length"] for entry in chosen], logs, length))
+    if not total:
+        return channel
+    junctions = [junction(entry["model"], vsb) for entry in chosen]
+    if exact:
+        return channel + junctions[0]
+    if all(value > 0 for value in junctions) or all(value < 0 for value in junctions):
+        sign = 1.0 if junctions[0] > 0 else -1.0
+        value = sign * 10 ** quadratic([entry["geometry"]["length"] for entry in chosen],
+                                       [math.log10(abs(value)) for value in junctions], length)
+    else:
+        value = quadratic([entry["geometry"]["length"] for entry in chosen], junctions, length)
+    return channel + value
+
+
+def local_lambda(entries: list, bins: list, length: float) -> dict:
+    """The local lambda of Ioff(L) at W = 1 um: ln Ioff = a + b (L - L0) + c (L - L0)^2 over the five swept
+    lengths nearest to L0 inside its bin, lambda = -1 / b."""
+    width = device.WIDTH
+    holding = [entry for entry in bins if entry["wmin"] <= width <= entry["wmax"]
+               and entry["lmin"] - 1e-9 <= length <= entry["lmax"] + 1e-9]
+    candidates = []
+    for low, high in ((entry["lmin"], entry["lmax"]) for entry in holding):
+        inside = [entry for entry in entries if math.isclose(entry["geometry"]["width"], width, abs_tol=1e-9)
+                  and low - 1e-9 <= entry["geometry"]["length"] <= high + 1e-9]
+        if len(inside) >= LAMBDA_LENGTHS:
+            candidates.append(inside)
+    if not candidates:
+        return {}
+    inside = max(candidates, key=len)
+    nearest = sorted(inside, key=lambda entry: abs(entry["geometry"]["length"] - length))[:LAMBDA_LENGTHS]
+    offsets = np.array([entry["geometry"]["length"] - length for entry in nearest])
+    logs = np.array([math.log(entry["model"]["off_current_a"]) for entry in nearest])
+    curvature, slope, intercept = np.polyfit(offsets, logs, 2)
+    residual = float(np.sqrt(np.mean((np.polyval([curvature, slope, intercept], offsets) - logs) ** 2)))
+    return {"lambda_nm": float(-1000 / slope) if slope else math.inf, "curvature_per_um2": float(curvature),
+            "lambda_residual": residual, "lambda_lengths": sorted(float(entry["geometry"]["length"]) for entry in nearest)}
+
+
+# fit of one device
+
+def fit_device(name: str, tables: list[Table], bins: tuple, temperature: float) -> dict:
+    entries = []
+    for table in tables:
+        try:
+            entries.append({"geometry": table.geometry, "quantities": quantities(table),
+                            "model": off_model(table, temperature)})
+        except FitError as error:
+            raise FitError(f"{name} W {table.width:g} L {table.length:g}: {error}") from None
+    bin_list = [{"lmin": entry.lmin, "lmax": entry.lmax, "wmin": entry.wmin, "wmax": entry.wmax} for entry in bins]
+    for entry in entries:
+        if math.isclose(entry["geometry"]["width"], device.WIDTH, abs_tol=1e-9):
+            entry["quantities"].update(local_lambda(entries, bin_list, entry["geometry"]["length"]))
+    return {"device": name, "vdd": VDD, "temperature_c": temperature, "i_critical_a": I_CRITICAL,
+            "bins": bin_list, "geometries": entries}
+
+
+def write(fitted: dict, folder: Path) -> Path:
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / f"{fitted['device']}.json"
+    partial = target.with_suffix(".partial")
+    partial.write_text(json.dumps(fitted, indent=1) + "\n")
+    partial.replace(target)
+    return target
+
+
+def read(path: Path) -> dict:
+    path = Path(path)
+    try:
+        fitted = json.loads(path.read_text())
+    except OSError as error:
+        raise FitError(f"cannot read fit {path}: {error.strerror}") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise FitError(f"fit {path} does not parse: {error}") from None
+    if not isinstance(fitted, dict):
+        raise FitError(f"fit {path} holds no JSON object")
+    for key in ("device", "vdd", "temperature_c", "bins", "geometries"):
+        if key not in fitted:
+            raise FitError(f"fit {path} has no {key}")
+    if not isinstance(fitted["geometries"], list) or not all(isinstance(entry, dict) for entry in fitted["geometries"]):
+        raise FitError(f"fit {path} has geometries that are not a list of objects")
+    for entry in fitted["geometries"]:
+        missing = {"geometry", "quantities", "model"} - set(entry)
+        if missing:
+            raise FitError(f"fit {path} has a geometry without {', '.join(sorted(missing))}")
+    return fitted
+
+
+def forward_move(figures: dict) -> float:
+    """The largest move of the swing under forward bias from its 0 V value, in percent."""
+    moves = [100 * (value / figures["swing_mv_per_decade"] - 1)
+             for value in figures["forward_swing_mv_per_decade"].values()]
+    return max(moves, key=abs) if moves else math.nan
+
+
+def table_lines(fitted: dict) -> list[str]:
+    """The fit of one device as a table, one row a geometry, with the residual of each fitted figure."""
+    head = (f"{'W um':>5} {'L um':>6} {'Vt lin mV':>9} {'Vt sat mV':>9} {'DIBL mV/V':>9} {'kg rev':>7} {'res mV':>6} "
+            f"{'kg fwd':>7} {'res mV':>6} {'gamma':>6} {'2phiF V':>7} {'res mV':>6} {'S mV/dec':>8} {'res dec':>7} "
+            f"{'S fwd %':>7} {'So mV/dec':>9} {'kgo':>6} {'Ioff A':>10} {'lambda nm':>9} {'c 1/um2':>9} {'res':>6}")
+    lines = [fitted["device"], head]
+    for entry in fitted["geometries"]:
+        figures, model, size = entry["quantities"], entry["model"], entry["geometry"]
+        lam = figures.get("lambda_nm")
+        lines.append(
+            f"{size['width']:5g} {size['length']:6g} {figures['vt_low_v'] * 1000:9.1f} {figures['vt_high_v'] * 1000:9.1f} "
+            f"{figures['dibl_mv_per_v']:9.1f} {figures['body_reverse']:7.3f} {figures['body_reverse_residual_mv']:6.2f} "
+            f"{figures.get('body_forward', math.nan):7.3f} {figures.get('body_forward_residual_mv', math.nan):6.2f} "
+            f"{figures['gamma']:6.3f} {figures['two_phi_f_v']:7.3f} {figures['body_curve_residual_mv']:6.2f} "
+            f"{figures['swing_mv_per_decade']:8.1f} {figures['swing_residual_decades']:7.4f} "
+            f"{forward_move(figures):7.1f} {model['swing_off_mv_per_decade']:9.1f} {model['k_gamma_o_local']:6.3f} {model['off_current_a']:10.3e} "
+            + (f"{lam:9.1f} {figures['curvature_per_um2']:9.1f} {figures['lambda_residual']:6.3f}" if lam is not None
+               else f"{'-':>9} {'-':>9} {'-':>6}"))
+    return lines

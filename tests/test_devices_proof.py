@@ -1,0 +1,233 @@
+import math
+
+import numpy as np
+import pytest
+
+from elvt import cli, device, devices_proof, fit, kit, pool
+from elvt.devices_proof import IOFF_PCT, DeviceProofError, Point
+from elvt.fit import FitError
+from synthetic import Law
+
+NFET = "sky130_fd_pr__nfet_01v8"
+SWEPT = (0.15, 0.16, 0.17, 0.18, 0.19, 0.20, 0.21, 0.22, 0.25, 0.27, 0.29, 0.31, 0.33)
+BINS = tuple(device.Bin(low, high, wmin, wmax) for low, high in ((0.15, 0.18), (0.18, 0.25), (0.25, 0.5), (0.5, 1.0))
+             for wmin, wmax in ((0.55, 1.0), (1.0, 3.0)))
+PA = 1e-12
+
+
+def law(length: float) -> Law:
+    # the threshold rolls off towards the shortest length
+    return Law(threshold=0.55 - 0.1 * math.exp(-(length - 0.15) / 0.05), with_drain_factor=True)
+
+
+def direct(length: float) -> dict:
+    return law(length).currents(devices_proof.BODY, devices_proof.DRAIN)
+
+
+@pytest.fixture(scope="module")
+def fitted():
+    return fit.fit_device(NFET, [law(length).table(1.0, length) for length in SWEPT], BINS, 25.0)
+
+
+def point(model: float, direct: float) -> Point:
+    return Point(NFET, 1.0, 0.215, 0.0, 1.8, 0.0, "channel", model, direct)
+
+
+# one point against 5%
+
+@pytest.mark.parametrize("model, direct", [
+    (2.12 * PA, 2 * PA),
+    (1.88 * PA, 2 * PA),
+    (2.1002 * PA, 2 * PA),
+    (1.8998 * PA, 2 * PA),
+    (-2.1002 * PA, -2 * PA),
+    (-1.8998 * PA, -2 * PA),
+    (1 * PA, -1 * PA),
+])
+def test_point_past_five_percent_fails(model, direct):
+    assert abs(point(model, direct).error_pct) > IOFF_PCT
+    assert not devices_proof.within(point(model, direct))
+
+
+@pytest.mark.parametrize("model, direct", [
+    (2.0998 * PA, 2 * PA),
+    (1.9002 * PA, 2 * PA),
+    (-2.0998 * PA, -2 * PA),
+    (-1.9002 * PA, -2 * PA),
+    (2 * PA, 2 * PA),
+])
+def test_point_just_inside_five_percent_passes(model, direct):
+    assert devices_proof.within(point(model, direct))
+
+
+def test_error_sign_and_bound():
+    assert IOFF_PCT == 5.0
+    assert point(2.12 * PA, 2 * PA).error_pct == pytest.approx(6.0)
+    assert point(1.88 * PA, 2 * PA).error_pct == pytest.approx(-6.0)
+    assert point(-1.88 * PA, -2 * PA).error_pct == pytest.approx(6.0)
+
+
+def test_zero_direct_current_fails():
+    with pytest.raises(DeviceProofError, match=r"nfet_01v8 W 1 L 0.215 Vgs 0 Vds 1.8 Vsb 0 channel: the direct run "
+                                               r"gives no current"):
+        devices_proof.within(point(1 * PA, 0.0))
+    with pytest.raises(DeviceProofError, match="gives no current"):
+        devices_proof.worst([point(1 * PA, 1 * PA), point(1 * PA, 0.0)])
+
+
+@pytest.mark.parametrize("errors, largest", [
+    ((3.0, -4.5, 1.0), -4.5),
+    ((-3.0, 4.5, -1.0), 4.5),
+    ((0.5, 0.2, -0.1), 0.5),
+])
+def test_worst_point_in_both_orders(errors, largest):
+    points = [point(2 * PA * (1 + error / 100), 2 * PA) for error in errors]
+    assert devices_proof.worst(points).error_pct == pytest.approx(largest)
+    assert devices_proof.worst(points[::-1]).error_pct == pytest.approx(largest)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(DeviceProofError, match="nothing to compare"):
+        devices_proof.worst([])
+
+
+# lengths that no fit used
+
+def test_unseen_refuses_a_swept_length(fitted):
+    with pytest.raises(DeviceProofError, match=f"{NFET} W 1 L 0.2 is a length that the fit used"):
+        devices_proof.unseen(fitted, 1.0, 0.20)
+
+
+@pytest.mark.parametrize("length", [0.25, 0.5, 0.1, 1.2])
+def test_unseen_refuses_a_bin_edge_or_a_length_outside_the_bins(fitted, length):
+    fitted = {**fitted, "geometries": [entry for entry in fitted["geometries"]
+                                       if not math.isclose(entry["geometry"]["length"], length)]}
+    with pytest.raises(FitError, match=f"L {length:g} lies strictly inside 0 length ranges"):
+        devices_proof.unseen(fitted, 1.0, length)
+
+
+def test_unseen_takes_a_length_inside_a_bin(fitted):
+    for length in devices_proof.LENGTHS:
+        devices_proof.unseen(fitted, 1.0, length)
+
+
+@pytest.mark.parametrize("flavour", device.FLAVOURS)
+def test_proof_lengths_lie_between_the_swept_lengths_of_the_kit(flavour):
+    made = device.read_device(device.netlist.DEVICE_PREFIX + flavour, kit.model_section(*kit.models()))
+    plan = device.plan(made, True, [0.0], 0.0, [])
+    entries = [{"geometry": {"width": geometry.width, "length": geometry.length}} for geometry in plan.geometries]
+    bins = [{"lmin": entry.lmin, "lmax": entry.lmax, "wmin": entry.wmin, "wmax": entry.wmax} for entry in made.bins]
+    for length in devices_proof.LENGTHS:
+        devices_proof.unseen({"device": made.name, "bins": bins, "geometries": entries}, device.WIDTH, length)
+        assert len(fit.neighbours(entries, bins, device.WIDTH, length)) == 3
+
+
+# comparison against the direct run
+
+@pytest.mark.parametrize("length", devices_proof.LENGTHS)
+def test_compare_reads_each_point_where_it_was_run(fitted, length):
+    values = direct(length)
+    points = devices_proof.compare(fitted, 1.0, length, values)
+    assert len(points) == 3 * 3 * 2 + 3 * 2
+    assert {(item.vsb, item.kind) for item in points} == {(0.0, "channel"), (0.1, "channel"), (-0.3, "channel"),
+                                                           (-0.3, "total")}
+    for item in points:
+        row, column = devices_proof.BODY.index(item.vsb), devices_proof.DRAIN.index(item.vds)
+        gate = int(np.flatnonzero(np.isclose(device.GATE_VOLTAGES, item.vgs))[0])
+        stored = "source" if item.kind == "total" else "channel"
+        assert item.direct == values[stored][row, column, gate]
+        # the law is log-linear in Vgs and Vds and smooth in L; only the bend of Vt(Vsb) at 0.1 V is left
+        assert abs(item.error_pct) < 0.5, item.label()
+
+
+# the command
+
+@pytest.fixture
+def corner(fitted, tmp_path, monkeypatch):
+    for flavour in device.FLAVOURS:
+        fit.write({**fitted, "device": device.netlist.DEVICE_PREFIX + flavour}, tmp_path / "fit")
+    header = tmp_path / "header.sp"
+    header.write_text("* corner\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    return tmp_path
+
+
+def figures(output: str) -> dict:
+    return dict(line.split(" = ") for line in output.splitlines() if " = " in line)
+
+
+def direct_runs(monkeypatch, skewed: float = 1.0) -> list:
+    tasks = []
+
+    def run(function, given, folder, jobs):
+        assert function is devices_proof.direct_job
+        tasks.extend(given)
+        results = [direct(task[2]) for task in given]
+        gate = int(np.flatnonzero(device.GATE_VOLTAGES == 0)[0])
+        results[0]["channel"][0, 0, gate] /= skewed
+        return results
+
+    monkeypatch.setattr(pool, "run", run)
+    return tasks
+
+
+def test_devices_command_counts_the_points(corner, monkeypatch, capsys):
+    tasks = direct_runs(monkeypatch)
+    assert cli.main(["--build", str(corner), "proof", "devices"]) == 0
+    assert [(task[0], task[2]) for task in tasks] == [(device.netlist.DEVICE_PREFIX + flavour, length)
+                                                      for flavour in device.FLAVOURS
+                                                      for length in devices_proof.LENGTHS]
+    found = figures(capsys.readouterr().out)
+    assert found["ioff_points"] == "288" and found["ioff_points_outside"] == "0"
+    assert float(found["ioff_worst_error_pct"]) < 0.5
+
+
+def test_devices_command_counts_a_point_six_percent_off(corner, monkeypatch, capsys):
+    direct_runs(monkeypatch, skewed=1.06)
+    assert cli.main(["--build", str(corner), "proof", "devices"]) == 0
+    output = capsys.readouterr().out
+    found = figures(output)
+    assert found["ioff_points_outside"] == "1"
+    assert float(found["ioff_worst_error_pct"]) == pytest.approx(6.0, abs=0.5)
+    assert "worst point: nfet_01v8 W 1 L 0.165 Vgs 0 Vds 0.3 Vsb 0 channel" in output
+
+
+def one_line(arguments: list, capsys) -> str:
+    assert cli.main(arguments) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("elvt: ") and error.count("\n") == 1, error
+    return error
+
+
+def test_proof_devices_without_a_header_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    error = one_line(["--build", str(tmp_path), "proof", "devices"], capsys)
+    assert error == "elvt: no SPICE header at None: set $SIGNOFF_HEADER or give --header\n"
+    error = one_line(["--build", str(tmp_path), "proof", "devices", "--header", str(tmp_path / "none.sp")], capsys)
+    assert "no SPICE header at" in error and "none.sp" in error
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_proof_devices_without_the_corner_fails(corner, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    assert one_line(["--build", str(corner), "proof", "devices"], capsys) == \
+        "elvt: $SIGNOFF_TEMP is not set; run under signoff or set it\n"
+    monkeypatch.setenv("SIGNOFF_TEMP", "warm")
+    assert "$SIGNOFF_TEMP = 'warm' does not parse" in one_line(["--build", str(corner), "proof", "devices"], capsys)
+
+
+def test_proof_devices_at_another_corner_fails(corner, monkeypatch, capsys):
+    direct_runs(monkeypatch)
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    error = one_line(["--build", str(corner), "proof", "devices"], capsys)
+    assert "was fitted at 25 C and 1.8 V, the corner is at 85 C and 1.8 V" in error
+
+
+def test_proof_devices_without_a_fit_fails(corner, monkeypatch, capsys):
+    direct_runs(monkeypatch)
+    (corner / "fit" / "sky130_fd_pr__pfet_01v8.json").unlink()
+    error = one_line(["--build", str(corner), "proof", "devices"], capsys)
+    assert "cannot read fit" in error and "sky130_fd_pr__pfet_01v8.json" in error

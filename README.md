@@ -7,7 +7,8 @@ in section 4.1.2, the stack effect in section 4.2.1), and it writes the per-stat
 sky130_fd_sc_hd cells as Liberty that OpenSTA and Yosys read.
 
 This release builds sky130_fd_sc_hd inv_1, nand2_1, buf_1 and nand3_1 at tt_025C_1v80 end to end, with the leakage taken from
-direct transistor runs. The device sweep and fit, the stack factor, variation, the leakage from the fitted model,
+direct transistor runs, and sweeps and fits the four device flavours with their proof against fresh runs. The stack
+factor, variation, the leakage from the fitted model,
 the hdll cells, the release list, the hd and hdll twins and the comparison with the kit's tables are not built
 yet. Each of them stands on `signoff/pending`, which `make pending` checks and prints.
 
@@ -37,13 +38,15 @@ too, and it passes on each line of output as it comes.
 
 | target | what it does |
 |---|---|
-| `make` (`all`) | `setup`, `lib`, `sta`, `yosys` and `signoff` |
+| `make` (`all`) | `setup`, `fit`, `lib`, `sta`, `yosys` and `signoff` |
 | `make setup` | `.venv` with elvt and its Python dependencies |
+| `make sweep` | `elvt sweep` of the four flavours over the sweep's lengths and the sizes of the cell list, one flavour after another |
+| `make fit` | `make sweep`, then `elvt fit` of the four flavours under `build/fit/` |
 | `make lib` | `elvt leak` over the cell list, one Liberty a cell under `build/cells/`, then the merged library under `build/lib/` |
 | `make sta` | OpenSTA reads the merged library (`sta/read_libs.tcl`) and must print no warning or error |
 | `make yosys` | Yosys maps `tests/cases/design.v` onto the library with ABC (`abc -liberty` in `yosys/map.ys`), and fails naming nand2_1 or buf_1 when the library lacks it, since ABC's mapper needs both; OpenSTA times the mapped netlist (`sta/time_design.tcl`) with no warning, error, unconstrained path or missing path |
 | `make signoff` | `signoff run signoff/hd.toml` |
-| `make ci` | the test command: `test`, `lib`, `sta`, `yosys` and `pending`, without the sign-off |
+| `make ci` | the test command: `test`, `fit`, `lib`, `sta`, `yosys` and `pending`, without the sign-off |
 | `make test` | `python3 -m pytest -q tests` |
 | `make sample` | copies the merged library to `liberty/` |
 | `make pending` | `elvt pending`: checks `signoff/pending` against the accuracy gates, then prints it |
@@ -77,7 +80,9 @@ to every command.
 |---|---|---|
 | `elvt leak` | `--cell NAME` or `--cells FILE` (one of the two), `--kit` (default `sky130hd`), `--jobs N` (default: the core count) | checks every listed cell against the kit, then writes the per-state leakage and NLDM tables of each as `build/cells/<library>/<corner>/<cell>.lib`, as jobs of a cell's states or of one arc under one side state, shared among the workers slowest first, printing a line to stderr as each job ends. A cell that fails is named with ngspice's message and gets no Liberty, the other cells go on, and the command exits 1 |
 | `elvt merge` | `--kit` (default `sky130hd`), `--cells FILE` (default: every cell file of the corner), `--output PATH` (default `build/lib/<library>__<corner>.lib`) | puts the kit's header (units, thresholds, operating condition) and the cell files into one library |
-| `elvt sweep` | `--device D` (required), `--l-sweep`, `--vsb LIST` (default `0,0.6`), `--vbs-fwd V` (default 0.45), `--cells FILE` (default `tests/cases/first_cells.txt`), `--kit`, `--jobs N` | Id(Vgs) of one device flavour from -0.3 to 1.8 V at Vds 0.05, 0.1, 0.9 and 1.8 V, over lengths, reverse and forward body biases, with the channel current, ibs, ibd and the drain-to-bulk current, as `build/sweep/<device>.npz` with a JSON index. A reverse bias above the flavour's supply (1.8 V) or a forward bias past 0.55 V is refused before any run |
+| `elvt sweep` | `--device D` (required), `--l-sweep`, `--vsb LIST` (default `0,0.6`), `--vbs-fwd V` (default 0.45), `--cells FILE` (default `tests/cases/first_cells.txt`), `--kit`, `--jobs N` | Id(Vgs) of one device flavour from -0.3 to 1.8 V at nine drain voltages from 0.05 to 1.8 V, over lengths, reverse and forward body biases, with the channel current, ibs, ibd and the drain-to-bulk current, as `build/sweep/<device>.npz` with a JSON index. A reverse bias above the flavour's supply (1.8 V) or a forward bias past 0.55 V is refused before any run |
+| `elvt fit` | `--device D`, repeated (default: the four flavours), `--plots` | reads `build/sweep/<device>.npz` and writes `build/fit/<device>.json`, with Vt, DIBL, body-effect slopes, gamma and 2phiF, swing and the local lambda of each geometry and its off-current model, and prints them as a table with their residuals. `--plots` draws Id(Vgs) and the Vt(L) roll-off under `build/plots/` |
+| `elvt proof devices` | `--header` (default `$SIGNOFF_HEADER`), `--jobs N` | compares the off-current model of each flavour with fresh ngspice runs at lengths that no fit used, at drain and body biases on and off the swept grid, reading the supply and temperature from `$SIGNOFF_VDD` and `$SIGNOFF_TEMP`, and prints the figure that `signoff/hd.toml` bounds |
 | `elvt pending` | `--list PATH` (default `signoff/pending`), `--config PATH`, repeated (default: `signoff/*.toml`) | fails naming each row of the list that stands on an accuracy gate, that is a `elvt:proof:NAME` row where a configuration runs `elvt proof NAME`, a `NAME:spec:ROW` row on a row that such a bench feeds, or `elvt:kit` once `elvt kit` exists; otherwise prints the list |
 | `elvt proof states` | `--cell NAME` and `--liberty PATH` (both required), `--header` (default `$SIGNOFF_HEADER`), `--netlist` (default `$SIGNOFF_NETLIST`), `--jobs N` | compares each state's written leakage with a fresh transistor run and prints the figures that `signoff/hd.toml` bounds, reading the supply and temperature from `$SIGNOFF_VDD` and `$SIGNOFF_TEMP` |
 
@@ -94,6 +99,8 @@ Everything that elvt writes goes under `build/`, which is never committed.
 | `build/netlists/<library>/<cell>.spice` | the cell's subcircuit as read from the kit |
 | `build/cells/<library>/<corner>/<cell>.lib` | one cell's Liberty |
 | `build/lib/<library>__<corner>.lib` | the merged library, here `build/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` |
+| `build/sweep/<device>.npz`, `build/fit/<device>.json` | the sweeps and the fits of the four flavours |
+| `build/plots/` | the PNG plots of `elvt fit --plots` |
 | `build/cache/` | simulation results by content hash |
 | `build/run/<k>/` | the run folders of the workers |
 | `build/proof/<cell>/` | the states proof's runs when it is started outside signoff |
@@ -107,5 +114,5 @@ The merged library of the first cells is committed as a sample, `liberty/sky130_
 by `make sample`. Its `[[rebuilt]]` row in `signoff/hd.toml` compares it with the library built afresh, so that a
 change which moves a committed value shows in the sign-off until the sample is written again.
 
-The design of the engine, the leakage, the timing and the device sweep with its limits on the body bias, and the
-project's own review table, are in the reference pages under `doc/`.
+The design of the engine, the leakage, the timing, the device sweep with its limits on the body bias, and the fit
+with its proof, and the project's own review table, are in the reference pages under `doc/`.
