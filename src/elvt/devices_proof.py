@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from elvt import decks, device, fit, pool
+from elvt.proof import environment_number
 
 # the specification's bound on each point
 IOFF_PCT = 5.0
@@ -87,16 +88,6 @@ def compare(fitted: dict, width: float, length: float, values: dict) -> list[Poi
             points.append(Point(fitted["device"], width, length, vgs, vds, vsb, kind, model,
                                 float(values[stored][row, column, gate])))
     return points
-
-
-def environment_number(name: str) -> float:
-    value = os.environ.get(name)
-    if value is None:
-        raise DeviceProofError(f"${name} is not set; run under signoff or set it")
-    try:
-        return float(value)
-    except ValueError:
-        raise DeviceProofError(f"${name} = {value!r} does not parse") from None
 
 
 def devices_command(arguments) -> int:
