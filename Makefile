@@ -8,10 +8,17 @@ PYTHON := $(CURDIR)/$(VENV)/bin/python
 ELVT := $(CURDIR)/$(VENV)/bin/elvt
 BUILD := build
 CORNER := tt_025C_1v80
-HD := sky130_fd_sc_hd
 HD_CELLS := tests/cases/first_cells.txt
-HD_CELL_STAMP := $(BUILD)/cells/$(HD)/$(CORNER)/cells.done
-HD_LIB := $(BUILD)/lib/$(HD)__$(CORNER).lib
+HDLL_CELLS := tests/cases/hdll_first_cells.txt
+# each kit with its library name and the list of its first cells
+KITS := sky130hd sky130hdll
+LIBRARY_sky130hd := sky130_fd_sc_hd
+LIBRARY_sky130hdll := sky130_fd_sc_hdll
+CELLS_sky130hd := $(HD_CELLS)
+CELLS_sky130hdll := $(HDLL_CELLS)
+library = $(BUILD)/lib/$(LIBRARY_$(1))__$(CORNER).lib
+stamp = $(BUILD)/cells/$(LIBRARY_$(1))/$(CORNER)/cells.done
+LIBS := $(foreach kit,$(KITS),$(call library,$(kit)))
 SOURCES := $(wildcard src/elvt/*.py src/elvt/decks/*.sp src/elvt/decks/*.py)
 
 .PHONY: all setup sweep fit lib ci test sta yosys signoff pending sample clean
@@ -38,58 +45,69 @@ sweep: $(SWEEPS)
 fit: $(FITS)
 
 # each sweep shares its geometries among all the cores, so one recipe runs them one after another
-$(SWEEPS) &: $(SOURCES) $(HD_CELLS) | $(SETUP)
+$(SWEEPS) &: $(SOURCES) $(HD_CELLS) $(HDLL_CELLS) | $(SETUP)
 	for flavour in $(FLAVOURS); do \
 		$(ELVT) --build $(BUILD) sweep --device sky130_fd_pr__$$flavour --l-sweep --vsb 0,0.6 --vbs-fwd 0.45 \
-			--cells $(HD_CELLS) --jobs $(JOBS) || exit 1; done
+			--cells $(HD_CELLS) --kit sky130hd --cells $(HDLL_CELLS) --kit sky130hdll --jobs $(JOBS) || exit 1; done
 
 $(FITS) &: $(SWEEPS) | $(SETUP)
 	$(ELVT) --build $(BUILD) fit
 
-lib: $(HD_LIB)
+lib: $(LIBS)
 
-# elvt shares the states and arcs of every cell among its own workers, one a core, so make runs it once
-# after the fit, so that the sweeps and the cells do not share the cores
-$(HD_CELL_STAMP): $(SOURCES) $(HD_CELLS) | $(SETUP) $(FITS)
-	$(ELVT) --build $(BUILD) leak --kit sky130hd --cells $(HD_CELLS) --jobs $(JOBS)
-	touch $@
+# elvt shares the states and arcs of every cell of a library among its own workers, one a core, so make runs it
+# once a library, after the fit, so that the sweeps and the cells do not share the cores
+define library_rules
+$(call stamp,$(1)): $(SOURCES) $(CELLS_$(1)) | $(SETUP) $(FITS)
+	$(ELVT) --build $(BUILD) leak --kit $(1) --cells $(CELLS_$(1)) --jobs $(JOBS)
+	touch $$@
 
-$(HD_LIB): $(HD_CELL_STAMP) | $(SETUP)
-	$(ELVT) --build $(BUILD) merge --kit sky130hd --cells $(HD_CELLS) --output $@
+$(call library,$(1)): $(call stamp,$(1)) | $(SETUP)
+	$(ELVT) --build $(BUILD) merge --kit $(1) --cells $(CELLS_$(1)) --output $$@
+endef
+$(foreach kit,$(KITS),$(eval $(call library_rules,$(kit))))
+
+# the second library's cells wait for the first, so that two elvt leak runs never share the cores
+$(call stamp,sky130hdll): | $(call stamp,sky130hd)
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-sta: $(HD_LIB)
+sta: $(LIBS)
 	@mkdir -p $(BUILD)/sta
-	ELVT_LIBERTY="$(HD_LIB)" sta -no_splash -exit sta/read_libs.tcl > $(BUILD)/sta/read_libs.log 2>&1 \
+	ELVT_LIBERTY="$(LIBS)" sta -no_splash -exit sta/read_libs.tcl > $(BUILD)/sta/read_libs.log 2>&1 \
 		|| { cat $(BUILD)/sta/read_libs.log; exit 1; }
 	@cat $(BUILD)/sta/read_libs.log
-	@if grep -Ei 'warning|error' $(BUILD)/sta/read_libs.log; then echo "OpenSTA: the library reads with warnings"; exit 1; fi
+	@if grep -Ei 'warning|error' $(BUILD)/sta/read_libs.log; then echo "OpenSTA: the libraries read with warnings"; exit 1; fi
 
 # ABC's mapper needs a two-input NAND and a buffer in the library
 ABC_CELLS := nand2_1 buf_1
 
-yosys: $(HD_LIB)
-	@mkdir -p $(BUILD)/yosys
-	@for cell in $(ABC_CELLS); do grep -q "cell (\"$(HD)__$$cell\")" $(HD_LIB) \
-		|| { echo "Yosys: $(HD_LIB) lacks $(HD)__$$cell, which ABC needs to map"; exit 1; }; done
-	ln -sf ../lib/$(notdir $(HD_LIB)) $(BUILD)/yosys/cells.lib
-	TMPDIR=/tmp yosys -q -l $(BUILD)/yosys/map.log -s yosys/map.ys
-	@if grep -Ei '^warning|error' $(BUILD)/yosys/map.log; then echo "Yosys: warnings while mapping"; exit 1; fi
-	ELVT_LIBERTY="$(HD_LIB)" ELVT_NETLIST=$(BUILD)/yosys/design.v \
-		sta -no_splash -exit sta/time_design.tcl > $(BUILD)/yosys/time_design.log 2>&1 \
-		|| { cat $(BUILD)/yosys/time_design.log; exit 1; }
-	@cat $(BUILD)/yosys/time_design.log
-	@if grep -Ei 'warning|error|unconstrained|no paths' $(BUILD)/yosys/time_design.log; then \
-		echo "OpenSTA: the mapped design does not time cleanly"; exit 1; fi
+# each library maps the design in a folder of its own, where yosys/map.ys finds cells.lib and design.v
+yosys: $(LIBS)
+	@for kit in $(KITS); do \
+		case $$kit in sky130hd) name=$(LIBRARY_sky130hd);; sky130hdll) name=$(LIBRARY_sky130hdll);; esac; \
+		lib=$(BUILD)/lib/$${name}__$(CORNER).lib; folder=$(BUILD)/yosys/$$name; mkdir -p $$folder; \
+		for cell in $(ABC_CELLS); do grep -q "cell (\"$${name}__$$cell\")" $$lib \
+			|| { echo "Yosys: $$lib lacks $${name}__$$cell, which ABC needs to map"; exit 1; }; done; \
+		ln -sf $(CURDIR)/$$lib $$folder/cells.lib; ln -sf $(CURDIR)/tests/cases/design.v $$folder/design.in.v; \
+		(cd $$folder && TMPDIR=/tmp yosys -q -l map.log -s $(CURDIR)/yosys/map.ys) || { cat $$folder/map.log; exit 1; }; \
+		if grep -Ei '^warning|error' $$folder/map.log; then echo "Yosys: warnings while mapping onto $$name"; exit 1; fi; \
+		ELVT_LIBERTY=$$lib ELVT_NETLIST=$$folder/design.v sta -no_splash -exit sta/time_design.tcl \
+			> $$folder/time_design.log 2>&1 || { cat $$folder/time_design.log; exit 1; }; \
+		cat $$folder/time_design.log; \
+		if grep -Ei 'warning|error|unconstrained|no paths' $$folder/time_design.log; then \
+			echo "OpenSTA: the design mapped onto $$name does not time cleanly"; exit 1; fi; \
+		grep -o "$${name}__[a-z0-9_]*" $$folder/design.v | sort | uniq -c; \
+	done
 
-signoff: $(HD_LIB) $(FITS)
+signoff: $(LIBS) $(FITS)
 	signoff run signoff/hd.toml
+	signoff run signoff/hdll.toml
 
-sample: $(HD_LIB)
+sample: $(LIBS)
 	@mkdir -p liberty
-	cp $(HD_LIB) liberty/$(notdir $(HD_LIB))
+	cp $(LIBS) liberty/
 
 pending: | $(SETUP)
 	@$(ELVT) pending

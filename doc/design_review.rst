@@ -4,7 +4,7 @@ Design review
 The design review of "elvt: architecture" worked concrete cases in ngspice on the combined tt models before any code existed and
 found eleven failures. A second review (issue 10) added four more cases, building the first cells brought six of
 elvt's own, trying the landed slice as a new user would (issue 13) brought nine more, the work on transient
-steps (issue 14) three more, and the fit (issue 3) five more. The table gives each case
+steps (issue 14) three more, the fit (issue 3) five more, and the hdll netlists (issue 15) four more. The table gives each case
 once, with its severity, the fix or the reason why there is none yet, and the test or run that covers it, or the
 issue that will. Sweep and fit come with issue 3, the hdll netlists with issue 15, the stack with issue 16,
 variation with issue 17, the method's leakage and the ``when_swap`` fault with issue 6, the release list and its
@@ -159,8 +159,9 @@ benchmark with issue 7, and the comparison with the kit with issue 18. Every ite
      - The hdll CDL gives ``m=`` other than 1 on 217 of its 332 cells (counted in the kit's CDL), which the reader
        does not expand.
      - medium
-     - Refused for now with the line that holds it. Issue 15 will write m as repeated instances.
-     - ``tests/test_netlist.py``.
+     - Fixed. A line with ``m=N`` becomes N instances of the kit's model. Signoff keeps ``m=N`` on one instance,
+       and the two forms gave hdll nand3_2's states within 0.34%.
+     - ``tests/test_netlist.py``, and the states proof of ``signoff/hdll.toml``.
    * - 20
      - Loading the models through ``.lib sky130.lib.spice tt`` took 5 to 10 s, and each further load in one process
        took about 5 s more (9.6, 15.1 and 25.5 s over three loads), so a proof or a Monte Carlo that loads a deck
@@ -181,7 +182,8 @@ benchmark with issue 7, and the comparison with the kit with issue 18. Every ite
      - medium
      - Fixed. The point that was loading fails with ngspice's own lines, grouped by fault, the failure names the cell
        and state, and the next load takes a fresh simulator from a private copy of the library. ``elvt leak`` reports
-       a failed cell and goes on with the others.
+       a failed cell and goes on with the others. The hdll cells themselves now load, since the CDL is written as
+       SPICE (case 41).
      - ``tests/test_engine.py``, with ``tests/cases/missing_model.spice`` in one process and in a pool of one and of
        two workers.
    * - 23
@@ -292,3 +294,33 @@ benchmark with issue 7, and the comparison with the kit with issue 18. Every ite
      - low
      - Fixed. A length is placed by the length ranges of the bins that hold its width, which agree there.
      - ``tests/test_fit.py``.
+   * - 39
+     - The hdll transistors carry sa = sb = 0.265 and sd = 0.28, which signoff keeps, and which halve an
+       nfet_01v8's off current ("Design review of the elvt plan", finding 12). A sweep without them fits other
+       devices.
+     - high
+     - Fixed. A geometry is keyed by its stress terms as well as W and L, the sweep takes each stress set of the
+       cells at the lengths of W = 1 um, and the device proof runs the hdll set at lengths that no fit used.
+     - The device proof (144 stressed points), and ``tests/test_hand_leakage.py``, where hdll inv_1 at ``!A`` draws
+       0.101 pW with the terms and 0.225 pW without.
+   * - 40
+     - A width that no fit used could not be predicted, since a fit is never scaled across a width.
+     - medium
+     - Fixed inside one width bin. The sweep takes five widths across the bin that holds W = 1 um from below, and
+       the model interpolates in W on the current a unit of width, never across a bin edge.
+     - The device proof at W = 0.719 um, and 0.637 um for nfet_01v8_lvt.
+   * - 41
+     - The hdll CDL names its models without the library prefix and gives ``topography=normal``, so ngspice could
+       not load an hdll cell at all.
+     - high
+     - Fixed. ``netlist.py`` writes each CDL cell as SPICE in the form that signoff simulates, and
+       ``signoff/hdll.toml`` signs off the hdll first cells.
+     - ``tests/test_netlist.py`` and ``signoff run signoff/hdll.toml``.
+   * - 42
+     - On nor4_1, signoff's rise delay from A at a grid point (slew 92 ps, 4.95 fF) reads 318.6 ps against the
+       table's 305.6 ps, 4.1% of its 5%, and hdll nor4_1 from B 3.1%. The pfet stack's inner nodes start where the
+       arc deck's earlier edge left them, and signoff, which tries several histories, finds a slower one.
+     - medium
+     - None yet. The margin to signoff's bound is 0.8 of it on hd nor4_1, and a cell with a deeper stack may pass
+       it. The arc deck would need to set the stack's inner nodes to their slowest start before each edge.
+     - ``signoff run signoff/hd.toml``, arcs item nor4_1 A-Y rise.

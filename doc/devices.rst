@@ -21,8 +21,10 @@ stored as a negative Vsb.
      - W = 1 um at the flavour's minimum length, which is 0.15 um for all four flavours, and with ``--l-sweep``
        each longer length of 0.155, 0.16, 0.17, 0.175, 0.18, 0.19, 0.20, 0.21, 0.22, 0.23, 0.24, 0.25, 0.27, 0.29,
        0.31, 0.33, 0.35, 0.40, 0.45, 0.50, 0.60, 0.75, 0.90 and 1.0 um, so that each model bin holds five or more
-       and none lies at a length of the device proof. The (W, L) of the flavour's transistors in the cells of
-       ``--cells`` follow.
+       and none lies at a length of the device proof. With ``--l-sweep`` also five widths evenly across the width
+       bin that holds W = 1 um from below, at the minimum length, and the same lengths at W = 1 um again with each
+       set of stress terms that the cells' transistors carry. Then the (W, L) and stress terms of the flavour's
+       transistors in the cells of each ``--cells``
    * - Vsb, reverse
      - the values of ``--vsb``, with 0.05 and 0.15 V added
    * - Vsb, forward
@@ -32,6 +34,10 @@ stored as a negative Vsb.
        be interpolated
    * - Vgs
      - -0.3 to 1.8 V in 0.01 V steps, 211 values
+
+The cell lists come from ``--cells``, which may be repeated, each read in the kit of the ``--kit`` in the same
+place, or all in one ``--kit``. ``make sweep`` gives the hd and the hdll first cells, so one sweep file of a
+flavour holds the geometries of both libraries.
 
 Each point stores five currents, each over the gate axis.
 
@@ -74,7 +80,9 @@ The sweep deck
    * - device
      - the flavour's subcircuit with ``w``, ``l``, ``ad``, ``as``, ``pd`` and ``ps`` as parameters
    * - ``ad``, ``as``, ``pd``, ``ps``
-     - 0, since the hd SPICE netlists give none
+     - 0, since the hd SPICE netlists give none and signoff drops the hdll CDL's area and perim
+   * - ``sa``, ``sb``, ``sd``, ``mult``
+     - the geometry's stress terms, 0, 0, 0 and 1 where it has none, as the model's own defaults are
    * - ``vgate``
      - swept by ``dc vgate`` over the gate axis times the sense
    * - ``vdrain``

@@ -27,7 +27,8 @@ The state deck
    * - models
      - the includes of the kit's ``tt`` section of ``libs.tech/combined/sky130.lib.spice``
    * - netlist
-     - the cell's subcircuit from ``sky130_fd_sc_hd.spice``, written to ``build/netlists/``
+     - the cell's subcircuit, written to ``build/netlists/``, from ``sky130_fd_sc_hd.spice`` as it stands or from
+       ``sky130_fd_sc_hdll.cdl`` as the next section gives it
    * - VPWR and VPB
      - the operating condition's voltage from the kit's Liberty header, 1.8 V
    * - VGND and VNB
@@ -40,6 +41,15 @@ The state deck
      - 1e-15 S
    * - analysis
      - ``op``, reading ``vvpwr#branch``, ``vvpb#branch``, ``vvgnd#branch`` and ``vvnb#branch``
+
+The hdll cells come from the kit's CDL, which ngspice cannot read as it stands, since it names the models without
+their library prefix and gives ``topography=normal``. ``netlist.py`` writes each CDL transistor line as signoff
+simulates it, an instance of the kit's model ``sky130_fd_pr__<model>`` with ``w``, ``l``, ``mult``, ``sa``, ``sb``
+and ``sd`` kept and ``topography``, ``area`` and ``perim`` dropped. A line with ``m=N`` becomes N instances named
+``<name>_1`` to ``<name>_N``, where signoff keeps ``m=N`` on one instance. The two forms gave the same state powers
+of hdll nand3_2 within 0.34%, the largest on ``!A&!B&!C`` at 0.095 pW (both decks run on 2026-12-23). The stress
+terms matter: hdll inv_1 at ``!A`` draws 0.101 pW with them and 0.225 pW without, which
+``tests/test_hand_leakage.py`` checks on a deck written apart from elvt's templates.
 
 ngspice's default gmin of 1e-12 S across each junction would carry 1.8 pA at 1.8 V, more than the channel current
 of an off nfet_01v8 ("elvt: architecture", section 3). ngspice gives a source's current as the current into its positive node,
@@ -74,75 +84,68 @@ mean is 1.4766 pW, and reads the leakage of a one-cell design from OpenSTA's ``r
 state and pin, OpenSTA reported 0.1166 pW, the VPWR share alone. With one group a state, it reported 1.4766 pW.
 The test keeps both forms, so a change in OpenSTA's reading shows.
 
-The committed sample holds these values, written by ``make sample`` from ``make lib`` at tt_025C_1v80 on 2026-12-22.
+The committed samples hold these values, written by ``make sample`` from ``make lib`` at tt_025C_1v80 on
+2026-12-23. Each row gives the cell's lowest and highest state and its mean over the states, in pW.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 30 10 22 22 16
 
    * - Cell
-     - State
-     - Leakage, pW
-   * - inv_1
-     - ``!A``
-     - 0.224948
-   * - inv_1
-     - ``A``
-     - 2.72779
-   * - inv_1
-     - cell mean
-     - 1.47637
-   * - nand2_1
-     - ``!A&!B``
-     - 0.0619801
-   * - nand2_1
-     - ``!A&B``
-     - 0.2249
-   * - nand2_1
-     - ``A&!B``
-     - 0.21677
-   * - nand2_1
-     - ``A&B``
-     - 5.4556
-   * - nand2_1
-     - cell mean
-     - 1.48981
-   * - buf_1
-     - ``!A``
-     - 2.7908
-   * - buf_1
-     - ``A``
-     - 2.79083
-   * - buf_1
-     - cell mean
-     - 2.79081
-   * - nand3_1
-     - ``!A&!B&!C``
-     - 0.0593166
-   * - nand3_1
-     - ``!A&!B&C``
-     - 0.0621269
-   * - nand3_1
-     - ``!A&B&!C``
-     - 0.0810539
-   * - nand3_1
-     - ``!A&B&C``
-     - 0.22505
-   * - nand3_1
-     - ``A&!B&!C``
-     - 0.100994
-   * - nand3_1
-     - ``A&!B&C``
-     - 0.21692
-   * - nand3_1
-     - ``A&B&!C``
-     - 0.252379
-   * - nand3_1
-     - ``A&B&C``
-     - 8.18362
-   * - nand3_1
-     - cell mean
-     - 1.14768
+     - States
+     - Lowest
+     - Highest
+     - Mean
+   * - sky130_fd_sc_hd__inv_1
+     - 2
+     - 0.2249 (``!A``)
+     - 2.728 (``A``)
+     - 1.476
+   * - sky130_fd_sc_hd__nand2_1
+     - 4
+     - 0.06198 (``!A&!B``)
+     - 5.456 (``A&B``)
+     - 1.49
+   * - sky130_fd_sc_hd__buf_1
+     - 2
+     - 2.791 (``!A``)
+     - 2.791 (``A``)
+     - 2.791
+   * - sky130_fd_sc_hd__nand3_1
+     - 8
+     - 0.05932 (``!A&!B&!C``)
+     - 8.184 (``A&B&C``)
+     - 1.148
+   * - sky130_fd_sc_hd__nor4_1
+     - 16
+     - 0.1781 (``!A&B&C&!D``)
+     - 2.728 (``!A&!B&!C&D``)
+     - 1.502
+   * - sky130_fd_sc_hdll__inv_1
+     - 2
+     - 0.1008 (``!A``)
+     - 0.6303 (``A``)
+     - 0.3656
+   * - sky130_fd_sc_hdll__nand2_1
+     - 4
+     - 0.04774 (``!A&!B``)
+     - 1.261 (``A&B``)
+     - 0.3827
+   * - sky130_fd_sc_hdll__buf_1
+     - 2
+     - 1.599 (``!A``)
+     - 1.599 (``A``)
+     - 1.599
+   * - sky130_fd_sc_hdll__nand3_1
+     - 8
+     - 0.04753 (``!A&!B&!C``)
+     - 1.891 (``A&B&C``)
+     - 0.3144
+   * - sky130_fd_sc_hdll__nor4_1
+     - 16
+     - 0.1065 (``A&B&C&!D``)
+     - 0.6302 (``!A&!B&!C&D``)
+     - 0.3941
 
 When the output is low, the off pfets' drain-to-bulk current flows from the n-well and carries nearly all the
 leakage. ``benchmarks/solver_noise.py`` prints the powers by pin, and at its default tolerances VPB draws 2.720 pW
@@ -152,8 +155,8 @@ sample's inv_1 value at ``!A`` with a deck of two transistors written apart from
 The states proof
 ----------------
 
-``elvt proof states`` runs under signoff, once for each cell in ``signoff/hd.toml``, and checks the merged library
-against fresh transistor runs.
+``elvt proof states`` runs under signoff, once for each cell in ``signoff/hd.toml`` and ``signoff/hdll.toml``, and
+checks the merged library against fresh transistor runs.
 
 .. list-table::
    :header-rows: 1

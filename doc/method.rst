@@ -147,12 +147,15 @@ drain-to-bulk current at Vsb 0 over the swept Vds and the off region's gate volt
 leakage step and is no part of its current. A bias outside the swept ranges, or a Vds of 0 or below, stops with
 an error that names the value.
 
-A swept geometry is read as it is. A length between swept lengths is interpolated quadratic in L on log10 of the
-current, through the three swept lengths of the same width nearest to it inside the one model bin that holds it
-strictly inside its length range. The junction term is interpolated the same way on the log of its magnitude, or on
-its value where the three differ in sign. A length on a bin edge or in no bin, a bin with fewer than three swept
-lengths at that width, and a width that was not swept each stop with an error, since a fit is never scaled across
-a width.
+A geometry is keyed by its width, its length and its stress terms (``sa``, ``sb``, ``sd`` and ``mult``, as the hdll
+CDL gives them, or none). A swept geometry is read as it is. A length between swept lengths is interpolated
+quadratic in L on log10 of the current, through the three swept lengths of the same width and stress nearest to it
+inside the one model bin that holds it strictly inside its length range. A width between swept widths is
+interpolated the same way in W on log10 of the current a unit of width, through the three swept widths of the same
+length and stress inside the one width range that holds it strictly. The junction term follows the same rule on the
+log of its magnitude, or on its value where the three differ in sign. A geometry on a bin edge or in no bin, a bin
+with fewer than three swept points on the axis, and a geometry whose width and length were both not swept with its
+stress each stop with an error, so a fit is never scaled across a bin or a stress.
 
 Why the model is a table
 ------------------------
@@ -185,8 +188,9 @@ The fit file keeps each forward swing, keyed by its Vsb, as ``forward_swing_mv_p
 The device proof
 ----------------
 
-``elvt proof devices`` compares the off-current model of each flavour with fresh ngspice runs at lengths that the
-fit did not sweep. It runs under signoff as the ``devices`` bench of ``signoff/hd.toml``.
+``elvt proof devices`` compares the off-current model of each flavour with fresh ngspice runs at geometries that the
+fit did not sweep. It runs under signoff as the ``devices`` bench of ``signoff/hd.toml``, and the fits serve both
+libraries.
 
 .. list-table::
    :header-rows: 1
@@ -203,7 +207,23 @@ fit did not sweep. It runs under signoff as the ``devices`` bench of ``signoff/h
    * - run folder
      - ``$SIGNOFF_DIR``, or ``build/proof/devices`` outside signoff
 
-The points are the products of the values in ``devices_proof.py``.
+The geometries of the proof come in three kinds, each run at every bias of the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Kind
+     - Geometries
+   * - lengths
+     - W = 1 um at each of ``LENGTHS``, 0.165, 0.215 and 0.30 um, for every flavour
+   * - stress
+     - the same lengths with each set of stress terms that the flavour's fit holds, for nfet_01v8 and
+       pfet_01v8_hvt the hdll set ``sa`` = ``sb`` = 0.265, ``sd`` = 0.28, ``mult`` = 1. The proof stops when no fit
+       holds one
+   * - width
+     - halfway between the second and third widths of the flavour's width series at its minimum length, 0.719 um
+       for the flavours whose series runs from 0.55 to 1 um and 0.637 um for nfet_01v8_lvt
 
 .. list-table::
    :header-rows: 1
@@ -212,12 +232,6 @@ The points are the products of the values in ``devices_proof.py``.
    * - Axis
      - Name
      - Values
-   * - W
-     -
-     - 1 um
-   * - L
-     - ``LENGTHS``
-     - 0.165, 0.215 and 0.30 um
    * - Vsb
      - ``BODY``
      - 0, 0.1 and -0.3 V
@@ -228,8 +242,8 @@ The points are the products of the values in ``devices_proof.py``.
      - ``GATE``
      - 0 and -0.05 V
 
-A length that is a swept length, or that does not lie strictly inside one model bin, stops the proof, so every
-point is interpolated in L. Vds 0.3 and 1.0 V and Vsb 0.1 V lie between swept biases, and the other biases and both
+A geometry that the fit swept, or one that does not lie strictly inside one model bin on the axis that it is
+interpolated across, stops the proof, so every point is interpolated in L or in W. Vds 0.3 and 1.0 V and Vsb 0.1 V lie between swept biases, and the other biases and both
 gate voltages lie on the sweep's grid. Each point compares the model's channel current with the fresh channel
 current. Under forward bias it also compares the total, the model's channel current plus its junction term, with
 the fresh source current. Each length of each flavour runs on the sweep deck in a job of its own with no cache, so
@@ -249,6 +263,8 @@ The error of a point is the model's current less the direct one, in % of the mag
      - the point of the largest error magnitude
    * - ``ioff_points``
      - the number of points compared
+   * - ``ioff_points_outside``
+     - the number of points whose error magnitude passes 5%
    * - ``ioff_worst_error_pct``
      - the largest error magnitude, which the ``ioff_worst_error`` row of ``signoff/hd.toml`` holds to at most 5
 
@@ -259,21 +275,24 @@ Vds = Vdd. Signoff's fault entry applies the patch, fits again and expects the `
 Results
 -------
 
-The figures of the last run stand in the closing note of issue 3.
+``make fit`` and ``elvt proof devices`` on the hdll and hd first cells, run on 2026-12-23 with the header that
+signoff hands a bench at tt, gave these figures.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 40 20 40
 
-   * - Figure
-     - Value
-     - Run
-   * - ``ioff_points``
-     -
-     -
-   * - ``ioff_worst_error_pct``
-     -
-     -
-   * - worst point
-     -
-     -
+   * - Kind
+     - Points
+     - Largest error
+   * - lengths
+     - 288
+     - 1.66%, pfet_01v8 at L = 0.165 um, Vgs -0.05 V, Vds 1.8 V, Vsb -0.3 V
+   * - stress
+     - 144
+     - 1.20%, nfet_01v8 with the hdll stress at L = 0.165 um, Vds 0.3 V
+   * - width
+     - 96
+     - 1.55%, pfet_01v8 at W = 0.719 um, Vds 0.3 V, Vsb -0.3 V
+
+With the ``dibl_sign`` fault planted, the largest error was 103,321%.

@@ -52,9 +52,12 @@ def test_lengths_start_at_the_flavour_minimum():
     made = made_device("short_bins.spice")
     assert made.minimum_length(device.WIDTH) == 0.17
     swept = device.plan(made, True, [0.0], 0.0, [])
-    assert [geometry.length for geometry in swept.geometries] == [
+    assert [geometry.length for geometry in swept.geometries if geometry.width == device.WIDTH] == [
         0.17, 0.175, 0.18, 0.19, 0.2, 0.21, 0.22, 0.23, 0.24, 0.25, 0.27, 0.29, 0.31, 0.33, 0.35, 0.4, 0.45, 0.5, 0.6,
         0.75, 0.9, 1.0]
+    # the made-up bin that holds W = 1 um runs from 0.42 to 7 um
+    assert [(geometry.width, geometry.length) for geometry in swept.geometries if geometry.width != device.WIDTH] == [
+        (0.42, 0.17), (2.065, 0.17), (3.71, 0.17), (5.355, 0.17), (7.0, 0.17)]
     assert [geometry.length for geometry in device.plan(made, False, [0.0], 0.0, []).geometries] == [0.17]
 
 
@@ -64,7 +67,8 @@ def test_kit_lengths_and_cell_sizes(nfet, hd):
     assert sizes == [device.Geometry(0.65, 0.15)]
     swept = device.plan(nfet, True, [0.0], 0.0, sizes)
     assert [(geometry.width, geometry.length) for geometry in swept.geometries] == (
-        [(1.0, length) for length in device.SWEEP_LENGTHS] + [(0.65, 0.15)])
+        [(1.0, length) for length in device.SWEEP_LENGTHS]
+        + [(0.55, 0.15), (0.663, 0.15), (0.775, 0.15), (0.887, 0.15), (0.65, 0.15)])
     assert all(geometry.drain_area == geometry.source_perimeter == 0 for geometry in swept.geometries)
 
 
@@ -175,3 +179,18 @@ def test_sweep_writes_only_whole_sizes_and_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(device, "sweep_lengths", lambda minimum, l_sweep: [minimum])
     assert cli.main(arguments) == 0
     assert f"0 simulated, {2 * 3 * len(device.DRAIN_VOLTAGES)} from the cache" in capsys.readouterr().out
+
+
+def test_a_stressed_geometry_outside_the_bins_is_a_failed_point(nfet, tmp_path):
+    sweeper = device.Sweeper(nfet, device.setting(None), tmp_path)
+    outcome = sweeper.geometry(device.stressed(0.65, 0.10, (0.265, 0.265, 0.28, 1.0)), (0.0,), (1.8,))
+    assert outcome.values is None
+    assert "could not find a valid modelname" in outcome.failure["message"]
+
+
+def test_hdll_geometries_keep_their_stress_terms(hdll):
+    cells = kit.read_cell_list(CASES / "hdll_first_cells.txt", hdll)
+    sizes = device.cell_geometries(hdll, cells, NFET)
+    assert {geometry.stress for geometry in sizes} == {(0.265, 0.265, 0.28, 1.0)}
+    assert device.stressed(0.65, 0.15, (0.265, 0.265, 0.28, 1.0)) in sizes
+    assert sizes[0].label().endswith("sa 0.265 sb 0.265 sd 0.28 mult 1")

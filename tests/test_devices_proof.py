@@ -13,6 +13,8 @@ SWEPT = (0.15, 0.16, 0.17, 0.18, 0.19, 0.20, 0.21, 0.22, 0.25, 0.27, 0.29, 0.31,
 BINS = tuple(device.Bin(low, high, wmin, wmax) for low, high in ((0.15, 0.18), (0.18, 0.25), (0.25, 0.5), (0.5, 1.0))
              for wmin, wmax in ((0.55, 1.0), (1.0, 3.0)))
 PA = 1e-12
+WIDTHS = (0.55, 0.663, 0.775, 0.887)
+HDLL_STRESS = (0.265, 0.265, 0.28, 1.0)
 
 
 def law(length: float) -> Law:
@@ -94,7 +96,7 @@ def test_worst_of_nothing_fails():
 # lengths that no fit used
 
 def test_unseen_refuses_a_swept_length(fitted):
-    with pytest.raises(DeviceProofError, match=f"{NFET} W 1 L 0.2 is a length that the fit used"):
+    with pytest.raises(DeviceProofError, match=f"{NFET} W 1 L 0.2 is a geometry that the fit used"):
         devices_proof.unseen(fitted, 1.0, 0.20)
 
 
@@ -142,10 +144,22 @@ def test_compare_reads_each_point_where_it_was_run(fitted, length):
 
 # the command
 
+@pytest.fixture(scope="module")
+def whole():
+    """A fit with every series the command proves: lengths, widths at the shortest length, and the hdll stress."""
+    tables = [law(length).table(1.0, length) for length in SWEPT]
+    tables += [law(0.15).table(width, 0.15) for width in WIDTHS]
+    for length in SWEPT:
+        table = law(length).table(1.0, length)
+        table.geometry.update(zip(fit.STRESS_FIELDS, HDLL_STRESS))
+        tables.append(table)
+    return fit.fit_device(NFET, tables, BINS, 25.0)
+
+
 @pytest.fixture
-def corner(fitted, tmp_path, monkeypatch):
+def corner(whole, tmp_path, monkeypatch):
     for flavour in device.FLAVOURS:
-        fit.write({**fitted, "device": device.netlist.DEVICE_PREFIX + flavour}, tmp_path / "fit")
+        fit.write({**whole, "device": device.netlist.DEVICE_PREFIX + flavour}, tmp_path / "fit")
     header = tmp_path / "header.sp"
     header.write_text("* corner\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
@@ -177,11 +191,15 @@ def direct_runs(monkeypatch, skewed: float = 1.0) -> list:
 def test_devices_command_counts_the_points(corner, monkeypatch, capsys):
     tasks = direct_runs(monkeypatch)
     assert cli.main(["--build", str(corner), "proof", "devices"]) == 0
-    assert [(task[0], task[2]) for task in tasks] == [(device.netlist.DEVICE_PREFIX + flavour, length)
-                                                      for flavour in device.FLAVOURS
-                                                      for length in devices_proof.LENGTHS]
+    expected = []
+    for flavour in device.FLAVOURS:
+        name = device.netlist.DEVICE_PREFIX + flavour
+        for stress in (device.STRESS_NONE, HDLL_STRESS):
+            expected += [(name, 1.0, length, stress) for length in devices_proof.LENGTHS]
+        expected.append((name, 0.719, 0.15, device.STRESS_NONE))
+    assert [(task[0], task[1], task[2], task[5]) for task in tasks] == expected
     found = figures(capsys.readouterr().out)
-    assert found["ioff_points"] == "288" and found["ioff_points_outside"] == "0"
+    assert found["ioff_points"] == str(4 * 7 * 24) and found["ioff_points_outside"] == "0"
     assert float(found["ioff_worst_error_pct"]) < 0.5
 
 
@@ -231,3 +249,20 @@ def test_proof_devices_without_a_fit_fails(corner, monkeypatch, capsys):
     (corner / "fit" / "sky130_fd_pr__pfet_01v8.json").unlink()
     error = one_line(["--build", str(corner), "proof", "devices"], capsys)
     assert "cannot read fit" in error and "sky130_fd_pr__pfet_01v8.json" in error
+
+
+def test_devices_command_needs_an_hdll_geometry(fitted, tmp_path, monkeypatch, capsys):
+    for flavour in device.FLAVOURS:
+        fit.write({**fitted, "device": device.netlist.DEVICE_PREFIX + flavour}, tmp_path / "fit")
+    header = tmp_path / "header.sp"
+    header.write_text("* corner\n")
+    for name, value in (("SIGNOFF_HEADER", str(header)), ("SIGNOFF_TEMP", "25"), ("SIGNOFF_VDD", "1.8")):
+        monkeypatch.setenv(name, value)
+    direct_runs(monkeypatch)
+    assert cli.main(["--build", str(tmp_path), "proof", "devices"]) == 1
+    assert "no fit holds a geometry with the hdll stress terms" in capsys.readouterr().err
+
+
+def test_a_width_without_its_series_fails(fitted):
+    with pytest.raises(FitError, match="W 0.719 L 0.15: 1 swept widths in the bin 0.55 to 1 um"):
+        fit.off_current(fitted, 0.719, 0.15, 0.0, 1.8, 0.0)

@@ -253,8 +253,8 @@ def test_off_current_carries_the_drain_factor():
 
 
 @pytest.mark.parametrize("width, length, vgs, message", [
-    (2.0, 0.215, 0.0, r"W 2 L 0.215: 0 swept lengths in the bin 0.18 to 0.25 um"),
-    (0.5, 0.215, 0.0, r"W 0.5 L 0.215 lies strictly inside 0 length ranges"),
+    (2.0, 0.215, 0.0, r"W 2 L 0.215: neither the width nor the length was swept"),
+    (0.5, 0.215, 0.0, r"W 0.5 L 0.215: neither the width nor the length was swept"),
     (1.0, 0.10, 0.0, r"W 1 L 0.1 lies strictly inside 0 length ranges"),
     (1.0, 0.60, 0.0, r"W 1 L 0.6 lies strictly inside 0 length ranges"),
     (1.0, 0.18, 0.0, r"W 1 L 0.18 lies strictly inside 0 length ranges"),

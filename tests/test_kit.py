@@ -98,7 +98,11 @@ def test_models_without_section(tmp_path):
 
 def test_first_cells(hd):
     assert kit.read_cell_list(CASES / "first_cells.txt", hd) == [
-        "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__nand3_1"]
+        "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__nand3_1",
+        "sky130_fd_sc_hd__nor4_1"]
+    assert kit.read_cell_list(CASES / "hdll_first_cells.txt", kit.resolve("sky130hdll")) == [
+        "sky130_fd_sc_hdll__inv_1", "sky130_fd_sc_hdll__nand2_1", "sky130_fd_sc_hdll__buf_1",
+        "sky130_fd_sc_hdll__nand3_1", "sky130_fd_sc_hdll__nor4_1"]
 
 
 def test_short_names(hd, hdll):

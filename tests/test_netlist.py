@@ -75,7 +75,9 @@ def test_hdll_nand3_1_matches_hd_shape(hd, hdll):
     assert cell.ports == ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"]
     assert cell.inputs == ["A", "B", "C"]
     assert cell.outputs == ["Y"]
-    assert netlist.Transistor("MMN0", "Y", "A", "sndA", "VNB", "sky130_fd_pr__nfet_01v8", 0.65, 0.15) in cell.transistors
+    stress = (("mult", 1.0), ("sa", 0.265), ("sb", 0.265), ("sd", 0.28))
+    assert netlist.Transistor("MMN0", "Y", "A", "sndA", "VNB", "sky130_fd_pr__nfet_01v8", 0.65, 0.15,
+                              stress) in cell.transistors
     for device in cell.transistors:
         if device.channel == "p":
             assert (device.model, device.w, device.l) == ("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.18)
@@ -85,13 +87,15 @@ def test_hdll_nand3_1_matches_hd_shape(hd, hdll):
     assert not same_shape(netlist.read_cell(hd, "nor3_1"), cell)
 
 
-def test_hdll_text_keeps_original_lines(hdll):
+def test_hdll_text_is_spice_as_signoff_reads_it(hdll):
     cell = netlist.read_cell(hdll, "nand3_1")
-    assert cell.text.startswith(".SUBCKT sky130_fd_sc_hdll__nand3_1 ")
-    assert "*.PININFO A:I B:I C:I VGND:I VNB:I VPB:I VPWR:I Y:O" in cell.text
-    assert "+ sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14" in cell.text
-    assert cell.text.endswith(".ENDS sky130_fd_sc_hdll__nand3_1")
-    assert cell.text in hdll.netlist.read_text()
+    lines = cell.text.splitlines()
+    assert lines[1] == ".subckt sky130_fd_sc_hdll__nand3_1 A B C VGND VNB VPB VPWR Y"
+    assert "XMMN0 Y A sndA VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 mult=1 sa=0.265 sb=0.265 sd=0.28" in lines
+    assert lines[-1] == ".ends sky130_fd_sc_hdll__nand3_1"
+    devices = [line for line in lines if line.startswith("X")]
+    assert len(devices) == 6
+    assert not any(word in line for line in devices for word in ("topography", "area=", "perim=", " m="))
 
 
 def test_parsed_file_is_cached(hd):
@@ -114,11 +118,28 @@ def test_garbled_cdl_line(hdll):
     assert "MMIN1 Y A VGND nfet_01v8" in message
 
 
-def test_parallel_devices_are_refused(hdll):
-    path = CASES / "parallel_inv.cdl"
-    library = replace(hdll, netlist=path)
-    with pytest.raises(KitError, match=re.escape(f"{path}:7: m=2 describes parallel devices")):
-        netlist.read_cell(library, "inv_2")
+def test_parallel_devices_become_repeated_instances(hdll):
+    library = replace(hdll, netlist=CASES / "parallel_inv.cdl")
+    cell = netlist.read_cell(library, "inv_2")
+    pulls = [line for line in cell.text.splitlines() if line.startswith("XMMIP1")]
+    assert pulls == [f"XMMIP1_{number} Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.18 mult=1 sa=0.265 sb=0.265 "
+                     "sd=0.28" for number in (1, 2)]
+    assert [line.split()[0] for line in cell.text.splitlines() if line.startswith("XMMIN1")] == ["XMMIN1"]
+    assert len(cell.transistors) == 3
+    assert not any(" m=" in line for line in cell.text.splitlines() if line.startswith("X"))
+
+
+@pytest.mark.parametrize("count", ["0", "1.5", "two"])
+def test_a_count_that_is_not_whole_fails(hdll, tmp_path, count):
+    path = tmp_path / "cells.cdl"
+    path.write_text((CASES / "parallel_inv.cdl").read_text().replace("m=2", f"m={count}"))
+    with pytest.raises(KitError, match=re.escape(f"{path}:7: ")):
+        netlist.read_cell(replace(hdll, netlist=path), "inv_2")
+
+
+def test_a_cell_that_the_cdl_lacks(hdll):
+    with pytest.raises(KitError, match="cell sky130_fd_sc_hdll__nadn3_1 not found in .*sky130_fd_sc_hdll.cdl"):
+        netlist.read_cell(hdll, "nadn3_1")
 
 
 def test_garbled_spice_line(hd):

@@ -7,6 +7,7 @@ from elvt import devices_proof, device, fit, flow, kit, liberty, pending, proof,
 from elvt.engine import EngineError
 
 DEFAULT_KIT = "sky130hd"
+DEFAULT_CELLS = "tests/cases/first_cells.txt"
 
 
 def command_leak(arguments) -> int:
@@ -88,13 +89,18 @@ def command_fit(arguments) -> int:
 
 def command_sweep(arguments) -> int:
     name = device.device_name(arguments.device)
-    library = kit.resolve(arguments.kit, arguments.pdk_root)
+    lists = arguments.cells or [DEFAULT_CELLS]
+    kits = arguments.kit or [DEFAULT_KIT]
+    if len(kits) not in (1, len(lists)):
+        raise kit.KitError(f"{len(kits)} kits for {len(lists)} cell lists: give one --kit, or one after each --cells")
+    sizes = []
+    for path, kit_name in zip(lists, kits * len(lists) if len(kits) == 1 else kits):
+        library = kit.resolve(kit_name, arguments.pdk_root)
+        sizes += device.cell_geometries(library, kit.read_cell_list(path, library), name)
     models, section = kit.models(arguments.pdk_root)
     reverse = device.bias_list(arguments.vsb)
-    cells = kit.read_cell_list(arguments.cells, library)
     flavour = device.read_device(name, kit.model_section(models, section))
-    plan = device.plan(flavour, arguments.l_sweep, reverse, arguments.vbs_fwd,
-                       device.cell_geometries(library, cells, name))
+    plan = device.plan(flavour, arguments.l_sweep, reverse, arguments.vbs_fwd, sizes)
     build = Path(arguments.build)
     outcomes = device.sweep(plan, build, arguments.pdk_root, arguments.jobs)
     target, index = device.write(plan, outcomes, build / "sweep")
@@ -166,9 +172,10 @@ def parser() -> argparse.ArgumentParser:
     devices.add_argument("--l-sweep", action="store_true", help="the lengths from the minimum to 1 um")
     devices.add_argument("--vsb", default="0,0.6", help="reverse body biases, V (default: 0,0.6)")
     devices.add_argument("--vbs-fwd", type=float, default=0.45, help="largest forward body bias, V (default: 0.45)")
-    devices.add_argument("--cells", default="tests/cases/first_cells.txt", help="cells whose transistor sizes "
-                         "join the sweep (default: tests/cases/first_cells.txt)")
-    devices.add_argument("--kit", default=DEFAULT_KIT)
+    devices.add_argument("--cells", action="append", default=[], help="cells whose transistor sizes join the sweep, "
+                         f"repeated (default: {DEFAULT_CELLS})")
+    devices.add_argument("--kit", action="append", default=[], help="the kit of each --cells, or one for all "
+                         f"(default: {DEFAULT_KIT})")
     devices.add_argument("--jobs", type=int, default=None, help="worker processes (default: the core count)")
     devices.set_defaults(run=command_sweep)
     fitting = commands.add_parser("fit", help="Vt, DIBL, body effect, swing, lambda and the off-current model of "

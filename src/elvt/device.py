@@ -19,6 +19,7 @@ SWEEP_LENGTHS = (0.15, 0.155, 0.16, 0.17, 0.175, 0.18, 0.19, 0.20, 0.21, 0.22, 0
 # the off region's drain term bends, so it is swept densely enough to interpolate; the proof runs at 0.3 and 1.0 V
 DRAIN_VOLTAGES = (0.05, 0.1, 0.2, 0.4, 0.6, 0.9, 1.2, 1.5, 1.8)
 LOCAL_REVERSE = (0.05, 0.15)
+WIDTH_STEPS = 5
 FORWARD_STEP = 0.15
 # the largest forward bias at which ibs at Vgs = 0 stays under 100 nA W/L in every flavour
 FORWARD_LIMIT = 0.55
@@ -72,12 +73,32 @@ class Geometry:
     source_area: float = 0.0
     drain_perimeter: float = 0.0
     source_perimeter: float = 0.0
+    # BSIM's sa, sb and sd and the model's mult, as the hdll CDL gives them; 0 leaves the stress terms out
+    spacing_a: float = 0.0
+    spacing_b: float = 0.0
+    spacing_fingers: float = 0.0
+    multiplier: float = 1.0
 
     def params(self) -> dict:
         return asdict(self)
 
+    @property
+    def stress(self) -> tuple:
+        return (self.spacing_a, self.spacing_b, self.spacing_fingers, self.multiplier)
+
     def label(self) -> str:
-        return f"W {self.width:g} L {self.length:g}"
+        text = f"W {self.width:g} L {self.length:g}"
+        if self.stress != STRESS_NONE:
+            text += " sa {:g} sb {:g} sd {:g} mult {:g}".format(*self.stress)
+        return text
+
+
+STRESS_NONE = (0.0, 0.0, 0.0, 1.0)
+STRESS_KEYS = {"sa": "spacing_a", "sb": "spacing_b", "sd": "spacing_fingers", "mult": "multiplier"}
+
+
+def stressed(width: float, length: float, stress: tuple) -> Geometry:
+    return Geometry(width, length, 0.0, 0.0, 0.0, 0.0, *stress)
 
 
 @dataclass(frozen=True)
@@ -146,13 +167,27 @@ def sweep_lengths(minimum: float, l_sweep: bool) -> list[float]:
 
 def cell_geometries(library: kit.Library, cells: list[str], device: str) -> list[Geometry]:
     # hd SPICE gives no ad, as, pd or ps, so those stay 0 and ngspice takes its default
-    # junctions; hdll CDL gives area and perim, which the netlist reader drops
+    # junctions; hdll CDL gives area and perim, which signoff and the netlist reader drop
     found = set()
     for cell in cells:
         for transistor in netlist.read_cell(library, cell).transistors:
             if transistor.model == device:
-                found.add(Geometry(transistor.w, transistor.l))
-    return sorted(found, key=lambda geometry: (geometry.width, geometry.length))
+                values = dict(zip(("spacing_a", "spacing_b", "spacing_fingers", "multiplier"), STRESS_NONE))
+                values.update({STRESS_KEYS[key]: value for key, value in transistor.stress})
+                found.add(Geometry(transistor.w, transistor.l, **values))
+    return sorted(found, key=lambda geometry: (geometry.stress, geometry.width, geometry.length))
+
+
+def width_series(device: Device) -> list[Geometry]:
+    """Five widths across the width bin that holds W = 1 um from below, at the flavour's minimum length."""
+    length = device.minimum_length(WIDTH)
+    holding = {(entry.wmin, entry.wmax) for entry in device.bins
+               if entry.lmin <= length < entry.lmax and entry.wmin < WIDTH <= entry.wmax}
+    if len(holding) != 1:
+        raise kit.KitError(f"{device.name}: {len(holding)} width bins hold W = {WIDTH} um from below at "
+                           f"L = {length} um")
+    low, high = holding.pop()
+    return [Geometry(round(low + step * (high - low) / (WIDTH_STEPS - 1), 3), length) for step in range(WIDTH_STEPS)]
 
 
 def plan(device: Device, l_sweep: bool, vsb: list[float], vbs_forward: float,
@@ -160,8 +195,16 @@ def plan(device: Device, l_sweep: bool, vsb: list[float], vbs_forward: float,
     above = [value for value in vsb if value > device.supply]
     if above:
         raise ValueError(f"--vsb {max(above):g}: above the {device.supply:g} V supply of {device.name}")
-    swept = [Geometry(WIDTH, length) for length in sweep_lengths(device.minimum_length(WIDTH), l_sweep)]
-    geometries = swept + [geometry for geometry in cell_sizes if geometry not in swept]
+    lengths = sweep_lengths(device.minimum_length(WIDTH), l_sweep)
+    # every stress set of the cells gets its own series of lengths at W = 1 um
+    stresses = sorted({geometry.stress for geometry in cell_sizes} - {STRESS_NONE})
+    series = [stressed(WIDTH, length, stress) for stress in [STRESS_NONE, *stresses] for length in lengths]
+    if l_sweep:
+        series += width_series(device)
+    geometries = []
+    for geometry in series + list(cell_sizes):
+        if geometry not in geometries:
+            geometries.append(geometry)
     forward = [-value for value in reversed(forward_biases(vbs_forward))]
     return Plan(device, tuple(geometries), tuple(forward + reverse_biases(vsb)))
 

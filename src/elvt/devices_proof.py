@@ -33,6 +33,7 @@ class Point:
     kind: str  # channel, or total with the source junction
     model: float
     direct: float
+    stress: tuple = device.STRESS_NONE
 
     @property
     def error_pct(self) -> float:
@@ -41,7 +42,8 @@ class Point:
         return 100 * (self.model - self.direct) / abs(self.direct)
 
     def label(self) -> str:
-        return (f"{self.device.removeprefix(device.netlist.DEVICE_PREFIX)} W {self.width:g} L {self.length:g} "
+        geometry = device.stressed(self.width, self.length, self.stress).label()
+        return (f"{self.device.removeprefix(device.netlist.DEVICE_PREFIX)} {geometry} "
                 f"Vgs {self.vgs:g} Vds {self.vds:g} Vsb {self.vsb:g} {self.kind}")
 
 
@@ -55,38 +57,51 @@ def within(point: Point) -> bool:
     return abs(point.error_pct) <= IOFF_PCT
 
 
-def unseen(fitted: dict, width: float, length: float) -> None:
-    """A proof point must lie strictly inside a bin at a length that the fit did not sweep."""
-    for entry in fitted["geometries"]:
-        if math.isclose(entry["geometry"]["width"], width, abs_tol=1e-9) and \
-                math.isclose(entry["geometry"]["length"], length, abs_tol=1e-9):
-            raise DeviceProofError(f"{fitted['device']} W {width:g} L {length:g} is a length that the fit used")
-    fit.bin_of(fitted["bins"], width, length)
+def unseen(fitted: dict, width: float, length: float, stress: tuple = device.STRESS_NONE,
+           across: str = "length") -> None:
+    """A proof point must be a geometry that the fit did not sweep, strictly inside a bin on the axis that it is
+    interpolated across."""
+    if fit.geometry_entry(fitted["geometries"], width, length, stress) is not None:
+        raise DeviceProofError(f"{fitted['device']} {device.stressed(width, length, stress).label()} is a "
+                               f"geometry that the fit used")
+    if across == "length":
+        fit.bin_of(fitted["bins"], width, length)
+    else:
+        fit.width_bin(fitted["bins"], width, length)
+
+
+def proof_width(fitted: dict) -> tuple[float, float]:
+    """Halfway between the second and third widths of the flavour's width series, at its length."""
+    bins = tuple(device.Bin(**entry) for entry in fitted["bins"])
+    series = device.width_series(device.Device(fitted["device"], "", bins))
+    return round((series[1].width + series[2].width) / 2, 3), series[0].length
 
 
 def direct_job(task, folder: Path):
-    name, width, length, header, temperature = task
+    name, width, length, header, temperature, stress = task
     flavour = device.read_device(name, Path(header).read_text().splitlines())
     setting = decks.Setting(f".include {header}", None, temperature, fit.VDD)
     # no cache, so that nothing of the sweep is reused
-    sweeper = device.Sweeper(flavour, setting, Path(folder) / f"proof_{flavour.name}_{length:g}")
-    outcome = sweeper.geometry(device.Geometry(width, length), BODY, DRAIN)
+    sweeper = device.Sweeper(flavour, setting, Path(folder) / f"proof_{flavour.name}_{width:g}_{length:g}")
+    geometry = device.stressed(width, length, stress)
+    outcome = sweeper.geometry(geometry, BODY, DRAIN)
     if outcome.failure is not None:
         where = outcome.failure
-        raise DeviceProofError(f"{name} W {width:g} L {length:g} Vds {where['vds']:g} Vsb {where['vsb']:g}: "
-                                  f"{where['message']}")
+        raise DeviceProofError(f"{name} {geometry.label()} Vds {where['vds']:g} Vsb {where['vsb']:g}: "
+                               f"{where['message']}")
     return outcome.values
 
 
-def compare(fitted: dict, width: float, length: float, values: dict) -> list[Point]:
+def compare(fitted: dict, width: float, length: float, values: dict,
+            stress: tuple = device.STRESS_NONE) -> list[Point]:
     points = []
     for (row, vsb), (column, vds), vgs in product(enumerate(BODY), enumerate(DRAIN), GATE):
         gate = int(np.flatnonzero(np.isclose(device.GATE_VOLTAGES, vgs, atol=1e-9))[0])
         kinds = [("channel", "channel", False)] + ([("total", "source", True)] if vsb < 0 else [])
         for kind, stored, total in kinds:
-            model = fit.off_current(fitted, width, length, vgs, vds, vsb, total)
+            model = fit.off_current(fitted, width, length, vgs, vds, vsb, total, stress)
             points.append(Point(fitted["device"], width, length, vgs, vds, vsb, kind, model,
-                                float(values[stored][row, column, gate])))
+                                float(values[stored][row, column, gate]), stress))
     return points
 
 
@@ -103,18 +118,26 @@ def devices_command(arguments) -> int:
             raise DeviceProofError(f"{fitted['device']} was fitted at {fitted['temperature_c']:g} C and "
                                    f"{fitted['vdd']:g} V, the corner is at {temperature:g} C and {vdd:g} V")
         fits[fitted["device"]] = fitted
+    header = str(Path(arguments.header).resolve())
     tasks = []
     for name, fitted in fits.items():
-        for length in LENGTHS:
-            unseen(fitted, device.WIDTH, length)
-            tasks.append((name, device.WIDTH, length, str(Path(arguments.header).resolve()), temperature))
+        stresses = sorted({fit.stress_of(entry["geometry"]) for entry in fitted["geometries"]})
+        for stress in stresses:
+            for length in LENGTHS:
+                unseen(fitted, device.WIDTH, length, stress)
+                tasks.append((name, device.WIDTH, length, header, temperature, stress))
+        width, length = proof_width(fitted)
+        unseen(fitted, width, length, device.STRESS_NONE, "width")
+        tasks.append((name, width, length, header, temperature, device.STRESS_NONE))
+    if not any(task[5] != device.STRESS_NONE for task in tasks):
+        raise DeviceProofError("no fit holds a geometry with the hdll stress terms; sweep with the hdll cells")
     run_folder = Path(os.environ.get("SIGNOFF_DIR", Path(arguments.build) / "proof" / "devices"))
     results = pool.run(direct_job, tasks, run_folder, arguments.jobs)
     points = [point for task, values in zip(tasks, results)
-              for point in compare(fits[task[0]], task[1], task[2], values)]
-    print(f"{'point':<58} {'model A':>12} {'direct A':>12} {'error %':>9}")
+              for point in compare(fits[task[0]], task[1], task[2], values, task[5])]
+    print(f"{'point':<92} {'model A':>12} {'direct A':>12} {'error %':>9}")
     for point in points:
-        print(f"{point.label():<58} {point.model:12.4e} {point.direct:12.4e} {point.error_pct:+9.3f}")
+        print(f"{point.label():<92} {point.model:12.4e} {point.direct:12.4e} {point.error_pct:+9.3f}")
     found = worst(points)
     print(f"worst point: {found.label()}")
     print(f"ioff_points = {len(points)}")

@@ -1,7 +1,7 @@
 import json
 import math
 import zipfile
-from dataclasses import dataclass
+from dataclasses import dataclass, fields
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +22,8 @@ LOCAL_REVERSE = 0.15
 # own bound on the stored channel current against the source current less ibs, as a share of its swing
 CHANNEL_SWING_SHARE = 0.05
 LAMBDA_LENGTHS = 5
+SIZE_FIELDS = tuple(size.name for size in fields(device.Geometry) if size.name not in ("width", "length"))
+STRESS_FIELDS = ("spacing_a", "spacing_b", "spacing_fingers", "multiplier")
 
 
 class FitError(Exception):
@@ -85,8 +87,7 @@ def read_sweep(path: Path) -> list[Table]:
             if values.shape != shape:
                 raise FitError(f"sweep {path}: {name} is {values.shape}, the axes give {shape}")
             arrays[name] = values
-        sizes = {name: member(stored, path, name, 1) for name in ("drain_area", "source_area", "drain_perimeter",
-                                                                  "source_perimeter") if name in stored.files}
+        sizes = {name: member(stored, path, name, 1) for name in SIZE_FIELDS if name in stored.files}
     uneven = [name for name, values in {"length": lengths, **sizes}.items() if len(values) != len(widths)]
     if uneven:
         raise FitError(f"sweep {path}: {', '.join(uneven)} and width hold different numbers of geometries")
@@ -323,10 +324,30 @@ def bin_of(bins: list, width: float, length: float) -> tuple[float, float]:
     return ranges.pop()
 
 
-def neighbours(fitted: list, bins: list, width: float, length: float) -> list:
-    """The three swept lengths at this width nearest to length, inside its model bin."""
+def stress_of(geometry: dict) -> tuple:
+    return tuple(float(geometry.get(name, default)) for name, default in zip(STRESS_FIELDS, device.STRESS_NONE))
+
+
+def alike(entry: dict, stress: tuple, **sizes) -> bool:
+    geometry = entry["geometry"]
+    return all(math.isclose(a, b, abs_tol=1e-9) for a, b in zip(stress_of(geometry), stress)) and \
+        all(math.isclose(geometry[name], value, abs_tol=1e-9) for name, value in sizes.items())
+
+
+def width_bin(bins: list, width: float, length: float) -> tuple[float, float]:
+    """The one width range of the model bins at this length that holds width strictly inside it."""
+    ranges = {(entry["wmin"], entry["wmax"]) for entry in bins if entry["lmin"] - 1e-9 <= length <= entry["lmax"] + 1e-9
+              and entry["wmin"] < width < entry["wmax"]}
+    if len(ranges) != 1:
+        raise FitError(f"W {width:g} L {length:g} lies strictly inside {len(ranges)} width ranges of the model "
+                       f"bins, not one")
+    return ranges.pop()
+
+
+def neighbours(fitted: list, bins: list, width: float, length: float, stress: tuple = device.STRESS_NONE) -> list:
+    """The three swept lengths at this width and stress nearest to length, inside its model bin."""
     low, high = bin_of(bins, width, length)
-    inside = [entry for entry in fitted if math.isclose(entry["geometry"]["width"], width, abs_tol=1e-9)
+    inside = [entry for entry in fitted if alike(entry, stress, width=width)
               and low - 1e-9 <= entry["geometry"]["length"] <= high + 1e-9]
     if len(inside) < 3:
         raise FitError(f"W {width:g} L {length:g}: {len(inside)} swept lengths in the bin {low:g} to {high:g} um, "
@@ -334,10 +355,21 @@ def neighbours(fitted: list, bins: list, width: float, length: float) -> list:
     return sorted(inside, key=lambda entry: abs(entry["geometry"]["length"] - length))[:3]
 
 
-def geometry_entry(fitted: list, width: float, length: float) -> dict | None:
+def width_neighbours(fitted: list, bins: list, width: float, length: float,
+                     stress: tuple = device.STRESS_NONE) -> list:
+    """The three swept widths at this length and stress nearest to width, inside its model bin."""
+    low, high = width_bin(bins, width, length)
+    inside = [entry for entry in fitted if alike(entry, stress, length=length)
+              and low - 1e-9 <= entry["geometry"]["width"] <= high + 1e-9]
+    if len(inside) < 3:
+        raise FitError(f"W {width:g} L {length:g}: {len(inside)} swept widths in the bin {low:g} to {high:g} um, "
+                       f"and a fit is interpolated over three")
+    return sorted(inside, key=lambda entry: abs(entry["geometry"]["width"] - width))[:3]
+
+
+def geometry_entry(fitted: list, width: float, length: float, stress: tuple = device.STRESS_NONE) -> dict | None:
     for entry in fitted:
-        if math.isclose(entry["geometry"]["width"], width, abs_tol=1e-9) and \
-                math.isclose(entry["geometry"]["length"], length, abs_tol=1e-9):
+        if alike(entry, stress, width=width, length=length):
             return entry
     return None
 
@@ -347,30 +379,47 @@ def quadratic(lengths: list, values: list, length: float) -> float:
 
 
 def off_current(fitted: dict, width: float, length: float, vgs: float, vds: float, vsb: float,
-                total: bool = False) -> float:
+                total: bool = False, stress: tuple = device.STRESS_NONE) -> float:
     """The channel current of a device from its fit, or with total the source current with its junction.
 
     A swept geometry is read as it is. A length that was not swept is interpolated inside its model bin,
-    quadratic in L on log10 of the current at the three nearest swept lengths of the same width. A width
-    that was not swept is an error, since a fit is never scaled across a width.
+    quadratic in L on log10 of the current at the three nearest swept lengths of the same width and stress.
+    A width that was not swept is interpolated inside its width bin, quadratic in W on log10 of the current a
+    unit of width at the three nearest swept widths of the same length and stress. A geometry with neither its
+    width nor its length swept is an error, and no fit is scaled across a bin.
     """
     entries = fitted["geometries"]
-    exact = geometry_entry(entries, width, length)
-    chosen = [exact] if exact else neighbours(entries, fitted["bins"], width, length)
-    logs = [channel_log(entry["model"], vgs, vds, vsb) for entry in chosen]
-    channel = 10 ** (logs[0] if exact else quadratic([entry["geometry"]["length"] for entry in chosen], logs, length))
+    exact = geometry_entry(entries, width, length, stress)
+    if exact:
+        chosen, axis, target, scale = [exact], "length", length, False
+    elif any(alike(entry, stress, width=width) for entry in entries):
+        chosen, axis, target, scale = neighbours(entries, fitted["bins"], width, length, stress), "length", length, False
+    elif any(alike(entry, stress, length=length) for entry in entries):
+        chosen = width_neighbours(entries, fitted["bins"], width, length, stress)
+        axis, target, scale = "width", width, True
+    else:
+        raise FitError(f"W {width:g} L {length:g}: neither the width nor the length was swept with this stress, "
+                       f"and a fit is never scaled across a geometry")
+    places = [entry["geometry"][axis] for entry in chosen]
+    shares = [math.log10(entry["geometry"]["width"]) if scale else 0.0 for entry in chosen]
+    unit = math.log10(width) if scale else 0.0
+
+    def through(values: list) -> float:
+        if len(values) == 1:
+            return values[0]
+        return quadratic(places, [value - share for value, share in zip(values, shares)], target) + unit
+
+    channel = 10 ** through([channel_log(entry["model"], vgs, vds, vsb) for entry in chosen])
     if not total:
         return channel
     junctions = [junction(entry["model"], vsb) for entry in chosen]
-    if exact:
+    if len(junctions) == 1:
         return channel + junctions[0]
     if all(value > 0 for value in junctions) or all(value < 0 for value in junctions):
         sign = 1.0 if junctions[0] > 0 else -1.0
-        value = sign * 10 ** quadratic([entry["geometry"]["length"] for entry in chosen],
-                                       [math.log10(abs(value)) for value in junctions], length)
-    else:
-        value = quadratic([entry["geometry"]["length"] for entry in chosen], junctions, length)
-    return channel + value
+        return channel + sign * 10 ** through([math.log10(abs(value)) for value in junctions])
+    scaled = [value / entry["geometry"]["width"] if scale else value for value, entry in zip(junctions, chosen)]
+    return channel + quadratic(places, scaled, target) * (width if scale else 1.0)
 
 
 def local_lambda(entries: list, bins: list, length: float) -> dict:
@@ -381,7 +430,7 @@ def local_lambda(entries: list, bins: list, length: float) -> dict:
                and entry["lmin"] - 1e-9 <= length <= entry["lmax"] + 1e-9]
     candidates = []
     for low, high in ((entry["lmin"], entry["lmax"]) for entry in holding):
-        inside = [entry for entry in entries if math.isclose(entry["geometry"]["width"], width, abs_tol=1e-9)
+        inside = [entry for entry in entries if alike(entry, device.STRESS_NONE, width=width)
                   and low - 1e-9 <= entry["geometry"]["length"] <= high + 1e-9]
         if len(inside) >= LAMBDA_LENGTHS:
             candidates.append(inside)
@@ -409,7 +458,7 @@ def fit_device(name: str, tables: list[Table], bins: tuple, temperature: float) 
             raise FitError(f"{name} W {table.width:g} L {table.length:g}: {error}") from None
     bin_list = [{"lmin": entry.lmin, "lmax": entry.lmax, "wmin": entry.wmin, "wmax": entry.wmax} for entry in bins]
     for entry in entries:
-        if math.isclose(entry["geometry"]["width"], device.WIDTH, abs_tol=1e-9):
+        if alike(entry, device.STRESS_NONE, width=device.WIDTH):
             entry["quantities"].update(local_lambda(entries, bin_list, entry["geometry"]["length"]))
     return {"device": name, "vdd": VDD, "temperature_c": temperature, "i_critical_a": I_CRITICAL,
             "bins": bin_list, "geometries": entries}

@@ -14,7 +14,9 @@ TRANSISTOR_MODEL = re.compile(r"(special_)?([np])fet_\w+")
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB", "KAPWR", "LOWLVPWR", "VPWRIN")
 RAILS = {"VPWR": 1, "KAPWR": 1, "LOWLVPWR": 1, "VPWRIN": 1, "VGND": 0}
 
-CDL_DROPPED = {"sa", "sb", "sd", "topography", "area", "perim"}
+# signoff keeps the stress terms and the model's mult and drops these, and so does elvt
+CDL_DROPPED = {"topography", "area", "perim"}
+CDL_KEPT = ("w", "l", "mult", "sa", "sb", "sd")
 SPICE_SUFFIXES = {
     "f": Decimal("1e-15"),
     "p": Decimal("1e-12"),
@@ -39,6 +41,8 @@ class Transistor:
     model: str
     w: float
     l: float
+    # the stress terms of the hdll CDL, empty for the hd SPICE, as (name, value) pairs
+    stress: tuple = ()
 
     @property
     def channel(self) -> str:
@@ -187,7 +191,8 @@ def spice_device(line: str) -> Transistor | None:
     return Transistor(*positional, w=float(spice_number(values["w"])), l=float(spice_number(values["l"])))
 
 
-def cdl_device(line: str) -> Transistor | None:
+def cdl_device(line: str) -> tuple[Transistor, int] | None:
+    """A CDL transistor line as the transistor that signoff simulates, with its count from m."""
     words = line.split()
     if words[0][0] in "RrDdCcXx":
         return None
@@ -199,17 +204,37 @@ def cdl_device(line: str) -> Transistor | None:
     if not TRANSISTOR_MODEL.fullmatch(model):
         raise ValueError(f"'{words[5]}' is not a transistor model")
     values = parameters(words[6:])
-    unknown = set(values) - CDL_DROPPED - {"w", "l", "m", "mult"}
+    unknown = set(values) - CDL_DROPPED - set(CDL_KEPT) - {"m"}
     if unknown:
         raise ValueError(f"unexpected parameters {', '.join(sorted(unknown))}")
-    for key in ("m", "mult"):
-        if key in values and plain_number(values[key]) != 1:
-            raise ValueError(f"{key}={values[key]} describes parallel devices, which are not read")
     if "w" not in values or "l" not in values:
         raise ValueError("transistor needs w and l")
-    return Transistor(
-        *words[:5], model=DEVICE_PREFIX + model, w=float(plain_number(values["w"])), l=float(plain_number(values["l"]))
-    )
+    count = plain_number(values.get("m", "1"))
+    if count != count.to_integral_value() or count < 1:
+        raise ValueError(f"m={values['m']} is not a whole count of devices")
+    stress = tuple((key, float(plain_number(values[key]))) for key in CDL_KEPT[2:] if key in values)
+    transistor = Transistor(*words[:5], model=DEVICE_PREFIX + model, w=float(plain_number(values["w"])),
+                            l=float(plain_number(values["l"])), stress=stress)
+    return transistor, int(count)
+
+
+def spice_line(name: str, device: Transistor) -> str:
+    sizes = " ".join([f"w={device.w:g}", f"l={device.l:g}"] + [f"{key}={value:g}" for key, value in device.stress])
+    return f"{name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model} {sizes}"
+
+
+def cdl_text(entry: Entry, devices: list[tuple[str, Transistor, int]]) -> str:
+    """The cell as SPICE for ngspice, each M line an instance of the kit's model and m=N as N instances."""
+    lines = [f"* {entry.name} from the kit's CDL: each device an instance of its model, m=N as N instances",
+             f".subckt {entry.name} {' '.join(entry.ports)}"]
+    for name, device, count in devices:
+        instance = "X" + name
+        if count == 1:
+            lines.append(spice_line(instance, device))
+        else:
+            lines += [spice_line(f"{instance}_{number}", device) for number in range(1, count + 1)]
+    lines.append(f".ends {entry.name}")
+    return "\n".join(lines)
 
 
 def read_cell(library: Library, cell: str) -> Cell:
@@ -218,21 +243,28 @@ def read_cell(library: Library, cell: str) -> Cell:
     if name not in entries:
         raise KitError(f"cell {name} not found in {library.netlist}")
     entry = entries[name]
-    parse = {"spice": spice_device, "cdl": cdl_device}[library.netlist_format]
+    cdl = library.netlist_format == "cdl"
     transistors = []
     others = []
+    counted = []
     for number, line in entry.devices:
         try:
-            device = parse(line)
+            found = cdl_device(line) if cdl else spice_device(line)
         except ValueError as error:
             raise KitError(f"{library.netlist}:{number}: {error}: {line}") from None
-        if device is None:
+        if found is None:
             others.append(line)
             continue
+        device, count = found if cdl else (found, 1)
         if device.w <= 0 or device.l <= 0:
             raise KitError(f"{library.netlist}:{number}: transistor size must be positive: {line}")
-        transistors.append(device)
-    return Cell(name=name, ports=list(entry.ports), transistors=transistors, text=entry.text, others=others)
+        transistors += [device] * count
+        counted.append((line.split()[0], device, count))
+    if cdl and others:
+        raise KitError(f"{library.netlist}: cell {name} holds devices other than transistors, which elvt does not "
+                       f"write for ngspice: {others[0]}")
+    text = cdl_text(entry, counted) if cdl else entry.text
+    return Cell(name=name, ports=list(entry.ports), transistors=transistors, text=text, others=others)
 
 
 # switch-level evaluation

@@ -1,5 +1,5 @@
 * hd inv_1 with A low, written apart from elvt's deck templates
-.lib {models} tt
+{models}
 .temp 25
 .option gmin=1e-15
 xn gnd_rail a out gnd_rail sky130_fd_pr__nfet_01v8 w=0.65 l=0.15

@@ -4,7 +4,9 @@
 .option gmin=1e-15
 .param sense={sense} vds=1.8 vsb=0 width={width} length={length}
 .param drain_area=0 source_area=0 drain_perimeter=0 source_perimeter=0
+.param spacing_a=0 spacing_b=0 spacing_fingers=0 multiplier=1
 xdut d g s b {device} w={{width}} l={{length}} ad={{drain_area}} as={{source_area}} pd={{drain_perimeter}} ps={{source_perimeter}}
++ sa={{spacing_a}} sb={{spacing_b}} sd={{spacing_fingers}} mult={{multiplier}}
 vgate g 0 0
 vdrain d 0 {{sense*vds}}
 vsource s 0 0

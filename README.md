@@ -6,11 +6,10 @@ Voltage Variation on High-Performance Circuits" (DIBL and body effect in section
 in section 4.1.2, the stack effect in section 4.2.1), and it writes the per-state leakage and NLDM timing of
 sky130_fd_sc_hd cells as Liberty that OpenSTA and Yosys read.
 
-This release builds sky130_fd_sc_hd inv_1, nand2_1, buf_1 and nand3_1 at tt_025C_1v80 end to end, with the leakage taken from
-direct transistor runs, and sweeps and fits the four device flavours with their proof against fresh runs. The stack
-factor, variation, the leakage from the fitted model,
-the hdll cells, the release list, the hd and hdll twins and the comparison with the kit's tables are not built
-yet. Each of them stands on `signoff/pending`, which `make pending` checks and prints.
+This release builds inv_1, nand2_1, buf_1, nand3_1 and nor4_1 of sky130_fd_sc_hd and of sky130_fd_sc_hdll at
+tt_025C_1v80 end to end, with the leakage taken from direct transistor runs, and sweeps and fits the four device
+flavours with their proof against fresh runs. The stack factor, variation, the leakage from the fitted model,
+the release list, the hd and hdll twins and the comparison with the kit's tables are not built yet. Each of them stands on `signoff/pending`, which `make pending` checks and prints.
 
 ## The two commands
 
@@ -24,28 +23,29 @@ make ci    # the tests
 Both first make `.venv`, a virtual environment of Python 3.11 with elvt installed by `pip install -e '.[test]'`,
 and put it first on `PATH`. `PDK_ROOT` defaults to `/opt/pdk`, the folder that holds `sky130A`.
 
-`make` runs the main job on the default sample, the cells listed in `tests/cases/first_cells.txt`. It builds the
-Liberty of those cells, reads it in OpenSTA, maps a small design (`tests/cases/design.v`) onto it with Yosys, times
-the result with OpenSTA, and runs `signoff run signoff/hd.toml`. `make ci` runs the unit tests, builds the same
-library and repeats the OpenSTA and Yosys checks, without the sign-off.
+`make` runs the main job on the default sample, the cells listed in `tests/cases/first_cells.txt` (hd) and
+`tests/cases/hdll_first_cells.txt` (hdll). It sweeps and fits the devices, builds the Liberty of each library, reads
+both in OpenSTA, maps a small design (`tests/cases/design.v`) onto each with Yosys, times the results with OpenSTA,
+and runs `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml`. `make ci` runs the unit tests, builds
+the same fits and libraries and repeats the OpenSTA and Yosys checks, without the sign-off.
 
 CI runs `bash .ci/run`. It installs make and patch with apt-get when either is missing, stops with a message for
-each required tool that is not on the machine, runs `make ci`, and then runs `signoff run signoff/hd.toml` in full.
-It prints the sign-off's output and last line and `signoff/pending`, and it fails when any step fails or when that
-last line is not `SIGNOFF PASS`. The Makefile runs `elvt leak` once over the cell list with as many workers as there
-are cores, and elvt shares the states and arcs of all the cells among them. make's own job count is the core count
+each required tool that is not on the machine, runs `make ci`, and then runs `signoff run` on `signoff/hd.toml` and
+`signoff/hdll.toml` in full. It prints each sign-off's output and last line and `signoff/pending`, and it fails when
+any step fails or when either last line is not `SIGNOFF PASS`. The Makefile runs `elvt leak` once a library over its
+cell list with as many workers as there are cores, and elvt shares the states and arcs of all the cells among them. make's own job count is the core count
 too, and it passes on each line of output as it comes.
 
 | target | what it does |
 |---|---|
 | `make` (`all`) | `setup`, `fit`, `lib`, `sta`, `yosys` and `signoff` |
 | `make setup` | `.venv` with elvt and its Python dependencies |
-| `make sweep` | `elvt sweep` of the four flavours over the sweep's lengths and the sizes of the cell list, one flavour after another |
+| `make sweep` | `elvt sweep` of the four flavours over the sweep's lengths and widths and the sizes of both cell lists, one flavour after another |
 | `make fit` | `make sweep`, then `elvt fit` of the four flavours under `build/fit/` |
-| `make lib` | `elvt leak` over the cell list, one Liberty a cell under `build/cells/`, then the merged library under `build/lib/` |
-| `make sta` | OpenSTA reads the merged library (`sta/read_libs.tcl`) and must print no warning or error |
-| `make yosys` | Yosys maps `tests/cases/design.v` onto the library with ABC (`abc -liberty` in `yosys/map.ys`), and fails naming nand2_1 or buf_1 when the library lacks it, since ABC's mapper needs both; OpenSTA times the mapped netlist (`sta/time_design.tcl`) with no warning, error, unconstrained path or missing path |
-| `make signoff` | `signoff run signoff/hd.toml` |
+| `make lib` | `elvt leak` over each library's cell list, one Liberty a cell under `build/cells/`, then the merged libraries under `build/lib/` |
+| `make sta` | OpenSTA reads both merged libraries (`sta/read_libs.tcl`) and must print no warning or error |
+| `make yosys` | for each library in `build/yosys/<library>/`, Yosys maps `tests/cases/design.v` onto it with ABC (`abc -liberty` in `yosys/map.ys`) and fails naming nand2_1 or buf_1 when the library lacks it, since ABC's mapper needs both; OpenSTA times the mapped netlist (`sta/time_design.tcl`) with no warning, error, unconstrained path or missing path, and the cells placed are counted |
+| `make signoff` | `signoff run signoff/hd.toml`, then `signoff run signoff/hdll.toml` |
 | `make ci` | the test command: `test`, `fit`, `lib`, `sta`, `yosys` and `pending`, without the sign-off |
 | `make test` | `python3 -m pytest -q tests` |
 | `make sample` | copies the merged library to `liberty/` |
@@ -62,7 +62,7 @@ too, and it passes on each line of output as it comes.
 | the sky130 kit under `$PDK_ROOT` | `sky130A` with its combined device models and `sky130_fd_sc_hd`, and `sky130_fd_sc_hdll` for the hdll cells |
 | `signoff`, the machine's sign-off command | judges the written Liberty against fresh transistor runs |
 
-Only a last line of `SIGNOFF PASS` from `signoff run signoff/hd.toml` is signed off. A last line of `SIGNOFF OPEN`,
+Only a last line of `SIGNOFF PASS` from each `signoff run` is signed off. A last line of `SIGNOFF OPEN`,
 `SIGNOFF PARTIAL`, `SIGNOFF FAIL` or `SIGNOFF ERROR` is not.
 
 ## Python
@@ -80,11 +80,11 @@ to every command.
 |---|---|---|
 | `elvt leak` | `--cell NAME` or `--cells FILE` (one of the two), `--kit` (default `sky130hd`), `--jobs N` (default: the core count) | checks every listed cell against the kit, then writes the per-state leakage and NLDM tables of each as `build/cells/<library>/<corner>/<cell>.lib`, as jobs of a cell's states or of one arc under one side state, shared among the workers slowest first, printing a line to stderr as each job ends. A cell that fails is named with ngspice's message and gets no Liberty, the other cells go on, and the command exits 1 |
 | `elvt merge` | `--kit` (default `sky130hd`), `--cells FILE` (default: every cell file of the corner), `--output PATH` (default `build/lib/<library>__<corner>.lib`) | puts the kit's header (units, thresholds, operating condition) and the cell files into one library |
-| `elvt sweep` | `--device D` (required), `--l-sweep`, `--vsb LIST` (default `0,0.6`), `--vbs-fwd V` (default 0.45), `--cells FILE` (default `tests/cases/first_cells.txt`), `--kit`, `--jobs N` | Id(Vgs) of one device flavour from -0.3 to 1.8 V at nine drain voltages from 0.05 to 1.8 V, over lengths, reverse and forward body biases, with the channel current, ibs, ibd and the drain-to-bulk current, as `build/sweep/<device>.npz` with a JSON index. A reverse bias above the flavour's supply (1.8 V) or a forward bias past 0.55 V is refused before any run |
+| `elvt sweep` | `--device D` (required), `--l-sweep`, `--vsb LIST` (default `0,0.6`), `--vbs-fwd V` (default 0.45), `--cells FILE`, repeated (default `tests/cases/first_cells.txt`), `--kit`, one for all lists or one a list (default `sky130hd`), `--jobs N` | Id(Vgs) of one device flavour from -0.3 to 1.8 V at nine drain voltages from 0.05 to 1.8 V, over lengths, reverse and forward body biases, with the channel current, ibs, ibd and the drain-to-bulk current, as `build/sweep/<device>.npz` with a JSON index. A reverse bias above the flavour's supply (1.8 V) or a forward bias past 0.55 V is refused before any run |
 | `elvt fit` | `--device D`, repeated (default: the four flavours), `--plots` | reads `build/sweep/<device>.npz` and writes `build/fit/<device>.json`, with Vt, DIBL, body-effect slopes, gamma and 2phiF, swing and the local lambda of each geometry and its off-current model, and prints them as a table with their residuals. `--plots` draws Id(Vgs) and the Vt(L) roll-off under `build/plots/` |
-| `elvt proof devices` | `--header` (default `$SIGNOFF_HEADER`), `--jobs N` | compares the off-current model of each flavour with fresh ngspice runs at lengths that no fit used, at drain and body biases on and off the swept grid, reading the supply and temperature from `$SIGNOFF_VDD` and `$SIGNOFF_TEMP`, and prints the figure that `signoff/hd.toml` bounds |
+| `elvt proof devices` | `--header` (default `$SIGNOFF_HEADER`), `--jobs N` | compares the off-current model of each flavour with fresh ngspice runs at lengths, widths and hdll geometries that no fit used, at drain and body biases on and off the swept grid, reading the supply and temperature from `$SIGNOFF_VDD` and `$SIGNOFF_TEMP`, and prints the figure that `signoff/hd.toml` bounds |
 | `elvt pending` | `--list PATH` (default `signoff/pending`), `--config PATH`, repeated (default: `signoff/*.toml`) | fails naming each row of the list that stands on an accuracy gate, that is a `elvt:proof:NAME` row where a configuration runs `elvt proof NAME`, a `NAME:spec:ROW` row on a row that such a bench feeds, or `elvt:kit` once `elvt kit` exists; otherwise prints the list |
-| `elvt proof states` | `--cell NAME` and `--liberty PATH` (both required), `--header` (default `$SIGNOFF_HEADER`), `--netlist` (default `$SIGNOFF_NETLIST`), `--jobs N` | compares each state's written leakage with a fresh transistor run and prints the figures that `signoff/hd.toml` bounds, reading the supply and temperature from `$SIGNOFF_VDD` and `$SIGNOFF_TEMP` |
+| `elvt proof states` | `--cell NAME` and `--liberty PATH` (both required), `--header` (default `$SIGNOFF_HEADER`), `--netlist` (default `$SIGNOFF_NETLIST`), `--jobs N` | compares each state's written leakage with a fresh transistor run and prints the figures that the states rows of `signoff/hd.toml` and `signoff/hdll.toml` bound, reading the supply and temperature from `$SIGNOFF_VDD` and `$SIGNOFF_TEMP` |
 
 A cell name may be given with or without its library prefix (`inv_1` or `sky130_fd_sc_hd__inv_1`), and a name with the other library's prefix stops the command naming the kit that holds it. A cell list
 holds one cell a line, and a blank, repeated, malformed or unknown line stops the command before any simulation.
@@ -104,14 +104,15 @@ Everything that elvt writes goes under `build/`, which is never committed.
 | `build/cache/` | simulation results by content hash |
 | `build/run/<k>/` | the run folders of the workers |
 | `build/proof/<cell>/` | the states proof's runs when it is started outside signoff |
-| `build/sta/`, `build/yosys/` | the OpenSTA and Yosys logs and the mapped netlist `build/yosys/design.v` |
-| `build/signoff/hd/`, `build/signoff-hd.txt` | signoff's own report and the sign-off output kept by `.ci/run` |
+| `build/sta/`, `build/yosys/` | the OpenSTA and Yosys logs and the mapped netlists `build/yosys/<library>/design.v` |
+| `build/signoff/<name>/`, `build/signoff-<name>.txt` | signoff's own report of `hd` or `hdll` and the sign-off output kept by `.ci/run` |
 | `build/benchmarks/solver_noise/` | the runs of `benchmarks/solver_noise.py` |
 | `build/benchmarks/forward_bias/` | the runs of `benchmarks/forward_bias.py` |
 | `build/benchmarks/points/` | the runs of `benchmarks/points.py`, which times the step controls of the arc runner |
 
-The merged library of the first cells is committed as a sample, `liberty/sky130_fd_sc_hd__tt_025C_1v80.lib`, written
-by `make sample`. Its `[[rebuilt]]` row in `signoff/hd.toml` compares it with the library built afresh, so that a
+The merged library of each library's first cells is committed as a sample, `liberty/sky130_fd_sc_hd__tt_025C_1v80.lib`
+and `liberty/sky130_fd_sc_hdll__tt_025C_1v80.lib`, written by `make sample`. Its `[[rebuilt]]` row in
+`signoff/hd.toml` or `signoff/hdll.toml` compares it with the library built afresh, so that a
 change which moves a committed value shows in the sign-off until the sample is written again.
 
 The design of the engine, the leakage, the timing, the device sweep with its limits on the body bias, and the fit
