@@ -4,7 +4,8 @@ Design review
 The design review of "elvt: architecture" worked concrete cases in ngspice on the combined tt models before any code existed and
 found eleven failures. A second review (issue 10) added four more cases, building the first cells brought six of
 elvt's own, trying the landed slice as a new user would (issue 13) brought nine more, the work on transient
-steps (issue 14) three more, the fit (issue 3) five more, and the hdll netlists (issue 15) four more. The table gives each case
+steps (issue 14) three more, the fit (issue 3) five more, the hdll netlists (issue 15) four more, and the stack factor (issue 16)
+three more. The table gives each case
 once, with its severity, the fix or the reason why there is none yet, and the test or run that covers it, or the
 issue that will. Sweep and fit come with issue 3, the hdll netlists with issue 15, the stack with issue 16,
 variation with issue 17, the method's leakage and the ``when_swap`` fault with issue 6, the release list and its
@@ -34,17 +35,20 @@ benchmark with issue 7, and the comparison with the kit with issue 18. Every ite
      - The closed form of the stack factor with the chord body slope gives X = 10.4 against 13.5 direct for an
        nfet_01v8 two-stack at L = 0.15 um.
      - high
-     - Not built. The stack will use the local body slope of the off region and the Vds factor, the numerical
-       solution will be the proven figure and the closed form will be printed beside it.
-     - Issue 16, with the stack proof (``stack_worst_error_pct`` at most 10) on nand3_1 and nor4_1.
+     - Fixed. The proven X is the numerical solution of the chain on the fitted model, with the junction currents
+       of the inner nodes. The closed form is printed beside it with the off point's terms and listed where its
+       conditions fail, as they did for 41 of 42 two-stacks.
+     - The ``stack`` bench of ``signoff/hd.toml`` (``stack_worst_error_pct`` at most 10) and ``tests/test_stack.py``.
    * - 3
      - At nfet_01v8, L0 = 0.25 um and sigma = 5%, the variation term (1.5%) lies inside the Monte Carlo's half-width
        (2.4%), so the seed decides, and the lambda-for-lambda-squared fault passes.
      - high
-     - Not built. The proof will run on a steep flavour such as pfet_01v8 at L0 = 0.20 um, fail as undecided unless
-       the term exceeds three half-widths, fit lambda over at least five lengths inside one bin and sample lengths
-       continuously.
-     - Issue 17, with ``mc_mean_outside_ci`` and the ``lambda_not_squared`` fault.
+     - Fixed. The proof point is chosen from the fits alone, with the term at least 1.5 half-widths and the thesis's
+       bias at most 0.3, all in the unit of the mean, and with every drawn length inside one bin. It fell on
+       pfet_01v8 at L0 = 0.16 um, sigma = 3 nm, where the mean lay at 0.975 of the Monte Carlo mean, inside, and
+       I0 at 0.869, outside.
+     - The ``variation`` bench of ``signoff/hd.toml``, ``tests/test_variation.py`` and the ``lambda_not_squared``
+       fault.
    * - 4
      - A signed median of ln(elvt/kit) lets states at 3 times and at a third cancel. On the hd release list it
        reads +15% where the unsigned median error is 137%.
@@ -80,10 +84,9 @@ benchmark with issue 7, and the comparison with the kit with issue 18. Every ite
      - Doubling the length of one stacked transistor of nand3_1 moves no state by more than 0.034 pW, and a cache
        keyed on the deck's text would serve results from before the change.
      - high
-     - Fixed for the cache, whose key is the SHA-256 of the deck with every include expanded and the ngspice
-       version. The fault's entry will claim signoff's arcs item of nand3_1, where the B-to-Y fall moves by 21%.
-     - ``tests/test_engine.py`` (a changed included file and a changed deck each miss), and the
-       ``nand3_long_stack`` fault in issue 16.
+     - Fixed. The cache key is the SHA-256 of the deck with every include expanded and the ngspice version, and the
+       ``nand3_long_stack`` fault claims signoff's arcs item of nand3_1's B-to-Y fall, 46.84 ps against 38.2 ps.
+     - ``tests/test_engine.py``, and the fault's entry in ``signoff/hd.toml``.
    * - 9
      - A reader that looks for hdll in the wrong folder, or a misspelt cell such as ``nadn3_1``, would list cells
        as missing twins and go on.
@@ -96,9 +99,10 @@ benchmark with issue 7, and the comparison with the kit with issue 18. Every ite
      - In hd nor4_1 with all inputs high, the n-well junction holds the stack nodes near VPB, and the channel load
        line gives X = 10 against 44 direct.
      - high
-     - Not built. Each internal node's junction current will enter its current balance, X will be defined on the
-       channel current, and where the closed form cannot hold its misses will be listed by chain.
-     - Issue 16, with the stack proof on hd and hdll nor4_1.
+     - Fixed. Each inner node's junction current enters its balance, X is taken on the channel current of the rail's
+       device, and the closed form's misses are listed by chain. The two-stacks of hd nor4_1 give X = 45.1 from the
+       model against 44.2 direct, and 9.49 from the channel line.
+     - The ``stack`` bench of ``signoff/hd.toml``.
    * - 11
      - The states proof compared the written value with the same run and the same cache entry, so its error was
        zero by construction.
@@ -125,9 +129,9 @@ benchmark with issue 7, and the comparison with the kit with issue 18. Every ite
    * - 14
      - The variation-aware leakage of a cell is neither defined for a cell nor checked.
      - medium
-     - Not built. The rule written on ``signoff/pending`` is that the cell's mean comes from channel currents only
-       and is checked by a Monte Carlo on a test copy of one cell.
-     - Issue 17.
+     - Not built. The rule written on ``signoff/pending`` is that the cell's mean comes from channel currents only,
+       each transistor at its own lambda, and is checked by a Monte Carlo on a test copy of nand3_1.
+     - Issue 17, still open.
    * - 15
      - Devices fitted only at W = 1 um would carry the leakage of cells whose transistors have other widths.
      - high
@@ -324,3 +328,34 @@ benchmark with issue 7, and the comparison with the kit with issue 18. Every ite
      - None yet. The margin to signoff's bound is 0.8 of it on hd nor4_1, and a cell with a deeper stack may pass
        it. The arc deck would need to set the stack's inner nodes to their slowest start before each edge.
      - ``signoff run signoff/hd.toml``, arcs item nor4_1 A-Y rise.
+   * - 43
+     - ngspice resolves a voltage source's branch current only to about 1e-18 A, in steps of 2^-59 and 2^-58 A,
+       so the rail current of a deep hvt stack read as 1.7e-18 A or as a negative current.
+     - high
+     - Fixed. The direct run reads BSIM's own drain current of the rail's devices, which agrees with the branch
+       current to 11 digits on an nfet two-stack.
+     - ``tests/test_stack.py``.
+   * - 44
+     - The inner nodes of hvt stacks sit a few mV to a few uV from the rail, below the sweep's smallest biases, and
+       linear or log-linear interpolation of the junction current there put X for a three-stack 23% to 51% off.
+     - high
+     - Fixed. The sweep takes reverse biases of 2 and 10 mV and drain voltages of 10 and 25 mV, and the junction
+       current follows a monotone cubic through 0 A at 0 V.
+     - The stack proof.
+   * - 45
+     - Below a rail current of about 1e-16 A the deepest hvt chains settle their nodes a few uV past the rail in
+       ngspice, so X has no meaning there; hd nor4_1 with all inputs high reads X = 194 direct against 56,800 from
+       the model.
+     - medium
+     - The proof holds to the bound only the chains whose direct rail current passes the project's floor of 0.1 fW
+       at 1.8 V, 5.56e-17 A, and prints, names and counts the others. 22 of its 78 chains fell under it on
+       2026-12-23, all of pfet_01v8 at 0.30 um and of pfet_01v8_hvt, and the three- and four-stacks of hd nor4_1 and
+       the four-stack of hdll nor4_1.
+     - The stack proof's ``stack_chains_below_floor``.
+   * - 46
+     - A drawn length under 0.15 um falls outside every model bin and fails to load, so a proof point near the
+       minimum length loses samples, and a point whose draws cross a bin edge samples two fits.
+     - medium
+     - Fixed. A point qualifies only when L0 plus and minus 3 sigma and every drawn length of seed 1 lie inside one
+       bin, and a failed deck fails the proof rather than shrinking the count.
+     - ``tests/test_variation.py``.

@@ -26,12 +26,13 @@ stored as a negative Vsb.
        set of stress terms that the cells' transistors carry. Then the (W, L) and stress terms of the flavour's
        transistors in the cells of each ``--cells``
    * - Vsb, reverse
-     - the values of ``--vsb``, with 0.05 and 0.15 V added
+     - the values of ``--vsb``, with 0.002, 0.01, 0.05 and 0.15 V added for the off region and a stack's inner
+       nodes
    * - Vsb, forward
      - -0.15 V, -0.30 V and so on, down to the last step of 0.15 V within ``--vbs-fwd``
    * - Vds
-     - 0.05, 0.1, 0.2, 0.4, 0.6, 0.9, 1.2, 1.5 and 1.8 V, dense enough that the off current's bend with Vds can
-       be interpolated
+     - 0.01, 0.025, 0.05, 0.1, 0.2, 0.4, 0.6, 0.9, 1.2, 1.5 and 1.8 V, dense enough that the off current's bend
+       with Vds can be interpolated, and low enough for the lower devices of a stack
    * - Vgs
      - -0.3 to 1.8 V in 0.01 V steps, 211 values
 

@@ -141,11 +141,13 @@ The fit reports the terms about the off point. They describe the model, and the 
      - the measured channel current at the off point
 
 The model also keeps ibs at Vgs 0 and Vds 1.8 V at each swept Vsb. The total current of a device is the channel
-current plus this junction term, log-linear in Vsb between swept biases, or linear where the two neighbours differ
-in sign. The source junction sees only Vsb, so the same term serves at every gate and drain voltage. The
+current plus this junction term. Under forward bias it is log-linear in Vsb between swept biases. Under reverse
+bias it follows a monotone cubic through 0 A at 0 V and the swept biases, since the diode's current bends within a
+few mV, where a stack's inner nodes sit. The source junction sees only Vsb, so the same term serves at every gate
+and drain voltage. The
 drain-to-bulk current at Vsb 0 over the swept Vds and the off region's gate voltages is kept in the model for the
-leakage step and is no part of its current. A bias outside the swept ranges, or a Vds of 0 or below, stops with
-an error that names the value.
+leakage step and is no part of its current. Under the smallest swept Vds the table's own term is held and the drain factor carries the current
+to zero. A bias outside the swept ranges, or a Vds of 0 or below, stops with an error that names the value.
 
 A geometry is keyed by its width, its length and its stress terms (``sa``, ``sb``, ``sd`` and ``mult``, as the hdll
 CDL gives them, or none). A swept geometry is read as it is. A length between swept lengths is interpolated
@@ -168,7 +170,7 @@ measured value on pfet_01v8_hvt at W = 1 um.
 Single terms fitted in the off region miss as well. Runs of 2026-12-22 with scratch scripts against the sweeps of
 ``make fit`` found a single forward body slope off by 12 to 18% at forward Vbs 0.3 V, a single drain slope off by up
 to 32% at Vds 0.5 V, and a gate term linear in log over Vgs -0.1 to 0.2 V off by 17% at Vgs -0.05 V on pfet_01v8
-at L = 0.165 um. The model therefore keeps the measured table, and the sweep takes nine drain voltages and 25
+at L = 0.165 um. The model therefore keeps the measured table, and the sweep takes eleven drain voltages and 25
 lengths at W = 1 um (see the device page) so that the steps between grid points stay short.
 
 The channel current under forward bias

@@ -78,13 +78,13 @@ def test_bin_without_a_limit_fails():
 
 
 def test_biases(nfet):
-    assert device.reverse_biases(device.bias_list("0.6,0,0.15")) == [0.0, 0.05, 0.15, 0.6]
+    assert device.reverse_biases(device.bias_list("0.6,0,0.15")) == [0.0, 0.002, 0.01, 0.05, 0.15, 0.6]
     assert device.forward_biases(0.45) == [0.15, 0.3, 0.45]
     assert device.forward_biases(0.4) == [0.15, 0.3]
     assert device.forward_biases(0) == []
     swept = device.plan(nfet, False, device.bias_list("0,0.6"), 0.45, [])
-    assert swept.vsb == (-0.45, -0.3, -0.15, 0.0, 0.05, 0.15, 0.6)
-    assert swept.points == 7 * len(device.DRAIN_VOLTAGES)
+    assert swept.vsb == (-0.45, -0.3, -0.15, 0.0, 0.002, 0.01, 0.05, 0.15, 0.6)
+    assert swept.points == len(swept.vsb) * len(device.DRAIN_VOLTAGES) == 9 * 11
 
 
 @pytest.mark.parametrize("text", ["0,x", "0,,0.6", "-0.3", "nan", "", "0,abc"])
@@ -164,12 +164,13 @@ def test_sweep_writes_only_whole_sizes_and_fails(monkeypatch, tmp_path, capsys):
                  "--cells", str(CASES / "inv_nand3.txt"), "--jobs", "1"]
     assert cli.main(arguments) == 1
     output = capsys.readouterr()
-    assert "W 1 L 0.1 Vds 0.05 Vsb 0:" in output.err and "could not find a valid modelname" in output.err
-    assert f"{2 * 3 * len(device.DRAIN_VOLTAGES)} simulated, 0 from the cache" in output.out
+    assert f"W 1 L 0.1 Vds {device.DRAIN_VOLTAGES[0]:g} Vsb 0:" in output.err and "could not find a valid modelname" in output.err
+    assert f"{2 * len(device.reverse_biases([0.0])) * len(device.DRAIN_VOLTAGES)} simulated, 0 from the cache" in output.out
     folder = tmp_path / "build" / "sweep"
     stored = np.load(folder / f"{NFET}.npz")
     assert list(stored["length"]) == [0.15, 0.15] and list(stored["width"]) == [1.0, 0.65]
-    assert stored["source"].shape == (2, 3, len(device.DRAIN_VOLTAGES), len(device.GATE_VOLTAGES))
+    assert stored["source"].shape == (2, len(device.reverse_biases([0.0])), len(device.DRAIN_VOLTAGES),
+                                      len(device.GATE_VOLTAGES))
     assert list(stored["axes"]) == list(device.AXES)
     assert np.isfinite(stored["source"]).all()
     index = json.loads((folder / f"{NFET}.json").read_text())
@@ -178,7 +179,7 @@ def test_sweep_writes_only_whole_sizes_and_fails(monkeypatch, tmp_path, capsys):
 
     monkeypatch.setattr(device, "sweep_lengths", lambda minimum, l_sweep: [minimum])
     assert cli.main(arguments) == 0
-    assert f"0 simulated, {2 * 3 * len(device.DRAIN_VOLTAGES)} from the cache" in capsys.readouterr().out
+    assert f"0 simulated, {2 * len(device.reverse_biases([0.0])) * len(device.DRAIN_VOLTAGES)} from the cache" in capsys.readouterr().out
 
 
 def test_a_stressed_geometry_outside_the_bins_is_a_failed_point(nfet, tmp_path):

@@ -14,6 +14,8 @@ NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 LAW = Law()
 
+DRAINS = len(device.DRAIN_VOLTAGES)
+
 
 def bins(*lengths) -> list:
     return [{"lmin": low, "lmax": high, "wmin": wmin, "wmax": wmax} for low, high in lengths
@@ -173,7 +175,6 @@ def test_channel_log_adds_the_drain_factor():
     (0.31, 1.8, 0.0, r"Vgs 0.31 V lies outside the swept -0.3 to 0.3 V"),
     (-0.4, 1.8, 0.0, r"Vgs -0.4 V lies outside"),
     (0.0, 1.9, 0.0, r"Vds 1.9 V lies outside the swept 0.05 to 1.8 V"),
-    (0.0, 0.01, 0.0, r"Vds 0.01 V lies outside"),
     (0.0, 0.0, 0.0, r"holds for Vds above 0, not 0 V"),
     (0.0, 1.8, 0.7, r"Vsb 0.7 V lies outside the swept -0.3 to 0.6 V"),
     (0.0, 1.8, -0.45, r"Vsb -0.45 V lies outside"),
@@ -181,6 +182,14 @@ def test_channel_log_adds_the_drain_factor():
 def test_channel_log_refuses_biases_outside_the_grid(vgs, vds, vsb, message):
     with pytest.raises(FitError, match=message):
         fit.channel_log(GRID, vgs, vds, vsb)
+
+
+def test_channel_log_holds_its_table_under_the_lowest_vds():
+    thermal = fit.thermal_voltage(GRID["temperature_c"])
+    lowest = GRID["vds"][0]
+    at_lowest = fit.channel_log(GRID, 0.0, lowest, 0.0) - math.log10(1 - math.exp(-lowest / thermal))
+    below = fit.channel_log(GRID, 0.0, lowest / 5, 0.0)
+    assert below == pytest.approx(at_lowest + math.log10(1 - math.exp(-lowest / 5 / thermal)), abs=1e-12)
 
 
 JUNCTION = {"vsb": [-0.3, -0.15, 0.0, 0.6], "junction_a": [1e-10, 1e-12, -1e-15, -9e-15]}
@@ -281,7 +290,7 @@ def test_off_model_of_the_law():
     # 2 uA 10^((0 - 0.45 + 0.05 * 1.8) / 0.09)
     assert model["off_current_a"] == pytest.approx(2e-10, rel=1e-6)
     assert model["swing_off_mv_per_decade"] == pytest.approx(90, rel=1e-6)
-    assert model["lambda_o"] == pytest.approx([0.05] * 8, rel=1e-6)
+    assert model["lambda_o"] == pytest.approx([0.05] * (len(device.DRAIN_VOLTAGES) - 1), rel=1e-6)
     # the body slope through the origin over 0.05 and 0.15 V of gamma (sqrt(2 phi_F + Vsb) - sqrt(2 phi_F))
     assert model["k_gamma_o_local"] == pytest.approx(0.18261, abs=1e-4)
     zero = int(np.flatnonzero(device.GATE_VOLTAGES == 0)[0])
@@ -332,9 +341,9 @@ def test_sweep_lacking_an_array_fails(name, arrays, tmp_path):
 
 
 @pytest.mark.parametrize("name, change, message", [
-    ("channel", lambda values: values[..., :-1], r"channel is \(2, 7, 9, 210\), the axes give \(2, 7, 9, 211\)"),
-    ("source", lambda values: values[:1], r"source is \(1, 7, 9, 211\)"),
-    ("vds", lambda values: values[:-1], r"source is \(2, 7, 9, 211\), the axes give \(2, 7, 8, 211\)"),
+    ("channel", lambda values: values[..., :-1], rf"channel is \(2, 7, {DRAINS}, 210\), the axes give \(2, 7, {DRAINS}, 211\)"),
+    ("source", lambda values: values[:1], rf"source is \(1, 7, {DRAINS}, 211\)"),
+    ("vds", lambda values: values[:-1], rf"source is \(2, 7, {DRAINS}, 211\), the axes give \(2, 7, {DRAINS - 1}, 211\)"),
     ("ibs", lambda values: values[0], r"ibs has 3 axes, not 4"),
     ("vsb", lambda values: values[:, None], r"vsb has 2 axes, not 1"),
     ("length", lambda values: values[:1], r"length and width hold different numbers of geometries"),

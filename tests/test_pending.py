@@ -45,7 +45,7 @@ def test_a_proof_row_on_a_gate_fails(copy):
 
 
 def test_a_proof_row_without_a_bench_passes(copy):
-    assert "elvt:proof:stack" in (copy / "pending").read_text()
+    plant(copy, "elvt:proof:twins    a proof that no configuration runs")
     assert faults(copy) == []
 
 

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from elvt import devices_proof, device, fit, flow, kit, liberty, pending, proof, timing
+from elvt import decks, devices_proof, device, fit, flow, kit, liberty, pending, proof, stack, timing, variation
 from elvt.engine import EngineError
 
 DEFAULT_KIT = "sky130hd"
@@ -61,7 +61,85 @@ def command_proof(arguments) -> int:
         return proof.states_command(arguments)
     if arguments.what == "devices":
         return devices_proof.devices_command(arguments)
+    if arguments.what == "stack":
+        return proof_stack(arguments)
+    if arguments.what == "variation":
+        return proof_variation(arguments)
     raise kit.KitError(f"proof {arguments.what} is not built yet; see signoff/pending")
+
+
+def read_fits(build: Path) -> dict:
+    return {device.netlist.DEVICE_PREFIX + flavour: fit.read(build / "fit" / f"{device.netlist.DEVICE_PREFIX}{flavour}.json")
+            for flavour in device.FLAVOURS}
+
+
+def command_stack(arguments) -> int:
+    kit_name = arguments.kit or next((name for name, entry in kit.KITS.items()
+                                      if arguments.cell.startswith(entry["name"] + "__")), DEFAULT_KIT)
+    library = kit.resolve(kit_name, arguments.pdk_root)
+    name = kit.full_name(library, arguments.cell)
+    if name not in kit.netlist_cells(library):
+        raise kit.KitError(f"{name} is not in {library.netlist}")
+    fits = read_fits(Path(arguments.build))
+    header = kit.read_header(library.liberty)
+    models, section = kit.models(arguments.pdk_root)
+    setting = decks.kit_setting(models, section, None, header.temperature, header.voltage)
+    chains = stack.cell_chains(library, name)
+    if not chains:
+        print(f"{name}: no input state leaves a chain of two or more off devices")
+        return 0
+    tasks = [(label, setting, stack.positions_of(chain), chain.channel, header.voltage) for label, chain in chains]
+    rows = stack.compare(fits, tasks, Path(arguments.build) / "stack" / name, arguments.jobs)
+    print("\n".join(stack.table_lines(rows)))
+    return 0
+
+
+def corner_fits(arguments, error) -> tuple[dict, float, float]:
+    """The fits and the corner of a proof under signoff, each fit at the corner's temperature and supply."""
+    if not arguments.header or not Path(arguments.header).is_file():
+        raise error(f"no SPICE header at {arguments.header!r}: set $SIGNOFF_HEADER or give --header")
+    temperature = proof.environment_number("SIGNOFF_TEMP")
+    vdd = proof.environment_number("SIGNOFF_VDD")
+    fits = read_fits(Path(arguments.build))
+    for fitted in fits.values():
+        if abs(fitted["temperature_c"] - temperature) > 1e-9 or abs(fitted["vdd"] - vdd) > 1e-9:
+            raise error(f"{fitted['device']} was fitted at {fitted['temperature_c']:g} C and "
+                        f"{fitted['vdd']:g} V, the corner is at {temperature:g} C and {vdd:g} V")
+    return fits, temperature, vdd
+
+
+def proof_variation(arguments) -> int:
+    fits, temperature, vdd = corner_fits(arguments, variation.VariationError)
+    folder = Path(os.environ.get("SIGNOFF_DIR", Path(arguments.build) / "proof" / "variation"))
+    lines = variation.proof(fits, Path(arguments.header).read_text(), temperature, vdd, folder, arguments.jobs)
+    print("\n".join(lines))
+    return 0
+
+
+def proof_stack(arguments) -> int:
+    fits, temperature, vdd = corner_fits(arguments, stack.StackError)
+    # the header's own lines, so that the chain decks and the device's instance name come from signoff's models
+    setting = decks.Setting(Path(arguments.header).read_text(), None, temperature, vdd)
+    libraries = {name: kit.resolve(name, arguments.pdk_root) for name, _ in stack.PROOF_CELLS}
+    tasks = stack.proof_tasks(setting, libraries)
+    folder = Path(os.environ.get("SIGNOFF_DIR", Path(arguments.build) / "proof" / "stack"))
+    rows = stack.compare(fits, tasks, folder, arguments.jobs)
+    print("\n".join(stack.table_lines(rows)))
+    gated = [row for row in rows if stack.resolved(row)]
+    below = [row.label for row in rows if not stack.resolved(row)]
+    if below:
+        print(f"under the floor of {stack.CURRENT_FLOOR:.3g} A at the rail, printed and not held to the bound: "
+              + "; ".join(below))
+    listed = [row for row in rows if row.closed is not None and not row.holds]
+    print(f"closed form outside its conditions, listed by chain: {len(listed)} of "
+          f"{sum(row.closed is not None for row in rows)} two-stacks")
+    found = stack.worst(gated)
+    print(f"worst chain: {found.label}")
+    print(f"stack_chains = {len(rows)}")
+    print(f"stack_chains_below_floor = {len(below)}")
+    print(f"stack_chains_outside = {sum(not stack.within(row) for row in gated)}")
+    print(f"stack_worst_error_pct = {abs(found.error_pct):.6g}")
+    return 0
 
 
 def command_fit(arguments) -> int:
@@ -159,7 +237,7 @@ def parser() -> argparse.ArgumentParser:
     merge.set_defaults(run=command_merge)
 
     check = commands.add_parser("proof", help="compare written figures with fresh ngspice runs")
-    check.add_argument("what", choices=["states", "devices"])
+    check.add_argument("what", choices=["states", "devices", "stack", "variation"])
     check.add_argument("--cell", help="states: the cell")
     check.add_argument("--liberty", help="states: the merged library")
     check.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
@@ -184,6 +262,14 @@ def parser() -> argparse.ArgumentParser:
     fitting.add_argument("--plots", action="store_true", help="Id(Vgs) and Vt(L) as PNG under build/plots")
     fitting.set_defaults(run=command_fit)
 
+    stacking = commands.add_parser("stack", help="the stack factor X of every off chain of a cell, from the fit and "
+                                   "from a direct run of the chain")
+    stacking.add_argument("cell")
+    stacking.add_argument("--kit", default=None, help="default: the kit whose library prefix the cell carries, "
+                          f"else {DEFAULT_KIT}")
+    stacking.add_argument("--jobs", type=int, default=None)
+    stacking.set_defaults(run=command_stack)
+
     unmet = commands.add_parser("pending", help="check the list of unmet figures against the accuracy gates, "
                                 "then print it")
     unmet.add_argument("--list", default="signoff/pending", help="default: signoff/pending")
@@ -199,7 +285,7 @@ def main(argv=None) -> int:
     try:
         return arguments.run(arguments)
     except (kit.KitError, EngineError, proof.ProofError, pending.PendingError, fit.FitError,
-            devices_proof.DeviceProofError, ValueError) as error:
+            devices_proof.DeviceProofError, stack.StackError, variation.VariationError, ValueError) as error:
         print(f"elvt: {error}", file=sys.stderr)
         return 1
 

@@ -16,9 +16,11 @@ WIDTH = 1.0
 # five or more lengths in every model bin, none at the device proof's lengths of 0.165, 0.215 and 0.30 um
 SWEEP_LENGTHS = (0.15, 0.155, 0.16, 0.17, 0.175, 0.18, 0.19, 0.20, 0.21, 0.22, 0.23, 0.24, 0.25, 0.27, 0.29, 0.31, 0.33,
                  0.35, 0.40, 0.45, 0.50, 0.60, 0.75, 0.90, 1.0)
-# the off region's drain term bends, so it is swept densely enough to interpolate; the proof runs at 0.3 and 1.0 V
-DRAIN_VOLTAGES = (0.05, 0.1, 0.2, 0.4, 0.6, 0.9, 1.2, 1.5, 1.8)
-LOCAL_REVERSE = (0.05, 0.15)
+# the off region's drain term bends, so it is swept densely enough to interpolate, and down to the few mV that a
+# stack's lower devices see; the proof runs at 0.3 and 1.0 V
+DRAIN_VOLTAGES = (0.01, 0.025, 0.05, 0.1, 0.2, 0.4, 0.6, 0.9, 1.2, 1.5, 1.8)
+# the small reverse biases hold the junction and body terms of a stack's inner nodes, which sit a few mV from the rail
+LOCAL_REVERSE = (0.002, 0.01, 0.05, 0.15)
 WIDTH_STEPS = 5
 FORWARD_STEP = 0.15
 # the largest forward bias at which ibs at Vgs = 0 stays under 100 nA W/L in every flavour

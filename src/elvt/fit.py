@@ -5,6 +5,7 @@ from dataclasses import dataclass, fields
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 from scipy.optimize import curve_fit
 
 from elvt import device
@@ -285,8 +286,10 @@ def channel_log(model: dict, vgs: float, vds: float, vsb: float) -> float:
     thermal = thermal_voltage(model["temperature_c"])
     table = np.asarray(model["log_channel"], float)
     value = 0.0
+    # under the lowest swept Vds the table's own term is held, and the drain factor carries the current to zero
+    held = max(vds, model["vds"][0])
     corners = [interpolate(model[axis], bias, axis.capitalize(), "off-current model")
-               for axis, bias in (("vsb", vsb), ("vds", vds), ("vgs", vgs))]
+               for axis, bias in (("vsb", vsb), ("vds", held), ("vgs", vgs))]
     for offsets in np.ndindex(2, 2, 2):
         weight = 1.0
         place = []
@@ -298,11 +301,19 @@ def channel_log(model: dict, vgs: float, vds: float, vsb: float) -> float:
 
 
 def junction(model: dict, vsb: float) -> float:
-    """The source-bulk junction current at Vgs = 0 and Vds = Vdd, log-linear between swept biases."""
+    """The source-bulk junction current at Vgs = 0 and Vds = Vdd, between swept biases.
+
+    Under reverse bias it follows a monotone cubic through 0 A at 0 V and the swept biases, since the diode's
+    current bends within a few mV and a stack's inner nodes sit there. Under forward bias it is log-linear.
+    """
     values = np.asarray(model["junction_a"], float)
     axis = np.asarray(model["vsb"], float)
     if vsb < axis[0] - 1e-9 or vsb > axis[-1] + 1e-9:
         raise FitError(f"Vsb {vsb:g} V lies outside the swept {axis[0]:g} to {axis[-1]:g} V")
+    reverse = axis > 1e-9
+    if vsb > 0 and reverse.sum() >= 2:
+        curve = PchipInterpolator(np.concatenate(([0.0], axis[reverse])), np.concatenate(([0.0], values[reverse])))
+        return float(curve(vsb))
     upper = int(np.clip(np.searchsorted(axis, vsb), 1, len(axis) - 1))
     left, right = values[upper - 1], values[upper]
     share = (vsb - axis[upper - 1]) / (axis[upper] - axis[upper - 1])

@@ -71,7 +71,7 @@ def elvt_command(command: str) -> list[str] | None:
     except ValueError as error:
         raise PendingError(f"bench command '{command}' does not parse: {error}") from None
     for position, word in enumerate(words):
-        if Path(word).name == "elvt":
+        if Path(word).name == "elvt" or (word == "elvt.cli" and position and words[position - 1] == "-m"):
             return words[position + 1:]
     return None
 

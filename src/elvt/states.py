@@ -3,7 +3,7 @@ from collections.abc import Iterable, Mapping
 from dataclasses import dataclass
 from itertools import product
 
-from elvt.netlist import Cell, truth_table
+from elvt.netlist import Cell, node_levels, truth_table
 
 NEGATIVE = "negative_unate"
 POSITIVE = "positive_unate"
@@ -81,3 +81,81 @@ def arcs(cell: Cell) -> list[Arc]:
                 sense = side_senses[0] if len(set(side_senses)) == 1 else NON_UNATE
                 found.append(Arc(pin, output, sense, tuple(side_states), tuple(side_senses)))
     return found
+
+
+@dataclass(frozen=True)
+class Chain:
+    """Off transistors in series from a rail to the output, in one input state.
+
+    positions runs from the rail to the output; each position holds the off devices that join the same two
+    nodes, more than one where the netlist repeats a device.
+    """
+
+    when: str
+    channel: str  # n or p
+    rail: str
+    output: str
+    nodes: tuple  # rail, the inner nodes, output
+    positions: tuple  # tuples of Transistor
+
+
+def off_chains(cell: Cell, state: dict, output: str) -> list[Chain]:
+    """The series chain of off devices in the network that leaks in this state, if it is one chain of two or more.
+
+    The network that leaks is the pull-down when the output is high and the pull-up when it is low. On devices of
+    that network join their nodes, and the off devices left must form one path from the rail to the output whose
+    inner nodes touch nothing but their two neighbours. Off devices in parallel between the rail and the output
+    are no stack.
+    """
+    levels = node_levels(cell, state)
+    if levels.get(output) is None:
+        raise ValueError(f"{cell.name}: {output} is not driven at {when(state)}")
+    channel = "n" if levels[output] == 1 else "p"
+    rail = "VGND" if channel == "n" else "VPWR"
+    gate_levels = {**levels, **state}
+    network = [device for device in cell.transistors if device.channel == channel]
+    parent: dict[str, str] = {}
+
+    def root(node: str) -> str:
+        while parent.setdefault(node, node) != node:
+            node = parent[node]
+        return node
+
+    conducting = 1 if channel == "n" else 0
+    off = []
+    for device in network:
+        if gate_levels.get(device.gate) == conducting:
+            parent[root(device.drain)] = root(device.source)
+        else:
+            off.append(device)
+    between: dict[frozenset, list] = {}
+    for device in off:
+        ends = frozenset((root(device.drain), root(device.source)))
+        if len(ends) == 2:
+            between.setdefault(ends, []).append(device)
+    start, stop = root(rail), root(output)
+    touching: dict[str, list] = {}
+    for ends in between:
+        for node in ends:
+            touching.setdefault(node, []).append(ends)
+    path_nodes = [start]
+    positions = []
+    while path_nodes[-1] != stop:
+        node = path_nodes[-1]
+        onward = [ends for ends in touching.get(node, []) if not positions or ends != positions[-1][0]]
+        if len(onward) != 1 or (node != start and len(touching[node]) != 2):
+            return []
+        ends = onward[0]
+        (following,) = ends - {node}
+        if following in path_nodes:
+            return []
+        positions.append((ends, tuple(between[ends])))
+        path_nodes.append(following)
+    if len(positions) < 2 or len(touching.get(stop, [])) != 1 or len(touching.get(start, [])) != 1:
+        return []
+    # name each merged node by a member: the rail, the output, or the first inner name
+    names = []
+    for node in path_nodes:
+        members = sorted(name for name in parent if root(name) == node) or [node]
+        names.append(rail if node == start else output if node == stop else members[0])
+    return [Chain(when(state), channel, rail, output, tuple(names), tuple(devices for _, devices in positions))]

@@ -1,0 +1,151 @@
+Stack factor
+============
+
+Design
+------
+
+Off transistors in series leak far less than one of them alone, because the node between them rises until the
+upper device's gate sees a negative Vgs, its body a reverse bias and the lower device a small Vds ("Effect of MOSFET
+Threshold Voltage Variation on High-Performance Circuits", section 4.2.1). The stack factor X is the off current of
+the chain's device at the rail, alone at Vds = Vdd, over the current that the chain lets through at the rail.
+``elvt stack CELL`` finds every input state of a cell whose leaking network is one chain of two or more off devices,
+solves the chain's inner nodes with the fitted off-current model (see the method page), runs the same chain cut out
+of the cell in ngspice, and prints both with their difference. ``elvt proof stack`` holds the model to the direct
+runs.
+
+Chains
+------
+
+In each input state the leaking network is the pull-down when the output is high and the pull-up when it is low.
+``states.off_chains`` joins the nodes of the network's on devices and keeps the state when its off devices form a
+single path from the rail to the output whose inner nodes touch only their two neighbours. Devices that join the
+same two nodes, as the repeated instances of an hdll cell with ``m=2`` do, stand at one position with their count.
+Off devices in parallel between the rail and the output are no stack, and nor is a chain that branches, such as
+a21oi's pull-down with all three inputs low. Positions run from the rail to the output.
+
+The model's solution
+--------------------
+
+Device k has its source on node k-1 and its drain on node k, its gate at the rail, so in the device's sense it
+sees Vgs = -x(k-1), Vds = x(k) - x(k-1) and Vsb = x(k-1), with node 0 the rail and the last node the output at Vdd.
+Each device's channel current comes from the fit of its own geometry and stress terms, times its count. Each inner
+node also loses current to the bulk through the drain junction of the device below and the source junction of the
+device above, which the fit gives as ibs against Vsb ("Design review of the elvt plan", finding 10). The solution
+balances each inner node, the current of the device above equal to that of the device below plus the node's
+junction current, by a search on the first node with the nodes above solved in turn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Meaning
+   * - X model
+     - the proven figure, the solution with the junction currents
+   * - channel
+     - the solution without them, the channel load line alone
+   * - closed
+     - the thesis's closed form for two devices of one size, X = 10^(lambda_d Vdd (1 + k + lambda_d) / (S (1 + k +
+       2 lambda_d))), with S, lambda_d and k read from the rail device's model at the off point (S over Vgs 0 to
+       -0.05 V, lambda_d from Vds Vdd to Vdd/2 less the drain factor, k over Vsb 0 to 0.05 V)
+   * - direct
+     - ngspice on the chain cut out of its cell
+
+The closed form holds where the first node lies above 3kT/q and the channel current is at least ten times the
+node's junction current. Elsewhere its error is printed with ``listed`` beside it and is no part of the proof. In
+the proof of 2026-12-23 it held for one two-stack of 42.
+
+The direct run
+--------------
+
+The chain is cut out of its cell into a deck of its own, with the devices at their own sizes and stress terms,
+every gate at its off level, every bulk at its rail, the rail at 0 V for nfets and at Vdd for pfets, and the output
+at the top voltage from the rail. The deck takes the model section (or signoff's header under the proof), 25 C and
+``gmin=1e-15``. The chain's current is the drain current that BSIM gives for the rail's devices, and the single
+device runs in a second deck alone. ngspice resolves the rail source's branch current only to about 1e-18 A, as
+its steps of 2^-59 A and 2^-58 A showed on hd nor4_1, while BSIM's own drain current keeps its digits.
+
+The sweep takes small reverse biases of 2 and 10 mV and drain voltages of 10 and 25 mV for the inner nodes, which
+sit from a few mV to a few uV from the rail. Between 0 V and the smallest swept reverse bias the junction current
+follows a monotone cubic through 0 A at 0 V, and under the smallest swept Vds the model holds its table and lets
+the drain factor carry the current to zero.
+
+The proof
+---------
+
+``elvt proof stack`` runs under signoff as the ``stack`` bench of ``signoff/hd.toml``, with signoff's header,
+``$SIGNOFF_TEMP`` and ``$SIGNOFF_VDD``, which must equal the fits'.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Chains
+     - Values
+   * - flavours
+     - each of the four, at W = 1 um
+   * - lengths
+     - 0.165, 0.215 and 0.30 um, which no fit used
+   * - depth
+     - 2 and 3 devices
+   * - output
+     - 1.8 V, and 1.0 V, which the sweep did not take
+   * - cells
+     - every chain of nand3_1 and nor4_1 of both libraries, at 1.8 V
+
+A chain's error is the model's X less the direct X, in % of the direct X. A chain whose direct current at the rail
+lies under 5.56e-17 A, the project's floor of 0.1 fW of a state at 1.8 V, carries less than any written figure can
+show. It is printed, named and counted, but not held to the bound, since below that floor the deepest hvt chains'
+nodes settle a few uV past their rail in the direct run, where a stack factor has no meaning.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Output
+     - Value
+   * - table
+     - each chain with its depth, the first node's voltage from the model and the direct run in mV, X from the
+       model, the channel line, the closed form and the direct run, and the errors
+   * - ``stack_chains``
+     - the chains compared
+   * - ``stack_chains_below_floor``
+     - the chains under the floor
+   * - ``stack_chains_outside``
+     - the chains over the floor whose error passes 10%
+   * - ``stack_worst_error_pct``
+     - the largest error magnitude over the floor, which the ``stack_worst_error`` row holds to at most 10
+
+The ``nand3_long_stack`` fault doubles the length of the middle nfet of hd nand3_1's stack in the cell that elvt
+characterises. It moves no state by more than 0.034 pW, so its entry claims signoff's arcs item of the B-to-Y fall
+of nand3_1, where the table reads 46.84 ps against 38.2 ps ("Design review of the elvt plan", finding 8).
+
+Results
+-------
+
+One run of ``elvt proof stack`` on 2026-12-23, with the fits of ``make fit`` and signoff's tt header, compared 78
+chains, 22 of them under the floor. Over the other 56 the largest error was 2.18%, on the two-stacks of hd nor4_1,
+where X is 45.1 from the model and 44.2 direct. These are the chains of hdll nand3_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 15 15 15 15
+
+   * - State
+     - Depth
+     - Vx model, mV
+     - Vx direct, mV
+     - X model
+     - X direct
+   * - ``!A&!B&!C``
+     - 3
+     - 2.74
+     - 2.85
+     - 153
+     - 154
+   * - ``!A&!B&C``, ``!A&B&!C``, ``A&!B&!C``
+     - 2
+     - 31.92
+     - 32.34
+     - 19.9
+     - 19.6

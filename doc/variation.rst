@@ -1,0 +1,124 @@
+Variation
+=========
+
+Design
+------
+
+Within a die the drawn length of each transistor spreads about its nominal L0, and since the off current falls
+exponentially with length, the mean off current of many devices lies above the current of one device at L0. With
+the off current taken as I0 e^(-(L - L0)/lambda) and the length Gaussian with spread sigma, the mean is
+
+    Ileak-w = I0 e^(sigma^2 / (2 lambda^2))
+
+("Effect of MOSFET Threshold Voltage Variation on High-Performance Circuits", section 4.1.2). ``variation.py``
+computes it from the fit's local lambda at L0 (see the method page), and beside it the mean of the curved form
+ln I = ln I0 - (L - L0)/lambda + c (L - L0)^2 that the fit also gives,
+
+    E[I] = I0 e^(sigma^2 / (2 lambda^2 (1 - 2 c sigma^2))) / sqrt(1 - 2 c sigma^2),
+
+which has no finite value where 2 c sigma^2 reaches 1. ``elvt proof variation`` holds the thesis's mean to a
+Monte Carlo of 200 devices drawn in ngspice.
+
+The proof point
+---------------
+
+The point of the proof, a flavour at W = 1 um, a swept length L0 and a sigma, is chosen from the fits alone before
+any Monte Carlo runs. Every figure of the choice is a share of the predicted mean, never of I0. With s = sigma /
+lambda, the term 1 - I0 / mean can reach only about 2.2 half-widths of the 95% interval of 200 samples, near s = 1
+("Design review of the elvt plan", finding 16), so the choice asks for less and guards the thesis's form against its
+own bias.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Condition
+     - Value
+   * - sigma
+     - 1 to 20 nm in steps of 0.5 nm
+   * - bin
+     - L0 plus and minus 3 sigma, and every drawn length of seed 1, strictly inside one model bin, since the kit
+       has no bin under 0.15 um and a drawn length there fails to load
+   * - term
+     - at least 1.5 half-widths, where the half-width is 1.96 sqrt(e^(s^2) - 1) / sqrt(200) for a log-normal
+       current
+   * - bias
+     - the thesis's mean at most 0.3 half-widths from the curved mean
+   * - choice
+     - of the points that meet both, the one with the largest margin, the smaller of the term's excess over 1.5
+       and the bias's room under 0.3
+
+Where no point of the four flavours meets both conditions, the proof prints the best point's predictions and
+``mc_decided = 0``, and the ``variation_decided`` row fails.
+
+Cells at the kit's minimum length of 0.15 um rest on the fitted lambda alone, since no drawn length can go below
+that length and so no proof point lies there.
+
+The Monte Carlo
+---------------
+
+The proof draws 200 lengths L0 + sigma z with z from NumPy's generator at seed 1, continuous. Each sample is one
+deck, the sweep's deck of the device at its drawn length at Vgs = 0, Vds = Vdd and Vsb = 0, loaded afresh with no
+cache, and gives the channel current as the source current less ibs. A failed deck fails the proof. The interval is
+the sample mean plus and minus 1.96 times the sample deviation over sqrt(200).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Output
+     - Value
+   * - ``mc_decided``
+     - 1 when the point meets both conditions, which the ``variation_decided`` row holds to at least 1
+   * - ``mc_samples``
+     - the decks run
+   * - ``mc_term_half_widths``, ``mc_bias_half_widths``
+     - the point's term and bias in half-widths
+   * - ``mc_thesis_share_of_mean``, ``mc_curved_share_of_mean``
+     - each prediction over the Monte Carlo mean
+   * - ``mc_mean_outside_ci``
+     - 1 when the thesis's mean lies outside the interval, which the ``variation_mean_outside`` row holds to 0
+
+The report also prints I0, the interval, both predictions and whether each and I0 lay inside. The bench runs as
+``PYTHONPATH=src python3 -m elvt.cli proof variation``, so that in the copy that signoff makes for a fault it runs
+the copy's own source. The ``lambda_not_squared`` fault puts lambda in place of lambda squared in the mean, which in
+micrometres brings it to within 0.1% of I0, outside the interval.
+
+Results
+-------
+
+One run on 2026-12-23, with the fits of ``make fit`` and signoff's tt header, chose pfet_01v8 at L0 = 0.16 um,
+sigma = 3 nm, lambda = 6.258 nm and c = 415 /um^2, so s = 0.479, with a term of 1.60 half-widths and a bias of
+0.065 half-widths.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 25 20
+
+   * - Figure
+     - Current, A
+     - Share of the Monte Carlo mean
+     - Inside
+   * - Monte Carlo mean
+     - 6.312e-11
+     - 1
+     - 5.881e-11 to 6.742e-11
+   * - Ileak-w
+     - 6.154e-11
+     - 0.975
+     - yes
+   * - curved mean
+     - 6.182e-11
+     - 0.979
+     - yes
+   * - I0
+     - 5.486e-11
+     - 0.869
+     - no
+
+Not built yet
+-------------
+
+The variation-aware mean of a cell, taken on the channel currents of each state with each transistor at its own
+lambda and the drain-to-bulk term nominal, written as ``elvt_mean_leakage_sigma_l`` by ``elvt leak --sigma-l``, and
+its Monte Carlo on a test copy of nand3_1 with every transistor drawn apart, stand on ``signoff/pending``.

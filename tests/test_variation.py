@@ -1,0 +1,120 @@
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from elvt import cli, device, pool, variation
+from elvt.engine import EngineError
+from elvt.variation import Point, VariationError
+
+
+# the mean against a hand calculation
+
+def test_ileak_w_by_hand():
+    # L0 = 0.15 um, lambda = 9.6 nm, sigma = 7.5 nm: e^(7.5^2 / (2 * 9.6^2)) = e^0.30518 = 1.3569
+    assert variation.ileak_w(1.0, 7.5, 9.6) == pytest.approx(1.3569, abs=1e-4)
+    assert variation.ileak_w(1.0, 0.0075, 0.0096) == pytest.approx(1.3569, abs=1e-4)
+    assert variation.ileak_w(2e-12, 0.0075, 0.0096) == pytest.approx(2.7138e-12, rel=1e-4)
+
+
+def test_lambda_for_lambda_squared_is_caught():
+    # lambda in place of lambda squared gives e^(0.0075^2 / (2 * 0.0096)) = 1.0029 with lengths in um
+    wrong = math.exp(0.0075 ** 2 / (2 * 0.0096))
+    assert wrong == pytest.approx(1.0029, abs=1e-4)
+    assert abs(variation.ileak_w(1.0, 0.0075, 0.0096) - wrong) > 0.3
+
+
+def test_curved_mean_by_hand():
+    # c = 415 /um^2 at sigma = 3 nm: spread 1 - 2 * 415 * 9e-6 = 0.99253
+    spread = 1 - 2 * 415 * 0.003 ** 2
+    expected = math.exp(0.003 ** 2 / (2 * 0.006258 ** 2 * spread)) / math.sqrt(spread)
+    assert variation.curved_mean(1.0, 0.003, 0.006258, 415) == pytest.approx(expected, rel=1e-12)
+    assert variation.curved_mean(1.0, 0.003, 0.006258, 0.0) == pytest.approx(variation.ileak_w(1.0, 3, 6.258))
+
+
+def test_curvature_without_a_finite_mean_fails():
+    with pytest.raises(VariationError, match="no finite mean"):
+        variation.curved_mean(1.0, 0.01, 0.01, 5000.0)
+
+
+# the precondition, in the unit of the mean
+
+def point(sigma: float, curvature: float = 0.0) -> Point:
+    return Point("sky130_fd_pr__pfet_01v8", 0.2, sigma, 0.01, curvature, 0.18, 0.25)
+
+
+def bisect(function, low: float, high: float) -> float:
+    for _ in range(100):
+        middle = (low + high) / 2
+        low, high = (middle, high) if function(middle) < 0 else (low, middle)
+    return (low + high) / 2
+
+
+def test_term_just_under_one_and_a_half_half_widths_is_undecided():
+    # with no curvature the term over the half-width grows with sigma up to about s = 1
+    edge = bisect(lambda sigma: point(sigma).term() / variation.half_width(point(sigma).s)
+                  - variation.TERM_HALF_WIDTHS, 0.0005, 0.009)
+    assert not point(edge * 0.999).decided()
+    assert point(edge * 1.001).decided()
+
+
+def test_bias_just_over_three_tenths_of_a_half_width_is_undecided():
+    sigma = 0.008
+    width = variation.half_width(point(sigma).s)
+    edge = bisect(lambda curvature: point(sigma, curvature).bias() / width - variation.BIAS_HALF_WIDTHS, 0.0, 3000)
+    assert point(sigma, edge * 0.99).decided()
+    assert not point(sigma, edge * 1.01).decided()
+
+
+def test_half_width_by_hand():
+    # s = 1 over 200 samples: 1.96 sqrt(e - 1) / sqrt(200) = 1.96 * 1.31083 / 14.1421 = 0.18167
+    assert variation.half_width(1.0) == pytest.approx(0.18167, abs=1e-5)
+
+
+# the interval
+
+def test_interval_on_a_fixed_sample():
+    found = variation.interval([1.0, 2.0, 3.0, 4.0, 5.0])
+    # mean 3, sample deviation sqrt(2.5), half-width 1.96 sqrt(2.5) / sqrt(5) = 1.3859
+    assert found.mean == 3.0
+    assert found.low == pytest.approx(3 - 1.385929, abs=1e-6)
+    assert found.high == pytest.approx(3 + 1.385929, abs=1e-6)
+    assert found.holds(found.high * 0.99999) and not found.holds(found.high * 1.00001)
+    assert found.holds(found.low * 1.00001) and not found.holds(found.low * 0.99999)
+
+
+@pytest.mark.parametrize("values", [[1.0], [1.0, math.nan], []])
+def test_interval_needs_finite_samples(values):
+    with pytest.raises(VariationError):
+        variation.interval(values)
+
+
+def test_draws_are_fixed_by_the_seed():
+    assert np.array_equal(variation.draws(), variation.draws())
+    assert len(variation.draws()) == variation.SAMPLES
+    assert not np.array_equal(variation.draws(seed=2), variation.draws())
+
+
+# the proof
+
+def test_a_failed_deck_fails_the_proof(monkeypatch):
+    def run(function, tasks, folder, workers):
+        assert function is variation.sample_job
+        raise EngineError("sample 7 of sky130_fd_pr__pfet_01v8 at L = 0.16 um: could not find a valid modelname")
+
+    fitted = {"device": "sky130_fd_pr__pfet_01v8", "vdd": 1.8,
+              "bins": [{"lmin": 0.15, "lmax": 0.18, "wmin": 0.55, "wmax": 1.0}], "geometries": []}
+    decided = Point("sky130_fd_pr__pfet_01v8", 0.16, 0.003, 0.006258, 415.0, 0.15, 0.18)
+    monkeypatch.setattr(variation, "choose", lambda fits, noise: (decided, True))
+    monkeypatch.setattr(variation.fit, "off_current", lambda *arguments, **keywords: 5e-11)
+    monkeypatch.setattr(pool, "run", run)
+    with pytest.raises(EngineError, match="sample 7"):
+        variation.proof({fitted["device"]: fitted}, "", 25.0, 1.8, "/tmp", 1)
+
+
+def test_proof_without_a_header_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert cli.main(["--build", str(tmp_path), "proof", "variation", "--header", ""]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("elvt: ") and error.count("\n") == 1

@@ -8,8 +8,8 @@ sky130_fd_sc_hd cells as Liberty that OpenSTA and Yosys read.
 
 This release builds inv_1, nand2_1, buf_1, nand3_1 and nor4_1 of sky130_fd_sc_hd and of sky130_fd_sc_hdll at
 tt_025C_1v80 end to end, with the leakage taken from direct transistor runs, and sweeps and fits the four device
-flavours with their proof against fresh runs. The stack factor, variation, the leakage from the fitted model,
-the release list, the hd and hdll twins and the comparison with the kit's tables are not built yet. Each of them stands on `signoff/pending`, which `make pending` checks and prints.
+flavours, the stack factor of their chains and the mean off current under length variation, each with its proof
+against fresh runs. The variation-aware mean of a cell, the leakage from the fitted model, the release list, the hd and hdll twins and the comparison with the kit's tables are not built yet. Each of them stands on `signoff/pending`, which `make pending` checks and prints.
 
 ## The two commands
 
@@ -80,9 +80,12 @@ to every command.
 |---|---|---|
 | `elvt leak` | `--cell NAME` or `--cells FILE` (one of the two), `--kit` (default `sky130hd`), `--jobs N` (default: the core count) | checks every listed cell against the kit, then writes the per-state leakage and NLDM tables of each as `build/cells/<library>/<corner>/<cell>.lib`, as jobs of a cell's states or of one arc under one side state, shared among the workers slowest first, printing a line to stderr as each job ends. A cell that fails is named with ngspice's message and gets no Liberty, the other cells go on, and the command exits 1 |
 | `elvt merge` | `--kit` (default `sky130hd`), `--cells FILE` (default: every cell file of the corner), `--output PATH` (default `build/lib/<library>__<corner>.lib`) | puts the kit's header (units, thresholds, operating condition) and the cell files into one library |
-| `elvt sweep` | `--device D` (required), `--l-sweep`, `--vsb LIST` (default `0,0.6`), `--vbs-fwd V` (default 0.45), `--cells FILE`, repeated (default `tests/cases/first_cells.txt`), `--kit`, one for all lists or one a list (default `sky130hd`), `--jobs N` | Id(Vgs) of one device flavour from -0.3 to 1.8 V at nine drain voltages from 0.05 to 1.8 V, over lengths, reverse and forward body biases, with the channel current, ibs, ibd and the drain-to-bulk current, as `build/sweep/<device>.npz` with a JSON index. A reverse bias above the flavour's supply (1.8 V) or a forward bias past 0.55 V is refused before any run |
+| `elvt sweep` | `--device D` (required), `--l-sweep`, `--vsb LIST` (default `0,0.6`), `--vbs-fwd V` (default 0.45), `--cells FILE`, repeated (default `tests/cases/first_cells.txt`), `--kit`, one for all lists or one a list (default `sky130hd`), `--jobs N` | Id(Vgs) of one device flavour from -0.3 to 1.8 V at eleven drain voltages from 0.01 to 1.8 V, over lengths, reverse and forward body biases, with the channel current, ibs, ibd and the drain-to-bulk current, as `build/sweep/<device>.npz` with a JSON index. A reverse bias above the flavour's supply (1.8 V) or a forward bias past 0.55 V is refused before any run |
 | `elvt fit` | `--device D`, repeated (default: the four flavours), `--plots` | reads `build/sweep/<device>.npz` and writes `build/fit/<device>.json`, with Vt, DIBL, body-effect slopes, gamma and 2phiF, swing and the local lambda of each geometry and its off-current model, and prints them as a table with their residuals. `--plots` draws Id(Vgs) and the Vt(L) roll-off under `build/plots/` |
 | `elvt proof devices` | `--header` (default `$SIGNOFF_HEADER`), `--jobs N` | compares the off-current model of each flavour with fresh ngspice runs at lengths, widths and hdll geometries that no fit used, at drain and body biases on and off the swept grid, reading the supply and temperature from `$SIGNOFF_VDD` and `$SIGNOFF_TEMP`, and prints the figure that `signoff/hd.toml` bounds |
+| `elvt stack CELL` | `--kit` (default: the kit of the cell's prefix, else `sky130hd`), `--jobs N` | for every input state whose leaking network is one chain of two or more off devices, the stack factor X from the fitted model with the inner nodes' junction currents, from the channel load line alone, from the thesis's closed form and from ngspice on the chain cut out of the cell, as a table |
+| `elvt proof stack` | `--header` (default `$SIGNOFF_HEADER`), `--jobs N` | X from the model against direct runs on chains of each flavour at lengths and an output voltage that no fit used and on every chain of nand3_1 and nor4_1 of both libraries, printing the figure that `signoff/hd.toml` bounds |
+| `elvt proof variation` | `--header` (default `$SIGNOFF_HEADER`), `--jobs N` | chooses a point from the fits alone, draws 200 lengths at seed 1, runs each in a deck of its own, and prints whether the Ileak-w mean lies inside the Monte Carlo's 95% interval, the figure that `signoff/hd.toml` bounds |
 | `elvt pending` | `--list PATH` (default `signoff/pending`), `--config PATH`, repeated (default: `signoff/*.toml`) | fails naming each row of the list that stands on an accuracy gate, that is a `elvt:proof:NAME` row where a configuration runs `elvt proof NAME`, a `NAME:spec:ROW` row on a row that such a bench feeds, or `elvt:kit` once `elvt kit` exists; otherwise prints the list |
 | `elvt proof states` | `--cell NAME` and `--liberty PATH` (both required), `--header` (default `$SIGNOFF_HEADER`), `--netlist` (default `$SIGNOFF_NETLIST`), `--jobs N` | compares each state's written leakage with a fresh transistor run and prints the figures that the states rows of `signoff/hd.toml` and `signoff/hdll.toml` bound, reading the supply and temperature from `$SIGNOFF_VDD` and `$SIGNOFF_TEMP` |
 
@@ -100,6 +103,7 @@ Everything that elvt writes goes under `build/`, which is never committed.
 | `build/cells/<library>/<corner>/<cell>.lib` | one cell's Liberty |
 | `build/lib/<library>__<corner>.lib` | the merged library, here `build/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` |
 | `build/sweep/<device>.npz`, `build/fit/<device>.json` | the sweeps and the fits of the four flavours |
+| `build/stack/<cell>/` | the direct runs of `elvt stack` |
 | `build/plots/` | the PNG plots of `elvt fit --plots` |
 | `build/cache/` | simulation results by content hash |
 | `build/run/<k>/` | the run folders of the workers |
@@ -115,5 +119,5 @@ and `liberty/sky130_fd_sc_hdll__tt_025C_1v80.lib`, written by `make sample`. Its
 `signoff/hd.toml` or `signoff/hdll.toml` compares it with the library built afresh, so that a
 change which moves a committed value shows in the sign-off until the sample is written again.
 
-The design of the engine, the leakage, the timing, the device sweep with its limits on the body bias, and the fit
-with its proof, and the project's own review table, are in the reference pages under `doc/`.
+The design of the engine, the leakage, the timing, the device sweep with its limits on the body bias, the fit with
+its proof, the stack factor and variation, and the project's own review table, are in the reference pages under `doc/`.
