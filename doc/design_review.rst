@@ -343,15 +343,26 @@ benchmark with issue 7, and the comparison with the kit with issue 18. Every ite
        current follows a monotone cubic through 0 A at 0 V.
      - The stack proof.
    * - 45
-     - Below a rail current of about 1e-16 A the deepest hvt chains settle their nodes a few uV past the rail in
-       ngspice, so X has no meaning there; hd nor4_1 with all inputs high reads X = 194 direct against 56,800 from
-       the model.
+     - Chains whose rail current lies under about 1e-16 A carry less than any written figure can show, and the
+       model misses the deepest of them by more than 10%: the pfet_01v8_hvt three-stacks at L = 0.215 and 0.30 um
+       by -11.5% to -12.1% and hd nor4_1 with all inputs high by -11.5%, each with 1e-19 A or less at the rail.
      - medium
      - The proof holds to the bound only the chains whose direct rail current passes the project's floor of 0.1 fW
        at 1.8 V, 5.56e-17 A, and prints, names and counts the others. 22 of its 78 chains fell under it on
-       2026-12-23, all of pfet_01v8 at 0.30 um and of pfet_01v8_hvt, and the three- and four-stacks of hd nor4_1 and
-       the four-stack of hdll nor4_1.
+       2026-12-23, and the seven above stand in the closing note of issue 16 as misses.
      - The stack proof's ``stack_chains_below_floor``.
+   * - 47
+     - ngspice settles a node only to within reltol times its voltage, so the inner nodes of a pfet chain with its
+       rail at 1.8 V stopped up to 1.5 mV past the rail, and a four-stack read 300 times its converged current.
+     - high
+     - Fixed. The chain deck puts the rail at 0 V for pfets too, with the output at minus the top voltage.
+     - ``tests/test_stack.py``, a real run of hd nor4_1 with all inputs high.
+   * - 48
+     - Under ngspice's default abstol of 1 pA each step of the sweep's dc gate sweep stopped 3% to 4% short of the
+       converged off current, which the device proof could not see, since it runs the same sweep.
+     - high
+     - Fixed. The sweep deck sets ``abstol=1e-30``. Off-region currents moved by a median factor of 0.970 to 0.974.
+     - ``tests/test_stack.py``, where the fit at the direct Vx meets the direct stack current within 3%.
    * - 46
      - A drawn length under 0.15 um falls outside every model bin and fails to load, so a proof point near the
        minimum length loses samples, and a point whose draws cross a bin edge samples two fits.

@@ -59,8 +59,11 @@ The direct run
 --------------
 
 The chain is cut out of its cell into a deck of its own, with the devices at their own sizes and stress terms,
-every gate at its off level, every bulk at its rail, the rail at 0 V for nfets and at Vdd for pfets, and the output
-at the top voltage from the rail. The deck takes the model section (or signoff's header under the proof), 25 C and
+and every gate and bulk at the rail. The rail sits at 0 V for nfets and pfets alike, and the output at the top
+voltage above it for nfets and below it for pfets, which is the same circuit shifted down by Vdd for a pfet chain.
+ngspice settles a node only to within reltol times its voltage, about 1.8 mV at 1.8 V, and a pfet chain's inner
+nodes lie a few uV to mV from a rail at Vdd, where they stopped short of converging and read up to 1.5 mV past
+the rail. The deck takes the model section (or signoff's header under the proof), 25 C and
 ``gmin=1e-15``. The chain's current is the drain current that BSIM gives for the rail's devices, and the single
 device runs in a second deck alone. ngspice resolves the rail source's branch current only to about 1e-18 A, as
 its steps of 2^-59 A and 2^-58 A showed on hd nor4_1, while BSIM's own drain current keeps its digits.
@@ -95,8 +98,7 @@ The proof
 
 A chain's error is the model's X less the direct X, in % of the direct X. A chain whose direct current at the rail
 lies under 5.56e-17 A, the project's floor of 0.1 fW of a state at 1.8 V, carries less than any written figure can
-show. It is printed, named and counted, but not held to the bound, since below that floor the deepest hvt chains'
-nodes settle a few uV past their rail in the direct run, where a stack factor has no meaning.
+show. It is printed, named and counted, but not held to the bound.
 
 .. list-table::
    :header-rows: 1
@@ -123,29 +125,44 @@ of nand3_1, where the table reads 46.84 ps against 38.2 ps ("Design review of th
 Results
 -------
 
-One run of ``elvt proof stack`` on 2026-12-23, with the fits of ``make fit`` and signoff's tt header, compared 78
-chains, 22 of them under the floor. Over the other 56 the largest error was 2.18%, on the two-stacks of hd nor4_1,
-where X is 45.1 from the model and 44.2 direct. These are the chains of hdll nand3_1.
+One run of ``elvt proof stack`` under ``signoff run signoff/hd.toml`` on 2026-12-23, with the fits of ``make fit``
+and signoff's tt header, compared 78 chains, 22 of them under the floor. Over the other 56 the largest error was
+5.64%, on an nfet_01v8 three-stack at L = 0.165 um with the output at 1.0 V. Under the floor, seven chains passed
+10%, all with rail currents of 1e-19 A or less: the pfet_01v8_hvt three-stacks at L = 0.215 and 0.30 um, at
+-11.5% to -12.1%, and hd nor4_1 with all inputs high, at -11.5%. The closed form held its conditions on one
+two-stack of 42. These are the chains of nand3_1 in both libraries.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 10 15 15 15 15
+   :widths: 34 8 14 14 15 15
 
-   * - State
+   * - Chain
      - Depth
      - Vx model, mV
      - Vx direct, mV
      - X model
      - X direct
-   * - ``!A&!B&!C``
+   * - hd ``!A&!B&!C``
      - 3
-     - 2.74
-     - 2.85
-     - 153
-     - 154
-   * - ``!A&!B&C``, ``!A&B&!C``, ``A&!B&!C``
+     - 6.69
+     - 6.83
+     - 64.3
+     - 64.5
+   * - hd ``!A&!B&C`` and the two like it
      - 2
-     - 31.92
+     - 47.46
+     - 47.59
+     - 15.4
+     - 15.4
+   * - hdll ``!A&!B&!C``
+     - 3
+     - 2.84
+     - 2.85
+     - 148
+     - 154
+   * - hdll ``!A&!B&C`` and the two like it
+     - 2
+     - 32.36
      - 32.34
-     - 19.9
+     - 19.7
      - 19.6

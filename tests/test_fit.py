@@ -257,8 +257,9 @@ def test_off_current_in_the_last_interval_of_its_bin():
 
 
 def test_off_current_carries_the_drain_factor():
-    assert fit.off_current(LENGTH_FIT, 1.0, 0.215, 0.0, 0.05, 0.0) == pytest.approx(10 ** -10.625 * 0.85715,
-                                                                                    rel=1e-5)
+    factor = 1 - math.exp(-0.05 / fit.thermal_voltage(25.0))
+    assert factor == pytest.approx(0.857168, abs=1e-6)
+    assert fit.off_current(LENGTH_FIT, 1.0, 0.215, 0.0, 0.05, 0.0) == pytest.approx(10 ** -10.625 * factor, rel=1e-9)
 
 
 @pytest.mark.parametrize("width, length, vgs, message", [

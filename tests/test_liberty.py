@@ -152,12 +152,11 @@ def test_merge_without_cells_raises(header):
 
 def test_read_back_gives_the_same_watts(merged, model):
     found = liberty.read_cell_leakage(merged, CELL)
-    expected = [(state.when, "VPWR", sum(watts for watts in state.power.values() if watts > 0))
-                for state in model.leakage]
+    expected = [(state.when, "VPWR", sum(state.power.values())) for state in model.leakage]
     assert [(when, pin) for when, pin, _ in found.groups] == [(when, pin) for when, pin, _ in expected]
     for (_, _, value), (_, _, watts) in zip(found.groups, expected):
         assert value == pytest.approx(watts, rel=1e-6)
-    assert found.cell_leakage == pytest.approx(5 * PW, rel=1e-6)
+    assert found.cell_leakage == pytest.approx(4.875 * PW, rel=1e-6)
     assert found.inputs == ["A", "B"]
 
 
@@ -175,7 +174,7 @@ def test_read_back_picks_its_cell_from_a_merged_library(header, model, tmp_path)
         assert [(when, pin) for when, pin, _ in found.groups] == [(when, pin) for when, pin, _ in GROUPS_NW]
         for (_, _, value), (_, _, nanowatts) in zip(found.groups, GROUPS_NW):
             assert value == pytest.approx(nanowatts * 1e-9 * scale, rel=1e-6)
-        assert found.cell_leakage == pytest.approx(5 * PW * scale, rel=1e-6)
+        assert found.cell_leakage == pytest.approx(4.875 * PW * scale, rel=1e-6)
 
 
 def test_read_back_of_a_cell_merged_twice_fails(header, model, tmp_path):
