@@ -19,6 +19,8 @@ CELLS_sky130hdll := $(HDLL_CELLS)
 library = $(BUILD)/lib/$(LIBRARY_$(1))__$(CORNER).lib
 stamp = $(BUILD)/cells/$(LIBRARY_$(1))/$(CORNER)/cells.done
 LIBS := $(foreach kit,$(KITS),$(call library,$(kit)))
+# the spread of drawn length behind each cell's elvt_mean_leakage_sigma_l
+SIGMA_L := 5%
 SOURCES := $(wildcard src/elvt/*.py src/elvt/decks/*.sp src/elvt/decks/*.py)
 
 .PHONY: all setup sweep fit lib ci test sta yosys signoff pending sample clean
@@ -59,7 +61,7 @@ lib: $(LIBS)
 # once a library, after the fit, so that the sweeps and the cells do not share the cores
 define library_rules
 $(call stamp,$(1)): $(SOURCES) $(CELLS_$(1)) | $(SETUP) $(FITS)
-	$(ELVT) --build $(BUILD) leak --kit $(1) --cells $(CELLS_$(1)) --jobs $(JOBS)
+	$(ELVT) --build $(BUILD) leak --kit $(1) --cells $(CELLS_$(1)) --jobs $(JOBS) --sigma-l $(SIGMA_L)
 	touch $$@
 
 $(call library,$(1)): $(call stamp,$(1)) | $(SETUP)

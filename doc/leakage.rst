@@ -74,6 +74,9 @@ What the Liberty holds
      - one a state, with its ``when``, ``related_pg_pin : "VPWR"`` and the state's power
    * - ``cell_leakage_power``
      - the mean of the states' powers, each state equally likely
+   * - ``elvt_mean_leakage_sigma_l``
+     - the same mean under a spread of drawn length, 5% in ``make lib``, declared by ``define`` in the header (see
+       the variation page)
    * - unit
      - the kit header's ``leakage_power_unit``, 1 nW, with six significant digits
 

@@ -84,6 +84,43 @@ The report also prints I0, the interval, both predictions and whether each and I
 the copy's own source. The ``lambda_not_squared`` fault puts lambda in place of lambda squared in the mean, which in
 micrometres brings it to within 0.1% of I0, outside the interval.
 
+The mean of a cell
+------------------
+
+``elvt leak --sigma-l 5%``, as ``make lib`` runs it, writes each cell's mean leakage under a spread of drawn length
+of 5% of each transistor's own length, beside the nominal figures, which stay nominal. The library header declares
+the attribute with ``define (elvt_mean_leakage_sigma_l, cell, float);``, so OpenSTA and Yosys read it without a
+warning, and the cell carries ``elvt_mean_leakage_sigma_l`` in the leakage power unit.
+
+The spread acts on channel currents only, since the drain-to-bulk current of a diffusion does not follow the
+gate's length. For each state, a run of the state deck reads BSIM's drain current of every transistor, and the
+state's channel power is Vdd times the drain currents of the off devices of its leaking network that touch the
+rail, once the network's on devices join their nodes. The rest of the state's net power stays nominal, and the
+channel share takes a factor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Leaking network
+     - Factor of the channel share
+   * - one chain of off devices (see the stack page)
+     - exp(sum over positions of e_k^2 sigma_k^2 / (2 n_k lambda_k^2)), where e_k is the elasticity of the chain's
+       current to the current of position k from the stack solution, n_k its devices in parallel, each drawn
+       apart, and lambda_k the local lambda of its flavour, stress and length at W = 1 um
+   * - anything else
+     - each rail device's own exp(sigma^2 / (2 lambda^2)), weighted by its current
+
+The cell's figure is the mean over its equally likely states of the nominal rest plus the factor times the channel
+share. For hd inv_1 at 5% it is 1.519 pW against a nominal 1.476 pW, for nand3_1 1.176 against 1.148 pW, and for
+nor4_1 1.523 against 1.502 pW (``make lib`` of 2026-12-23).
+
+The proof runs the same computation on a test copy of one cell with every transistor at the proof point's L0 and
+sigma, the first of nand3_1, nand2_1 and inv_1 whose 200 samples of independently drawn lengths at seed 1 all stay
+inside the point's bin, and holds the copy's mean to the interval of its own Monte Carlo, each sample one deck that
+runs every state. It prints ``mc_cell_share_of_mean`` and ``mc_cell_outside_ci``, which the
+``variation_cell_outside`` row holds to 0, and the nominal mean beside them.
+
 Results
 -------
 
@@ -116,9 +153,7 @@ sigma = 3 nm, lambda = 6.258 nm and c = 415 /um^2, so s = 0.479, with a term of 
      - 0.869
      - no
 
-Not built yet
--------------
-
-The variation-aware mean of a cell, taken on the channel currents of each state with each transistor at its own
-lambda and the drain-to-bulk term nominal, written as ``elvt_mean_leakage_sigma_l`` by ``elvt leak --sigma-l``, and
-its Monte Carlo on a test copy of nand3_1 with every transistor drawn apart, stand on ``signoff/pending``.
+The test copy was inv_1, since the 800 and 1,200 draws of nand2_1 and nand3_1 reach 3.55 sigma, under 0.15 um. Its
+Monte Carlo mean was 1.0881 pW with the interval 1.0742 to 1.1020 pW, its channel-only mean 1.0889 pW, 1.0007 of
+the Monte Carlo mean and inside, and its nominal mean 1.0837 pW, inside too, since most of inv_1's leakage at ``A``
+is the pfet's drain-to-bulk current, which does not follow length.

@@ -76,7 +76,7 @@ def test_hdll_nand3_1_matches_hd_shape(hd, hdll):
     assert cell.inputs == ["A", "B", "C"]
     assert cell.outputs == ["Y"]
     stress = (("mult", 1.0), ("sa", 0.265), ("sb", 0.265), ("sd", 0.28))
-    assert netlist.Transistor("MMN0", "Y", "A", "sndA", "VNB", "sky130_fd_pr__nfet_01v8", 0.65, 0.15,
+    assert netlist.Transistor("XMMN0", "Y", "A", "sndA", "VNB", "sky130_fd_pr__nfet_01v8", 0.65, 0.15,
                               stress) in cell.transistors
     for device in cell.transistors:
         if device.channel == "p":

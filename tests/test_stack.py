@@ -230,7 +230,7 @@ def test_repeated_instances_are_one_position(hdll):
     (chain,) = states.off_chains(cell, {"A": 0, "B": 0, "C": 0}, "Y")
     assert chain.nodes == ("VGND", "sndB", "sndA", "Y")
     assert [[item.name for item in devices] for devices in chain.positions] == \
-        [["MMN2", "MMN2"], ["MMN1", "MMN1"], ["MMN0", "MMN0"]]
+        [["XMMN2_1", "XMMN2_2"], ["XMMN1_1", "XMMN1_2"], ["XMMN0_1", "XMMN0_2"]]
     assert stack.positions_of(chain) == (Position(NFET, 0.65, 0.15, HDLL_STRESS, 2),) * 3
     labels = [label for label, _ in stack.cell_chains(hdll, "nand3_2")]
     assert labels[0] == "sky130_fd_sc_hdll__nand3_2 !A&!B&!C" and len(labels) == 4

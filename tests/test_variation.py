@@ -118,3 +118,57 @@ def test_proof_without_a_header_fails(tmp_path, capsys, monkeypatch):
     assert cli.main(["--build", str(tmp_path), "proof", "variation", "--header", ""]) == 1
     error = capsys.readouterr().err
     assert error.startswith("elvt: ") and error.count("\n") == 1
+
+
+# the mean of a cell
+
+def split(total: float, channel: float, factor: float) -> variation.StateSplit:
+    return variation.StateSplit("A", total, channel, factor)
+
+
+def test_cell_mean_by_hand():
+    # (1.0 - 0.4 + 1.5 * 0.4 + 3.0 - 1.0 + 1.2 * 1.0) / 2 = (1.2 + 3.2) / 2 = 2.2
+    assert variation.cell_mean([split(1.0, 0.4, 1.5), split(3.0, 1.0, 1.2)]) == pytest.approx(2.2, rel=1e-12)
+    assert variation.cell_mean([split(1.0, 0.4, 1.0)]) == 1.0
+
+
+def test_cell_mean_of_nothing_fails():
+    with pytest.raises(VariationError, match="no states"):
+        variation.cell_mean([])
+
+
+def test_copy_cell_sets_each_length(hd):
+    from elvt import netlist
+
+    cell = netlist.read_cell(hd, "nand3_1")
+    lengths = [0.16 + 0.001 * index for index in range(len(cell.transistors))]
+    copy = variation.copy_cell(cell, lengths)
+    assert [item.l for item in copy.transistors] == lengths
+    written = {line.split()[0]: line.split() for line in copy.text.splitlines() if line.startswith("X")}
+    for item, length in zip(cell.transistors, lengths):
+        assert f"l={length!r}" in written[item.name]
+    assert copy.text.count("l=150000u") == 0 and cell.text.count("l=150000u") == 6
+
+
+def test_rail_devices_of_nand3_states(hd):
+    from elvt import netlist
+
+    cell = netlist.read_cell(hd, "nand3_1")
+    # output high with A high: B and C off, and only C's nfet touches VGND
+    assert [item.gate for item in variation.rail_devices(cell, {"A": 1, "B": 0, "C": 0}, "n")] == ["C"]
+    # output low: the three pfets are off and all touch VPWR
+    assert sorted(item.gate for item in variation.rail_devices(cell, {"A": 1, "B": 1, "C": 1}, "p")) == ["A", "B", "C"]
+
+
+def test_a_device_without_a_local_lambda_fails():
+    from elvt.netlist import Transistor
+
+    fits = {"sky130_fd_pr__nfet_01v8": {"geometries": []}}
+    with pytest.raises(VariationError, match="no local lambda at L = 0.15 um"):
+        variation.device_lambda(fits, Transistor("X0", "Y", "A", "VGND", "VNB", "sky130_fd_pr__nfet_01v8", 0.65, 0.15))
+
+
+@pytest.mark.parametrize("text", ["5", "abc%", "0%", "60%", "-5%", "nan%"])
+def test_a_garbled_sigma_share_fails(text, tmp_path, capsys):
+    assert cli.main(["--build", str(tmp_path), "leak", "--cell", "inv_1", f"--sigma-l={text}"]) == 1
+    assert capsys.readouterr().err.startswith("elvt: --sigma-l")

@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -8,6 +9,19 @@ from elvt.engine import EngineError
 
 DEFAULT_KIT = "sky130hd"
 DEFAULT_CELLS = "tests/cases/first_cells.txt"
+
+
+def share(text: str) -> float:
+    """A spread given as a percentage of each device's length, such as 5%."""
+    if not text.endswith("%"):
+        raise ValueError(f"--sigma-l '{text}': give a share of the length, such as 5%")
+    try:
+        value = float(text[:-1]) / 100
+    except ValueError:
+        raise ValueError(f"--sigma-l '{text}': '{text[:-1]}' is not a number") from None
+    if not 0 < value < 0.5 or not math.isfinite(value):
+        raise ValueError(f"--sigma-l '{text}': a share above 0% and under 50%")
+    return value
 
 
 def command_leak(arguments) -> int:
@@ -23,7 +37,9 @@ def command_leak(arguments) -> int:
         cells = kit.read_cell_list(arguments.cells, library)
     flow.check_cells(library, cells)
     failed = 0
-    for result in flow.characterise(library, cells, Path(arguments.build), arguments.pdk_root, arguments.jobs):
+    sigma = share(arguments.sigma_l) if arguments.sigma_l else None
+    for result in flow.characterise(library, cells, Path(arguments.build), arguments.pdk_root, arguments.jobs,
+                                    sigma_share=sigma):
         if result.failures:
             for failure in result.failures:
                 print(f"elvt: {failure}; no Liberty written for {result.name}", file=sys.stderr)
@@ -69,8 +85,7 @@ def command_proof(arguments) -> int:
 
 
 def read_fits(build: Path) -> dict:
-    return {device.netlist.DEVICE_PREFIX + flavour: fit.read(build / "fit" / f"{device.netlist.DEVICE_PREFIX}{flavour}.json")
-            for flavour in device.FLAVOURS}
+    return fit.read_all(build / "fit")
 
 
 def command_stack(arguments) -> int:
@@ -111,7 +126,8 @@ def corner_fits(arguments, error) -> tuple[dict, float, float]:
 def proof_variation(arguments) -> int:
     fits, temperature, vdd = corner_fits(arguments, variation.VariationError)
     folder = Path(os.environ.get("SIGNOFF_DIR", Path(arguments.build) / "proof" / "variation"))
-    lines = variation.proof(fits, Path(arguments.header).read_text(), temperature, vdd, folder, arguments.jobs)
+    lines = variation.proof(fits, Path(arguments.header).read_text(), temperature, vdd, folder, arguments.jobs,
+                            kit.resolve("sky130hd", arguments.pdk_root))
     print("\n".join(lines))
     return 0
 
@@ -228,6 +244,8 @@ def parser() -> argparse.ArgumentParser:
     chosen.add_argument("--cell", help="one cell")
     leak.add_argument("--kit", default=DEFAULT_KIT)
     leak.add_argument("--jobs", type=int, default=None, help="worker processes (default: the core count)")
+    leak.add_argument("--sigma-l", default=None, help="spread of drawn length as a share of each device's length, "
+                      "such as 5%%; writes each cell's mean leakage under it beside the nominal figures")
     leak.set_defaults(run=command_leak)
 
     merge = commands.add_parser("merge", help="merge the cells' Liberty with the header read from the kit")

@@ -433,7 +433,7 @@ def off_current(fitted: dict, width: float, length: float, vgs: float, vds: floa
     return channel + quadratic(places, scaled, target) * (width if scale else 1.0)
 
 
-def local_lambda(entries: list, bins: list, length: float) -> dict:
+def local_lambda(entries: list, bins: list, length: float, stress: tuple = device.STRESS_NONE) -> dict:
     """The local lambda of Ioff(L) at W = 1 um: ln Ioff = a + b (L - L0) + c (L - L0)^2 over the five swept
     lengths nearest to L0 inside its bin, lambda = -1 / b."""
     width = device.WIDTH
@@ -441,7 +441,7 @@ def local_lambda(entries: list, bins: list, length: float) -> dict:
                and entry["lmin"] - 1e-9 <= length <= entry["lmax"] + 1e-9]
     candidates = []
     for low, high in ((entry["lmin"], entry["lmax"]) for entry in holding):
-        inside = [entry for entry in entries if alike(entry, device.STRESS_NONE, width=width)
+        inside = [entry for entry in entries if alike(entry, stress, width=width)
                   and low - 1e-9 <= entry["geometry"]["length"] <= high + 1e-9]
         if len(inside) >= LAMBDA_LENGTHS:
             candidates.append(inside)
@@ -469,8 +469,9 @@ def fit_device(name: str, tables: list[Table], bins: tuple, temperature: float) 
             raise FitError(f"{name} W {table.width:g} L {table.length:g}: {error}") from None
     bin_list = [{"lmin": entry.lmin, "lmax": entry.lmax, "wmin": entry.wmin, "wmax": entry.wmax} for entry in bins]
     for entry in entries:
-        if alike(entry, device.STRESS_NONE, width=device.WIDTH):
-            entry["quantities"].update(local_lambda(entries, bin_list, entry["geometry"]["length"]))
+        stress = stress_of(entry["geometry"])
+        if alike(entry, stress, width=device.WIDTH):
+            entry["quantities"].update(local_lambda(entries, bin_list, entry["geometry"]["length"], stress))
     return {"device": name, "vdd": VDD, "temperature_c": temperature, "i_critical_a": I_CRITICAL,
             "bins": bin_list, "geometries": entries}
 
@@ -483,6 +484,12 @@ def write(fitted: dict, folder: Path) -> Path:
     partial.write_text(json.dumps(fitted, indent=1) + "\n")
     partial.replace(target)
     return target
+
+
+def read_all(folder: Path) -> dict:
+    """The fits of the four flavours, by device name."""
+    return {device.netlist.DEVICE_PREFIX + flavour: read(Path(folder) / f"{device.netlist.DEVICE_PREFIX}{flavour}.json")
+            for flavour in device.FLAVOURS}
 
 
 def read(path: Path) -> dict:

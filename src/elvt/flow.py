@@ -3,7 +3,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from elvt import decks, kit, leakage, liberty, netlist, pool, states, timing
+from elvt import decks, fit, kit, leakage, liberty, netlist, pool, states, timing, variation
 from elvt.engine import Cache
 
 
@@ -31,6 +31,7 @@ class Work:
     build: str
     pdk_root: str | None
     grid: timing.Grid
+    sigma_share: float | None = None  # the spread of drawn length as a share of each device's length
 
 
 @dataclass
@@ -118,8 +119,14 @@ def run_job(task, folder: Path):
     folder = Path(folder) / cell.name / ("states" if job.number == 0 else f"arc_{job.number}")
     if job.number == 0:
         found = leakage.direct(cell, kit_setting, folder, cache)
+        mean = None
+        if work.sigma_share is not None:
+            fits = fit.read_all(Path(work.build) / "fit")
+            splits = variation.state_splits(cell, kit_setting, fits, lambda device: work.sigma_share * device.l,
+                                            folder / "variation")
+            mean = variation.cell_mean(splits)
         progress(f"{job.name}: {len(found)} states")
-        return found
+        return found, mean
     (output,) = cell.outputs
     runner = timing.ArcRunner(cell, output, kit_setting, header, folder, cache)
     tables = timing.characterise(runner, job.pin, dict(job.side), job.when, job.sense, drive(cell.name), work.grid)
@@ -131,7 +138,7 @@ def run_job(task, folder: Path):
 def write_cell(library: kit.Library, name: str, results: list, build: Path) -> CellResult:
     header = kit.read_header(library.liberty)
     cell = netlist.read_cell(library, name)
-    states_power = results[0]
+    states_power, variation_mean = results[0]
     arcs = [tables for tables, _ in results[1:]]
     capacitance = {}
     for tables in arcs:
@@ -139,7 +146,7 @@ def write_cell(library: kit.Library, name: str, results: list, build: Path) -> C
         capacitance[tables.pin] = (max(rise, tables.rise_capacitance), max(fall, tables.fall_capacitance))
     (output,) = cell.outputs
     model = liberty.CellModel(cell.name, kit.area(library, cell.name), cell.inputs, output,
-                              netlist.function(cell), states_power, arcs, capacitance)
+                              netlist.function(cell), states_power, arcs, capacitance, variation_mean)
     text = liberty.write_cell(model, header)
     target = cell_folder(build, library, header) / f"{cell.name}.lib"
     target.parent.mkdir(parents=True, exist_ok=True)
@@ -151,11 +158,12 @@ def write_cell(library: kit.Library, name: str, results: list, build: Path) -> C
 
 
 def characterise(library: kit.Library, names: list[str], build: Path, pdk_root: str | None,
-                 workers: int | None = None, grid: timing.Grid = timing.Grid()) -> list[CellResult]:
+                 workers: int | None = None, grid: timing.Grid = timing.Grid(),
+                 sigma_share: float | None = None) -> list[CellResult]:
     """Every cell's states and arcs as jobs shared among the workers, then one Liberty a cell whose jobs all ran."""
     build = Path(build).resolve()
     jobs = [job for name in names for job in cell_jobs(library, name)]
-    work = Work(str(build), pdk_root, grid)
+    work = Work(str(build), pdk_root, grid, sigma_share)
     ordered = order(jobs)
     done = dict(zip(ordered, pool.run(run_job, [(job, work) for job in ordered], build, workers, keep_going=True)))
     results = []

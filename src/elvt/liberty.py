@@ -8,6 +8,7 @@ PG_PINS = (
     ("VPB", "nwell", None),
     ("VPWR", "primary_power", "VPB"),
 )
+VARIATION_ATTRIBUTE = "elvt_mean_leakage_sigma_l"
 TEMPLATE = re.compile(r'\("(elvt_(?:delay|energy)_(\d+)x(\d+))"\)')
 
 
@@ -21,6 +22,7 @@ class CellModel:
     leakage: list  # StateLeakage, watts
     arcs: list  # ArcTables, library units
     capacitance: dict = field(default_factory=dict)  # pin -> (rise, fall), library units
+    variation_mean: float | None = None  # watts, the cell's mean leakage under length variation
 
 
 def number(value: float) -> str:
@@ -53,6 +55,8 @@ def write_cell(model: CellModel, header) -> str:
         raise ValueError(f"{model.name}: the supplies deliver no net power in state {quiet[0]}")
     mean = sum(state.total for state in model.leakage) / len(model.leakage)
     lines.append(f"    cell_leakage_power : {number(mean / scale)};")
+    if model.variation_mean is not None:
+        lines.append(f"    {VARIATION_ATTRIBUTE} : {number(model.variation_mean / scale)};")
     # one group a state on VPWR, holding the n-well's share too: the library's tap cells tie VPB to VPWR,
     # and OpenSTA 3.1 leaves out a group whose related_pg_pin is an nwell pin (tests/test_sta.py)
     for state in model.leakage:
@@ -128,6 +132,8 @@ def write_header(header, name: str, cell_texts: list[str]) -> str:
         lines.append(f"    {key} : {number(getattr(header, key))};")
     for pin, _, _ in PG_PINS:
         lines.append(f'    voltage_map ("{pin}", {number(header.voltage_map[pin])});')
+    if any(VARIATION_ATTRIBUTE in text for text in cell_texts):
+        lines.append(f"    define ({VARIATION_ATTRIBUTE}, cell, float);")
     templates = sorted({match.group(1, 2, 3) for text in cell_texts for match in TEMPLATE.finditer(text)})
     for template, rows, columns in templates:
         if template.startswith("elvt_delay"):

@@ -1,5 +1,5 @@
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from decimal import Decimal, InvalidOperation
 from itertools import product
 from pathlib import Path
@@ -258,8 +258,10 @@ def read_cell(library: Library, cell: str) -> Cell:
         device, count = found if cdl else (found, 1)
         if device.w <= 0 or device.l <= 0:
             raise KitError(f"{library.netlist}:{number}: transistor size must be positive: {line}")
-        transistors += [device] * count
-        counted.append((line.split()[0], device, count))
+        # each device takes the name of its instance in the text that ngspice reads
+        names = [f"X{device.name}"] if count == 1 else [f"X{device.name}_{copy}" for copy in range(1, count + 1)]
+        transistors += [replace(device, name=name) for name in names] if cdl else [device]
+        counted.append((device.name, device, count))
     if cdl and others:
         raise KitError(f"{library.netlist}: cell {name} holds devices other than transistors, which elvt does not "
                        f"write for ngspice: {others[0]}")

@@ -68,10 +68,10 @@ def positions_of(chain: states.Chain) -> tuple:
 
 # the model
 
-def channel(fits: dict, position: Position, vgs: float, vds: float, vsb: float) -> float:
+def channel(fits: dict, position: Position, vgs: float, vds: float, vsb: float, scale: float = 1.0) -> float:
     fitted = fits[position.model]
-    return position.count * fit.off_current(fitted, position.width, position.length, vgs, vds, vsb,
-                                            stress=position.stress)
+    return scale * position.count * fit.off_current(fitted, position.width, position.length, vgs, vds, vsb,
+                                                    stress=position.stress)
 
 
 def node_junction(fits: dict, position: Position, vsb: float) -> float:
@@ -94,7 +94,7 @@ def _entry(fitted: dict, position: Position) -> dict:
     return min(near, key=lambda entry: abs(entry["geometry"]["length"] - position.length))
 
 
-def solve(fits: dict, positions: tuple, top: float, junctions: bool = True) -> Solution:
+def solve(fits: dict, positions: tuple, top: float, junctions: bool = True, scales: tuple = ()) -> Solution:
     """The chain's inner node voltages by current balance, with each node's junction current when asked.
 
     Device k has its source on node k-1 and its drain on node k, its gate at the rail, so Vgs = -x(k-1),
@@ -105,6 +105,7 @@ def solve(fits: dict, positions: tuple, top: float, junctions: bool = True) -> S
     count = len(positions)
     if count < 2:
         raise StackError("a stack holds two devices or more")
+    scales = scales or (1.0,) * count
 
     def leak(node: int, voltage: float) -> float:
         if not junctions:
@@ -113,13 +114,13 @@ def solve(fits: dict, positions: tuple, top: float, junctions: bool = True) -> S
 
     def climb(first: float) -> tuple[list, float]:
         nodes = [0.0, first]
-        current = channel(fits, positions[0], 0.0, first, 0.0)
+        current = channel(fits, positions[0], 0.0, first, 0.0, scales[0])
         for index in range(1, count - 1):
             need = current + leak(index, nodes[-1])
             below = nodes[-1]
 
             def balance(voltage):
-                return channel(fits, positions[index], -below, voltage - below, below) - need
+                return channel(fits, positions[index], -below, voltage - below, below, scales[index]) - need
 
             upper = below + 0.3
             if balance(upper) < 0:
@@ -128,7 +129,7 @@ def solve(fits: dict, positions: tuple, top: float, junctions: bool = True) -> S
             current = need
         need = current + leak(count - 1, nodes[-1])
         below = nodes[-1]
-        return nodes, channel(fits, positions[-1], -below, top - below, below) - need
+        return nodes, channel(fits, positions[-1], -below, top - below, below, scales[-1]) - need
 
     upper = min(0.3, top / 2)
     low_residual = climb(NODE_TOLERANCE)[1]
@@ -137,7 +138,7 @@ def solve(fits: dict, positions: tuple, top: float, junctions: bool = True) -> S
     first = brentq(lambda voltage: climb(voltage)[1], NODE_TOLERANCE, upper, xtol=NODE_TOLERANCE)
     nodes, _ = climb(first)
     inner = tuple(nodes[1:])
-    current = channel(fits, positions[0], 0.0, first, 0.0)
+    current = channel(fits, positions[0], 0.0, first, 0.0, scales[0])
     single = positions[0].count * fit.off_current(fits[positions[0].model], positions[0].width, positions[0].length,
                                                   0.0, top, 0.0, stress=positions[0].stress)
     largest = max((abs(leak(index, inner[index - 1])) for index in range(1, count)), default=0.0)
@@ -325,3 +326,13 @@ def proof_tasks(setting: decks.Setting, libraries: dict) -> list:
         for label, chain in cell_chains(libraries[kit_name], cell):
             tasks.append((label, setting, positions_of(chain), chain.channel, setting.vdd))
     return tasks
+
+
+def elasticities(fits: dict, positions: tuple, top: float, step: float = 1e-3) -> list[float]:
+    """d ln I(chain) / d ln I(position k), each position's channel current scaled in turn by (1 + step)."""
+    base = math.log(solve(fits, positions, top).channel)
+    found = []
+    for index in range(len(positions)):
+        scales = tuple(1 + step if place == index else 1.0 for place in range(len(positions)))
+        found.append((math.log(solve(fits, positions, top, scales=scales).channel) - base) / math.log(1 + step))
+    return found

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from elvt import decks, device, fit, pool
+from elvt import decks, device, fit, pool, stack
 from elvt.engine import EngineError, Session
 
 SAMPLES = 200
@@ -154,7 +154,8 @@ def interval(values) -> Interval:
     return Interval(mean, mean - width, mean + width)
 
 
-def proof(fits: dict, models: str, temperature: float, vdd: float, folder: Path, workers: int | None) -> list[str]:
+def proof(fits: dict, models: str, temperature: float, vdd: float, folder: Path, workers: int | None,
+          library=None) -> list[str]:
     """The device proof of the mean: the point chosen from the fits, 200 drawn lengths, and the report."""
     noise = draws()
     point, decided = choose(fits, noise)
@@ -192,4 +193,185 @@ def proof(fits: dict, models: str, temperature: float, vdd: float, folder: Path,
               f"mc_thesis_share_of_mean = {predictions['thesis'] / found.mean:.6g}",
               f"mc_curved_share_of_mean = {predictions['curved'] / found.mean:.6g}",
               f"mc_mean_outside_ci = {0 if found.holds(predictions['thesis']) else 1}"]
+    if library is not None:
+        lines += cell_proof(point, fits, library, models, temperature, vdd, folder, workers)
+    return lines
+
+
+# the mean of a cell
+
+@dataclass(frozen=True)
+class StateSplit:
+    when: str
+    total: float  # W, the state's net power
+    channel: float  # W, the power of the channel current that the leaking network lets through at its rail
+    factor: float  # the variation-aware mean of that channel current over its nominal value
+
+
+def device_lambda(fits: dict, transistor, length: float | None = None) -> float:
+    """The local lambda in um of the device's flavour and stress at its length, from the W = 1 um series."""
+    fitted = fits[transistor.model]
+    stress = dict(zip(fit.STRESS_FIELDS, device.STRESS_NONE))
+    stress.update({device.STRESS_KEYS[key]: value for key, value in transistor.stress})
+    length = transistor.l if length is None else length
+    for entry in fitted["geometries"]:
+        if fit.alike(entry, tuple(stress.values()), width=device.WIDTH, length=length) and \
+                "lambda_nm" in entry["quantities"]:
+            return entry["quantities"]["lambda_nm"] / 1000
+    raise VariationError(f"{transistor.model} has no local lambda at L = {length:g} um with its stress terms")
+
+
+def rail_devices(cell, state: dict, channel_type: str) -> list:
+    """The off devices of the leaking network that touch its rail, once the on devices join their nodes."""
+    from elvt.netlist import node_levels
+
+    levels = {**node_levels(cell, state), **state}
+    conducting = 1 if channel_type == "n" else 0
+    rail = "VGND" if channel_type == "n" else "VPWR"
+    network = [item for item in cell.transistors if item.channel == channel_type]
+    parent: dict = {}
+
+    def root(node):
+        while parent.setdefault(node, node) != node:
+            node = parent[node]
+        return node
+
+    for item in network:
+        if levels.get(item.gate) == conducting:
+            parent[root(item.drain)] = root(item.source)
+    return [item for item in network if levels.get(item.gate) != conducting
+            and root(rail) in (root(item.drain), root(item.source))]
+
+
+def state_splits(cell, setting, fits: dict, sigma_of, folder: Path) -> list[StateSplit]:
+    """Each state's net power, its channel share at the leaking network's rail and that share's mean factor.
+
+    sigma_of(transistor) gives the length spread in um, and each device takes its local lambda. A state whose
+    leaking network is one chain takes exp(sum over positions of e_k^2 sigma_k^2 / (2 n_k lambda_k^2)), with e_k
+    the elasticity of the chain's current to position k's and n_k its parallel devices, each drawn apart. Any
+    other state takes each rail device's own exp(sigma^2 / (2 lambda^2)), weighted by its current.
+    """
+    from elvt import leakage, states
+
+    instances = {}
+    for item in cell.transistors:
+        flavour = device.read_device(item.model, setting.models.splitlines())
+        instances[item.name] = f"@m.xdut.{item.name.lower()}.{flavour.instance}[id]"
+    deck = leakage.state_deck(cell, setting).replace(".end", ".save all " + " ".join(instances.values()) + "\n.end")
+    session = Session(deck, Path(folder))
+    supplies = [f"v{pin.lower()}#branch" for pin in decks.SUPPLIES]
+    (output,) = cell.outputs
+    found = []
+    for state in states.input_states(cell):
+        point = session.run(leakage.state_parameters(cell, state), "op", supplies + list(instances.values()))
+        if point.failed:
+            raise EngineError(f"{cell.name} state {states.when(state)}: {point.message}")
+        total = leakage.net_power(leakage.supply_power(point.vectors, setting.vdd))
+        levels = states.node_levels(cell, state)
+        channel_type = "n" if levels[output] == 1 else "p"
+        touching = rail_devices(cell, state, channel_type)
+        currents = {item.name: abs(float(point.vectors[instances[item.name]][0])) for item in touching}
+        channel = setting.vdd * sum(currents.values())
+        chains = states.off_chains(cell, state, output)
+        if chains:
+            positions = stack.positions_of(chains[0])
+            shares = stack.elasticities(fits, positions, setting.vdd)
+            exponent = sum(share ** 2 * sigma_of(devices[0]) ** 2 / (2 * len(devices) * device_lambda(fits, devices[0]) ** 2)
+                           for share, devices in zip(shares, chains[0].positions))
+            factor = math.exp(exponent)
+        elif currents:
+            factor = sum(currents[item.name] * math.exp(sigma_of(item) ** 2 / (2 * device_lambda(fits, item) ** 2))
+                         for item in touching) / sum(currents.values())
+        else:
+            factor = 1.0
+        found.append(StateSplit(states.when(state), total, channel, factor))
+    return found
+
+
+def cell_mean(splits: list[StateSplit]) -> float:
+    """The cell's mean over equally likely states, the channel share at its mean and the rest nominal."""
+    if not splits:
+        raise VariationError("no states")
+    return sum(split.total - split.channel + split.factor * split.channel for split in splits) / len(splits)
+
+
+# the Monte Carlo of a cell
+
+# the test copy is the first of these whose drawn lengths all stay inside the proof point's bin
+COPY_CELLS = ("nand3_1", "nand2_1", "inv_1")
+
+
+def copy_cell(cell, lengths) -> object:
+    """The cell with each transistor at its own length, in its text and in its transistors."""
+    from dataclasses import replace
+
+    from elvt.netlist import Cell
+
+    lines = cell.text.splitlines()
+    names = {item.name: length for item, length in zip(cell.transistors, lengths)}
+    written = []
+    for line in lines:
+        words = line.split()
+        if words and words[0] in names:
+            words = [f"l={float(names[words[0]])!r}" if word.lower().startswith("l=") else word for word in words]
+            line = " ".join(words)
+        written.append(line)
+    transistors = [replace(item, l=float(length)) for item, length in zip(cell.transistors, lengths)]
+    return Cell(cell.name, list(cell.ports), transistors, "\n".join(written) + "\n", list(cell.others))
+
+
+def cell_sample_job(task, folder: Path):
+    """One sample of the test copy in a deck of its own: the cell's mean power over its states."""
+    from elvt import leakage, states
+
+    number, cell, models, temperature, vdd = task
+    folder = Path(folder) / f"cell_sample_{number}"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "cell.spice"
+    path.write_text(cell.text)
+    setting = decks.Setting(models, path, temperature, vdd)
+    session = Session(leakage.state_deck(cell, setting), folder)
+    supplies = [f"v{pin.lower()}#branch" for pin in decks.SUPPLIES]
+    total = 0.0
+    for state in states.input_states(cell):
+        point = session.run(leakage.state_parameters(cell, state), "op", supplies)
+        if point.failed:
+            raise EngineError(f"cell sample {number} state {states.when(state)}: {point.message}")
+        total += leakage.net_power(leakage.supply_power(point.vectors, vdd))
+    return total / len(states.input_states(cell))
+
+
+def cell_proof(point: Point, fits: dict, library, models: str, temperature: float, vdd: float, folder: Path,
+               workers: int | None) -> list[str]:
+    """The test copy's channel-only mean with its nominal drain-to-bulk term against its own Monte Carlo."""
+    from elvt import netlist
+
+    for name in COPY_CELLS:
+        cell = netlist.read_cell(library, name)
+        noise = np.random.default_rng(SEED).standard_normal((SAMPLES, len(cell.transistors)))
+        drawn = point.length + point.sigma * noise
+        if point.low < drawn.min() and drawn.max() < point.high:
+            break
+    else:
+        return [f"no cell of {', '.join(COPY_CELLS)} keeps its drawn lengths inside the bin {point.low:g} to "
+                f"{point.high:g} um; the cell's Monte Carlo is not run", "mc_cell_run = 0"]
+    nominal = copy_cell(cell, [point.length] * len(cell.transistors))
+    folder = Path(folder).resolve()
+    path = folder / "cell_nominal.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(nominal.text)
+    setting = decks.Setting(models, path, temperature, vdd)
+    splits = state_splits(nominal, setting, fits, lambda item: point.sigma, Path(folder) / "cell_nominal")
+    predicted = cell_mean(splits)
+    flat = sum(split.total for split in splits) / len(splits)
+    tasks = [(number, copy_cell(cell, lengths), models, temperature, vdd) for number, lengths in enumerate(drawn)]
+    found = interval(pool.run(cell_sample_job, tasks, folder, workers))
+    lines = [f"test copy: {cell.name} with every transistor at L0 {point.length:g} um and drawn apart, sigma "
+             f"{point.sigma * 1000:g} nm, {len(tasks)} decks of all its states, seed {SEED}",
+             f"Monte Carlo mean {found.mean:.6e} W, 95% interval {found.low:.6e} to {found.high:.6e} W"]
+    for label, value in (("channel-only mean", predicted), ("nominal", flat)):
+        lines.append(f"{label:<18} {value:.6e} W, {value / found.mean:.4f} of the Monte Carlo mean, "
+                     f"{'inside' if found.holds(value) else 'outside'} the interval")
+    lines += ["mc_cell_run = 1", f"mc_cell_share_of_mean = {predicted / found.mean:.6g}",
+              f"mc_cell_outside_ci = {0 if found.holds(predicted) else 1}"]
     return lines

@@ -9,7 +9,8 @@ sky130_fd_sc_hd cells as Liberty that OpenSTA and Yosys read.
 This release builds inv_1, nand2_1, buf_1, nand3_1 and nor4_1 of sky130_fd_sc_hd and of sky130_fd_sc_hdll at
 tt_025C_1v80 end to end, with the leakage taken from direct transistor runs, and sweeps and fits the four device
 flavours, the stack factor of their chains and the mean off current under length variation, each with its proof
-against fresh runs. The variation-aware mean of a cell, the leakage from the fitted model, the release list, the hd and hdll twins and the comparison with the kit's tables are not built yet. Each of them stands on `signoff/pending`, which `make pending` checks and prints.
+against fresh runs, and the mean leakage of each cell under length variation. The leakage from the fitted model,
+the release list, the hd and hdll twins and the comparison with the kit's tables are not built yet. Each of them stands on `signoff/pending`, which `make pending` checks and prints.
 
 ## The two commands
 
@@ -78,7 +79,7 @@ to every command.
 
 | command | options | what it does |
 |---|---|---|
-| `elvt leak` | `--cell NAME` or `--cells FILE` (one of the two), `--kit` (default `sky130hd`), `--jobs N` (default: the core count) | checks every listed cell against the kit, then writes the per-state leakage and NLDM tables of each as `build/cells/<library>/<corner>/<cell>.lib`, as jobs of a cell's states or of one arc under one side state, shared among the workers slowest first, printing a line to stderr as each job ends. A cell that fails is named with ngspice's message and gets no Liberty, the other cells go on, and the command exits 1 |
+| `elvt leak` | `--cell NAME` or `--cells FILE` (one of the two), `--kit` (default `sky130hd`), `--jobs N` (default: the core count), `--sigma-l P%` (none by default; `make lib` gives 5%) | checks every listed cell against the kit, then writes the per-state leakage and NLDM tables of each as `build/cells/<library>/<corner>/<cell>.lib`, as jobs of a cell's states or of one arc under one side state, shared among the workers slowest first, printing a line to stderr as each job ends. With `--sigma-l` each cell also carries its mean leakage under that spread of drawn length as `elvt_mean_leakage_sigma_l`. A cell that fails is named with ngspice's message and gets no Liberty, the other cells go on, and the command exits 1 |
 | `elvt merge` | `--kit` (default `sky130hd`), `--cells FILE` (default: every cell file of the corner), `--output PATH` (default `build/lib/<library>__<corner>.lib`) | puts the kit's header (units, thresholds, operating condition) and the cell files into one library |
 | `elvt sweep` | `--device D` (required), `--l-sweep`, `--vsb LIST` (default `0,0.6`), `--vbs-fwd V` (default 0.45), `--cells FILE`, repeated (default `tests/cases/first_cells.txt`), `--kit`, one for all lists or one a list (default `sky130hd`), `--jobs N` | Id(Vgs) of one device flavour from -0.3 to 1.8 V at eleven drain voltages from 0.01 to 1.8 V, over lengths, reverse and forward body biases, with the channel current, ibs, ibd and the drain-to-bulk current, as `build/sweep/<device>.npz` with a JSON index. A reverse bias above the flavour's supply (1.8 V) or a forward bias past 0.55 V is refused before any run |
 | `elvt fit` | `--device D`, repeated (default: the four flavours), `--plots` | reads `build/sweep/<device>.npz` and writes `build/fit/<device>.json`, with Vt, DIBL, body-effect slopes, gamma and 2phiF, swing and the local lambda of each geometry and its off-current model, and prints them as a table with their residuals. `--plots` draws Id(Vgs) and the Vt(L) roll-off under `build/plots/` |
