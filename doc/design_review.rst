@@ -8,7 +8,7 @@ steps (issue 14) three more, the fit (issue 3) five more, the hdll netlists (iss
 three more. The table gives each case
 once, with its severity, the fix or the reason why there is none yet, and the test or run that covers it, or the
 issue that will. Sweep and fit come with issue 3, the hdll netlists with issue 15, the stack with issue 16,
-variation with issue 17, the method's leakage and the ``when_swap`` fault with issue 6, the release list and its
+variation with issue 17, the method's leakage with issue 6, the release list and its
 benchmark with issue 7, and the comparison with the kit with issue 18. Every item not built stands on
 ``signoff/pending``.
 
@@ -111,7 +111,7 @@ benchmark with issue 7, and the comparison with the kit with issue 18. Every ite
        merged Liberty by ``when`` and ``related_pg_pin``. While the written values are the direct run's, it checks
        the writer.
      - The ``states_inv_1`` and ``states_nand3_1`` benches of ``signoff/hd.toml`` and ``tests/test_proof.py``,
-       and the ``when_swap`` fault in issue 6.
+       and the ``when_swap`` fault, which exchanges the when strings of nand3_1's states at 0.059 and 8.18 pW.
    * - 12
      - The floor of 1 pW lets almost any state pass. inv_1 at A low reads 0.225 pW, so a written value off by
        several times that still meets the bound.

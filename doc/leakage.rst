@@ -219,4 +219,6 @@ more, by 3 to 12 fW when it goes from 1e-15 to 1e-16 S (measured with the state 
 values). The gmin is a setting of the specification, not noise, so the floor does not allow for it.
 
 While the written values come from the direct run, the proof checks the writer, meaning the ``when`` strings, the
-pins and the units, against runs on signoff's own header and netlist.
+pins and the units, against runs on signoff's own header and netlist. The ``when_swap`` fault exchanges the
+``when`` strings of hd nand3_1's states with all inputs low (0.059 pW) and all high (8.18 pW) in the writer, and
+signoff's fault entry expects the ``state_worst_excess_nand3_1`` row to fail.

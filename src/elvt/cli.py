@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from elvt import decks, devices_proof, device, fit, flow, kit, liberty, pending, proof, stack, timing, variation
+from elvt import decks, devices_proof, device, fit, flow, kit, liberty, pending, proof, stack, timing, twins, variation
 from elvt.engine import EngineError
 
 DEFAULT_KIT = "sky130hd"
@@ -158,6 +158,19 @@ def proof_stack(arguments) -> int:
     return 0
 
 
+def command_twins(arguments) -> int:
+    paths = []
+    for name, given in (("sky130hd", arguments.hd), ("sky130hdll", arguments.hdll)):
+        if given:
+            paths.append(Path(given))
+            continue
+        library = kit.resolve(name, arguments.pdk_root)
+        corner = flow.corner_name(kit.read_header(library.liberty))
+        paths.append(Path(arguments.build) / "lib" / f"{library.name}__{corner}.lib")
+    print("\n".join(twins.table_lines(*twins.pair(*paths))))
+    return 0
+
+
 def command_fit(arguments) -> int:
     names = [device.device_name(name) for name in arguments.device] or \
         [device.netlist.DEVICE_PREFIX + flavour for flavour in device.FLAVOURS]
@@ -280,6 +293,12 @@ def parser() -> argparse.ArgumentParser:
     fitting.add_argument("--plots", action="store_true", help="Id(Vgs) and Vt(L) as PNG under build/plots")
     fitting.set_defaults(run=command_fit)
 
+    pairs = commands.add_parser("twins", help="the written leakage of each state of the cells that both libraries "
+                                "hold, hd against hdll")
+    pairs.add_argument("--hd", default=None, help="default: build/lib/<hd library>__<corner>.lib")
+    pairs.add_argument("--hdll", default=None, help="default: build/lib/<hdll library>__<corner>.lib")
+    pairs.set_defaults(run=command_twins)
+
     stacking = commands.add_parser("stack", help="the stack factor X of every off chain of a cell, from the fit and "
                                    "from a direct run of the chain")
     stacking.add_argument("cell")
@@ -303,7 +322,8 @@ def main(argv=None) -> int:
     try:
         return arguments.run(arguments)
     except (kit.KitError, EngineError, proof.ProofError, pending.PendingError, fit.FitError,
-            devices_proof.DeviceProofError, stack.StackError, variation.VariationError, ValueError) as error:
+            devices_proof.DeviceProofError, stack.StackError, variation.VariationError, twins.TwinsError,
+            ValueError) as error:
         print(f"elvt: {error}", file=sys.stderr)
         return 1
 

@@ -1,0 +1,74 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from elvt import liberty
+
+
+class TwinsError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Twin:
+    cell: str  # the name without its library prefix
+    when: str
+    hd: float  # watts
+    hdll: float
+
+    @property
+    def ratio(self) -> float:
+        return self.hdll / self.hd
+
+
+def cells_of(path: Path) -> dict:
+    """Each cell of a written library by its name without the library prefix, with its state totals."""
+    library = liberty.parse(Path(path).read_text(), str(path))
+    found = {}
+    for group in library.children("cell"):
+        (name,) = group.arguments
+        short = name.split("__", 1)[-1]
+        read = liberty.read_cell_leakage(Path(path), name)
+        totals: dict = {}
+        for when, _, watts in read.groups:
+            totals[when] = totals.get(when, 0.0) + watts
+        found[short] = totals
+    return found
+
+
+def pair(hd_path: Path, hdll_path: Path) -> tuple[list[Twin], list[str]]:
+    """Every state of each cell that both libraries hold, and the cells that only one holds."""
+    for path in (hd_path, hdll_path):
+        if not Path(path).is_file():
+            raise TwinsError(f"no written library at {path}")
+    try:
+        hd, hdll = cells_of(hd_path), cells_of(hdll_path)
+    except liberty.LibertyError as error:
+        raise TwinsError(str(error)) from None
+    twins = []
+    for name in sorted(set(hd) & set(hdll)):
+        if set(hd[name]) != set(hdll[name]):
+            apart = sorted(set(hd[name]) ^ set(hdll[name]))
+            raise TwinsError(f"{name}: the libraries write different states, such as {apart[0]}")
+        for when in hd[name]:
+            if hd[name][when] <= 0 or hdll[name][when] <= 0:
+                raise TwinsError(f"{name} {when}: a written leakage of 0 or less has no ratio")
+            twins.append(Twin(name, when, hd[name][when], hdll[name][when]))
+    alone = [f"{name} in {library} only" for library, names, others in (("hd", hd, hdll), ("hdll", hdll, hd))
+             for name in sorted(set(names) - set(others))]
+    return twins, alone
+
+
+def table_lines(twins: list[Twin], alone: list[str]) -> list[str]:
+    if not twins:
+        raise TwinsError("no cell stands in both libraries")
+    lines = [f"{'cell':<10} {'state':<14} {'hd pW':>10} {'hdll pW':>10} {'hdll / hd':>10}"]
+    for twin in twins:
+        lines.append(f"{twin.cell:<10} {twin.when:<14} {twin.hd * 1e12:10.4f} {twin.hdll * 1e12:10.4f} "
+                     f"{twin.ratio:10.3f}")
+    low, high = min(twins, key=lambda twin: twin.ratio), max(twins, key=lambda twin: twin.ratio)
+    lines += [f"lowest ratio {low.ratio:.3f} at {low.cell} {low.when}, highest {high.ratio:.3f} at {high.cell} "
+              f"{high.when}, over {len(twins)} states",
+              f"median ratio {sorted(twin.ratio for twin in twins)[len(twins) // 2]:.3f}"]
+    lines += [f"no twin: {entry}" for entry in alone]
+    return lines
