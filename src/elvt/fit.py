@@ -355,27 +355,19 @@ def width_bin(bins: list, width: float, length: float) -> tuple[float, float]:
     return ranges.pop()
 
 
-def neighbours(fitted: list, bins: list, width: float, length: float, stress: tuple = device.STRESS_NONE) -> list:
-    """The three swept lengths at this width and stress nearest to length, inside its model bin."""
-    low, high = bin_of(bins, width, length)
-    inside = [entry for entry in fitted if alike(entry, stress, width=width)
-              and low - 1e-9 <= entry["geometry"]["length"] <= high + 1e-9]
+def neighbours(fitted: list, bins: list, width: float, length: float, stress: tuple = device.STRESS_NONE,
+               axis: str = "length") -> list:
+    """The three swept geometries of this stress nearest on one axis, length or width, with the other axis held,
+    inside the model bin that holds the geometry on that axis."""
+    low, high = bin_of(bins, width, length) if axis == "length" else width_bin(bins, width, length)
+    held = {"width": width} if axis == "length" else {"length": length}
+    target = length if axis == "length" else width
+    inside = [entry for entry in fitted if alike(entry, stress, **held)
+              and low - 1e-9 <= entry["geometry"][axis] <= high + 1e-9]
     if len(inside) < 3:
-        raise FitError(f"W {width:g} L {length:g}: {len(inside)} swept lengths in the bin {low:g} to {high:g} um, "
+        raise FitError(f"W {width:g} L {length:g}: {len(inside)} swept {axis}s in the bin {low:g} to {high:g} um, "
                        f"and a fit is interpolated over three")
-    return sorted(inside, key=lambda entry: abs(entry["geometry"]["length"] - length))[:3]
-
-
-def width_neighbours(fitted: list, bins: list, width: float, length: float,
-                     stress: tuple = device.STRESS_NONE) -> list:
-    """The three swept widths at this length and stress nearest to width, inside its model bin."""
-    low, high = width_bin(bins, width, length)
-    inside = [entry for entry in fitted if alike(entry, stress, length=length)
-              and low - 1e-9 <= entry["geometry"]["width"] <= high + 1e-9]
-    if len(inside) < 3:
-        raise FitError(f"W {width:g} L {length:g}: {len(inside)} swept widths in the bin {low:g} to {high:g} um, "
-                       f"and a fit is interpolated over three")
-    return sorted(inside, key=lambda entry: abs(entry["geometry"]["width"] - width))[:3]
+    return sorted(inside, key=lambda entry: abs(entry["geometry"][axis] - target))[:3]
 
 
 def geometry_entry(fitted: list, width: float, length: float, stress: tuple = device.STRESS_NONE) -> dict | None:
@@ -406,7 +398,7 @@ def off_current(fitted: dict, width: float, length: float, vgs: float, vds: floa
     elif any(alike(entry, stress, width=width) for entry in entries):
         chosen, axis, target, scale = neighbours(entries, fitted["bins"], width, length, stress), "length", length, False
     elif any(alike(entry, stress, length=length) for entry in entries):
-        chosen = width_neighbours(entries, fitted["bins"], width, length, stress)
+        chosen = neighbours(entries, fitted["bins"], width, length, stress, "width")
         axis, target, scale = "width", width, True
     else:
         raise FitError(f"W {width:g} L {length:g}: neither the width nor the length was swept with this stress, "
