@@ -277,8 +277,8 @@ Vds = Vdd. Signoff's fault entry applies the patch, fits again and expects the `
 Results
 -------
 
-``make fit`` and ``elvt proof devices`` on the hdll and hd first cells, run on 2026-12-23 with the header that
-signoff hands a bench at tt, gave these figures.
+``make fit`` and ``elvt proof devices`` under ``signoff run signoff/hd.toml`` in ``.ci/run`` on a fresh clone on
+2026-12-23, with the header that signoff hands a bench at tt, gave these figures.
 
 .. list-table::
    :header-rows: 1
@@ -289,12 +289,12 @@ signoff hands a bench at tt, gave these figures.
      - Largest error
    * - lengths
      - 288
-     - 1.66%, pfet_01v8 at L = 0.165 um, Vgs -0.05 V, Vds 1.8 V, Vsb -0.3 V
+     - 3.28%, pfet_01v8_hvt at L = 0.30 um, Vgs -0.05 V, Vds 0.3 V, Vsb -0.3 V
    * - stress
      - 144
-     - 1.20%, nfet_01v8 with the hdll stress at L = 0.165 um, Vds 0.3 V
+     - 2.41%, nfet_01v8 with the hdll stress at L = 0.215 um, Vgs -0.05 V, Vds 0.3 V, Vsb 0.1 V
    * - width
      - 96
-     - 1.55%, pfet_01v8 at W = 0.719 um, Vds 0.3 V, Vsb -0.3 V
+     - 2.32%, pfet_01v8_hvt at W = 0.719 um, Vgs -0.05 V, Vds 0.3 V, Vsb -0.3 V
 
-With the ``dibl_sign`` fault planted, the largest error was 103,321%.
+With the ``dibl_sign`` fault planted, the largest error was 231,300%.

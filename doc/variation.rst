@@ -124,9 +124,9 @@ runs every state. It prints ``mc_cell_share_of_mean`` and ``mc_cell_outside_ci``
 Results
 -------
 
-One run on 2026-12-23, with the fits of ``make fit`` and signoff's tt header, chose pfet_01v8 at L0 = 0.16 um,
-sigma = 3 nm, lambda = 6.258 nm and c = 415 /um^2, so s = 0.479, with a term of 1.60 half-widths and a bias of
-0.065 half-widths.
+One run under ``signoff run signoff/hd.toml`` in ``.ci/run`` on a fresh clone on 2026-12-23, with the fits of
+``make fit`` and signoff's tt header, chose pfet_01v8 at L0 = 0.16 um, sigma = 3 nm, lambda = 6.300 nm and
+c = 467 /um^2, so s = 0.476, with a term of 1.60 half-widths and a bias of 0.074 half-widths.
 
 .. list-table::
    :header-rows: 1
@@ -141,17 +141,19 @@ sigma = 3 nm, lambda = 6.258 nm and c = 415 /um^2, so s = 0.479, with a term of 
      - 1
      - 5.881e-11 to 6.742e-11
    * - Ileak-w
-     - 6.154e-11
-     - 0.975
+     - 6.144e-11
+     - 0.973
      - yes
    * - curved mean
-     - 6.182e-11
+     - 6.176e-11
      - 0.979
      - yes
    * - I0
      - 5.486e-11
      - 0.869
      - no
+
+With the ``lambda_not_squared`` fault planted, the Ileak-w mean fell to 0.870 of the Monte Carlo mean, outside.
 
 The test copy was inv_1, since the 800 and 1,200 draws of nand2_1 and nand3_1 reach 3.55 sigma, under 0.15 um. Its
 Monte Carlo mean was 1.0881 pW with the interval 1.0742 to 1.1020 pW, its channel-only mean 1.0889 pW, 1.0007 of
