@@ -27,8 +27,8 @@ benchmark with issue 7, and the comparison with the kit with issue 18. Every ite
        L = 0.15 um.
      - high
      - Fixed. The model is anchored at the measured off point and holds the off region's gate, drain and body terms
-       as local slopes between swept biases, interpolated in L only inside one model bin. It lies within 1.7% of
-       fresh runs at 288 points at lengths that no fit used.
+       as local slopes between swept biases, interpolated in L only inside one model bin. It lies within 3.3% of
+       fresh runs at 528 points at geometries that no fit used.
      - The ``devices`` bench of ``signoff/hd.toml`` (``ioff_worst_error_pct`` at most 5), ``tests/test_fit.py``
        and the ``dibl_sign`` fault.
    * - 2
@@ -45,7 +45,7 @@ benchmark with issue 7, and the comparison with the kit with issue 18. Every ite
      - high
      - Fixed. The proof point is chosen from the fits alone, with the term at least 1.5 half-widths and the thesis's
        bias at most 0.3, all in the unit of the mean, and with every drawn length inside one bin. It fell on
-       pfet_01v8 at L0 = 0.16 um, sigma = 3 nm, where the mean lay at 0.975 of the Monte Carlo mean, inside, and
+       pfet_01v8 at L0 = 0.16 um, sigma = 3 nm, where the mean lay at 0.973 of the Monte Carlo mean, inside, and
        I0 at 0.869, outside.
      - The ``variation`` bench of ``signoff/hd.toml``, ``tests/test_variation.py`` and the ``lambda_not_squared``
        fault.

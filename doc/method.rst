@@ -297,4 +297,4 @@ Results
      - 96
      - 2.32%, pfet_01v8_hvt at W = 0.719 um, Vgs -0.05 V, Vds 0.3 V, Vsb -0.3 V
 
-With the ``dibl_sign`` fault planted, the largest error was 231,300%.
+With the ``dibl_sign`` fault planted, the largest error was 235,018%.
