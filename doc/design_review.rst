@@ -1,16 +1,13 @@
 Design review
 =============
 
-The design review of "elvt: architecture" worked concrete cases in ngspice on the combined tt models before any code existed and
-found eleven failures. A second review (issue 10) added four more cases, building the first cells brought six of
-elvt's own, trying the landed slice as a new user would (issue 13) brought nine more, the work on transient
-steps (issue 14) three more, the fit (issue 3) five more, the hdll netlists (issue 15) four more, and the stack factor (issue 16)
-three more. The table gives each case
-once, with its severity, the fix or the reason why there is none yet, and the test or run that covers it, or the
-issue that will. Sweep and fit come with issue 3, the hdll netlists with issue 15, the stack with issue 16,
-variation with issue 17, the method's leakage with issue 6, the release list and its
-benchmark with issue 7, and the comparison with the kit with issue 18. Every item not built stands on
-``signoff/pending``.
+The design review of "elvt: architecture" worked concrete cases in ngspice on the combined tt models before any code
+existed and found eleven failures. A second review (issue 10) added four more cases, and building the first cells
+brought six of elvt's own. The cases from 22 on were found while building: the repairs of the first review
+(issue 13), transient steps (issue 14), the fit (issue 3), the hdll netlists (issue 15), the stack factor
+(issue 16), variation (issue 17) and the method's leakage (issue 6). The table gives each case once, with its
+severity, the fix or the reason why there is none yet, and the test or run that covers it, or the issue that will.
+Every item not built stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -92,9 +89,9 @@ benchmark with issue 7, and the comparison with the kit with issue 18. Every ite
        as missing twins and go on.
      - medium
      - Fixed in ``kit.py``. Each library resolves to existing files or stops with the path it tried, gzipped
-       Liberty is read, and a misspelt, blank, repeated or malformed line of a cell list is an error. The listing
-       of missing twins comes with ``elvt twins``, which is not built.
-     - ``tests/test_kit.py``, and ``elvt:twins`` on ``signoff/pending``.
+       Liberty is read, and a misspelt, blank, repeated or malformed line of a cell list is an error. ``elvt twins
+       --check`` names a cell that one library lacks and stops on one that neither holds.
+     - ``tests/test_kit.py`` and ``tests/test_twins.py``.
    * - 10
      - In hd nor4_1 with all inputs high, the n-well junction holds the stack nodes near VPB, and the channel load
        line gives X = 10 against 44 direct.
@@ -372,3 +369,13 @@ benchmark with issue 7, and the comparison with the kit with issue 18. Every ite
      - Fixed. A point qualifies only when L0 plus and minus 3 sigma and every drawn length of seed 1 lie inside one
        bin, and a failed deck fails the proof rather than shrinking the count.
      - ``tests/test_variation.py``.
+   * - 49
+     - The leakage of a state from the fitted model cannot take its node voltages from the switch level. An on
+       pfet passes a low level only to a threshold above ground and an on nfet a high level only to a threshold
+       under Vdd, and a first try that took those nodes at the rail missed hd nor4_1 by up to 14 times and hd
+       nand3_1 by 38% against direct runs.
+     - high
+     - Not built. Those nodes need solving by current balance with the model's on region, which the fit does not
+       keep yet. The written leakage stays the direct run's, and ``elvt:leakage:method`` on ``signoff/pending``
+       holds the step.
+     - Issue 6, still open.

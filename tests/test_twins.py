@@ -68,3 +68,41 @@ def test_a_garbled_or_missing_library_fails(tmp_path, capsys):
         twins.pair(HD, garbled)
     assert cli.main(["--build", str(tmp_path), "twins", "--hd", str(HD), "--hdll", str(tmp_path / "none.lib")]) == 1
     assert "no written library at" in capsys.readouterr().err
+
+
+# the release list
+
+@pytest.fixture(scope="module")
+def libraries(hd, hdll):
+    return [hd, hdll]
+
+
+def test_the_release_list_stands_in_both_libraries(libraries):
+    lines = twins.check(ROOT / "release.txt", libraries)
+    assert lines[-1] == "26 cells, 26 in both libraries"
+    assert len(lines) == 1 + 26 + 1
+
+
+def test_a_cell_that_one_library_lacks_is_a_missing_twin(libraries):
+    lines = twins.check(ROOT / "tests" / "cases" / "twins_hdll_only.txt", libraries)
+    assert lines[-3:] == ["3 cells, 1 in both libraries", "nor4_6 has no twin in sky130hd",
+                          "nor4_8 has no twin in sky130hd"]
+
+
+def test_a_cell_in_neither_library_fails(libraries):
+    with pytest.raises(TwinsError, match="nadn3_1 is in neither"):
+        twins.check(ROOT / "tests" / "cases" / "twins_neither.txt", libraries)
+
+
+@pytest.mark.parametrize("text, message", [("inv_1\n\n", "not a cell name"), ("inv_1\ninv_1\n", "listed twice"),
+                                           ("sky130_fd_sc_hd__inv_1\n", "not a cell name"), ("", "is empty")])
+def test_a_garbled_release_list_fails(libraries, tmp_path, text, message):
+    path = tmp_path / "release.txt"
+    path.write_text(text)
+    with pytest.raises(TwinsError, match=message):
+        twins.check(path, libraries)
+
+
+def test_a_missing_release_list_fails(libraries, tmp_path):
+    with pytest.raises(TwinsError, match="cannot read release list"):
+        twins.check(tmp_path / "none.txt", libraries)

@@ -159,6 +159,10 @@ def proof_stack(arguments) -> int:
 
 
 def command_twins(arguments) -> int:
+    if arguments.check:
+        libraries = [kit.resolve(name, arguments.pdk_root) for name in ("sky130hd", "sky130hdll")]
+        print("\n".join(twins.check(Path(arguments.list), libraries)))
+        return 0
     paths = []
     for name, given in (("sky130hd", arguments.hd), ("sky130hdll", arguments.hdll)):
         if given:
@@ -297,6 +301,8 @@ def parser() -> argparse.ArgumentParser:
                                 "hold, hd against hdll")
     pairs.add_argument("--hd", default=None, help="default: build/lib/<hd library>__<corner>.lib")
     pairs.add_argument("--hdll", default=None, help="default: build/lib/<hdll library>__<corner>.lib")
+    pairs.add_argument("--check", action="store_true", help="confirm each cell of --list in both libraries' netlists")
+    pairs.add_argument("--list", default="release.txt", help="the release list (default: release.txt)")
     pairs.set_defaults(run=command_twins)
 
     stacking = commands.add_parser("stack", help="the stack factor X of every off chain of a cell, from the fit and "

@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from elvt import liberty
+from elvt import kit, liberty
 
 
 class TwinsError(Exception):
@@ -72,3 +72,34 @@ def table_lines(twins: list[Twin], alone: list[str]) -> list[str]:
               f"median ratio {sorted(twin.ratio for twin in twins)[len(twins) // 2]:.3f}"]
     lines += [f"no twin: {entry}" for entry in alone]
     return lines
+
+
+def check(path: Path, libraries: list) -> list[str]:
+    """Each cell of a release list against the netlists of both libraries, and the cells that one of them lacks.
+
+    A blank, repeated or malformed line, or a cell that neither library holds, is an error, never a missing twin.
+    """
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise TwinsError(f"cannot read release list {path}: {error.strerror}") from None
+    if not lines:
+        raise TwinsError(f"release list {path} is empty")
+    seen = []
+    report = [f"{'cell':<10} " + " ".join(f"{library.kit:>11}" for library in libraries)]
+    alone = []
+    for number, line in enumerate(lines, 1):
+        name = line.strip()
+        where = f"{path}:{number}: '{line}'"
+        if not kit.CELL_NAME.fullmatch(name):
+            raise TwinsError(f"{where}: not a cell name of the form NAME_DRIVE without a library prefix")
+        if name in seen:
+            raise TwinsError(f"{where}: {name} is listed twice")
+        seen.append(name)
+        held = [library.prefix + name in kit.netlist_cells(library) for library in libraries]
+        if not any(held):
+            raise TwinsError(f"{where}: {name} is in neither {' nor '.join(str(library.netlist) for library in libraries)}")
+        report.append(f"{name:<10} " + " ".join(f"{'yes' if found else 'no':>11}" for found in held))
+        alone += [f"{name} has no twin in {library.kit}" for library, found in zip(libraries, held) if not found]
+    report.append(f"{len(seen)} cells, {len(seen) - len({entry.split()[0] for entry in alone})} in both libraries")
+    return report + alone

@@ -85,6 +85,7 @@ to every command.
 | `elvt sweep` | `--device D` (required), `--l-sweep`, `--vsb LIST` (default `0,0.6`), `--vbs-fwd V` (default 0.45), `--cells FILE`, repeated (default `tests/cases/first_cells.txt`), `--kit`, one for all lists or one a list (default `sky130hd`), `--jobs N` | Id(Vgs) of one device flavour from -0.3 to 1.8 V at eleven drain voltages from 0.01 to 1.8 V, over lengths, reverse and forward body biases, with the channel current, ibs, ibd and the drain-to-bulk current, as `build/sweep/<device>.npz` with a JSON index. A reverse bias above the flavour's supply (1.8 V) or a forward bias past 0.55 V is refused before any run |
 | `elvt fit` | `--device D`, repeated (default: the four flavours), `--plots` | reads `build/sweep/<device>.npz` and writes `build/fit/<device>.json`, with Vt, DIBL, body-effect slopes, gamma and 2phiF, swing and the local lambda of each geometry and its off-current model, and prints them as a table with their residuals. `--plots` draws Id(Vgs) and the Vt(L) roll-off under `build/plots/` |
 | `elvt proof devices` | `--header` (default `$SIGNOFF_HEADER`), `--jobs N` | compares the off-current model of each flavour with fresh ngspice runs at lengths, widths and hdll geometries that no fit used, at drain and body biases on and off the swept grid, reading the supply and temperature from `$SIGNOFF_VDD` and `$SIGNOFF_TEMP`, and prints the figure that `signoff/hd.toml` bounds |
+| `elvt twins --check` | `--list PATH` (default `release.txt`) | confirms each cell of the release list in the netlists of both libraries and names each cell that one of them lacks; a blank, repeated or malformed line, or a cell in neither library, stops it |
 | `elvt twins` | `--hd PATH`, `--hdll PATH` (default: the merged libraries under `build/lib/`) | for every state of each cell that both written libraries hold, the hd and hdll leakage and their ratio, with the lowest, highest and median ratio, and each cell that one library lacks; a state that one library lacks, or a leakage of 0 or less, stops it |
 | `elvt stack CELL` | `--kit` (default: the kit of the cell's prefix, else `sky130hd`), `--jobs N` | for every input state whose leaking network is one chain of two or more off devices, the stack factor X from the fitted model with the inner nodes' junction currents, from the channel load line alone, from the thesis's closed form and from ngspice on the chain cut out of the cell, as a table |
 | `elvt proof stack` | `--header` (default `$SIGNOFF_HEADER`), `--jobs N` | X from the model against direct runs on chains of each flavour at lengths and an output voltage that no fit used and on every chain of nand3_1 and nor4_1 of both libraries, printing the figure that `signoff/hd.toml` bounds |
