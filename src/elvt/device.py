@@ -99,6 +99,13 @@ STRESS_NONE = (0.0, 0.0, 0.0, 1.0)
 STRESS_KEYS = {"sa": "spacing_a", "sb": "spacing_b", "sd": "spacing_fingers", "mult": "multiplier"}
 
 
+def transistor_stress(transistor) -> tuple:
+    """A netlist transistor's stress terms in the order of STRESS_NONE, each at its default where none is given."""
+    values = dict(zip(STRESS_KEYS.values(), STRESS_NONE))
+    values.update({STRESS_KEYS[key]: value for key, value in transistor.stress})
+    return tuple(values.values())
+
+
 def stressed(width: float, length: float, stress: tuple) -> Geometry:
     return Geometry(width, length, 0.0, 0.0, 0.0, 0.0, *stress)
 
@@ -174,9 +181,7 @@ def cell_geometries(library: kit.Library, cells: list[str], device: str) -> list
     for cell in cells:
         for transistor in netlist.read_cell(library, cell).transistors:
             if transistor.model == device:
-                values = dict(zip(("spacing_a", "spacing_b", "spacing_fingers", "multiplier"), STRESS_NONE))
-                values.update({STRESS_KEYS[key]: value for key, value in transistor.stress})
-                found.add(Geometry(transistor.w, transistor.l, **values))
+                found.add(stressed(transistor.w, transistor.l, transistor_stress(transistor)))
     return sorted(found, key=lambda geometry: (geometry.stress, geometry.width, geometry.length))
 
 

@@ -24,7 +24,7 @@ LOCAL_REVERSE = 0.15
 CHANNEL_SWING_SHARE = 0.05
 LAMBDA_LENGTHS = 5
 SIZE_FIELDS = tuple(size.name for size in fields(device.Geometry) if size.name not in ("width", "length"))
-STRESS_FIELDS = ("spacing_a", "spacing_b", "spacing_fingers", "multiplier")
+STRESS_FIELDS = tuple(device.STRESS_KEYS.values())
 
 
 class FitError(Exception):

@@ -123,7 +123,7 @@ def run_job(task, folder: Path):
         if work.sigma_share is not None:
             fits = fit.read_all(Path(work.build) / "fit")
             splits = variation.state_splits(cell, kit_setting, fits, lambda device: work.sigma_share * device.l,
-                                            folder / "variation")
+                                            folder / "variation", cache)
             mean = variation.cell_mean(splits)
         progress(f"{job.name}: {len(found)} states")
         return found, mean

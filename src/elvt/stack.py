@@ -57,9 +57,7 @@ def position_of(devices: tuple) -> Position:
     if any((item.model, item.w, item.l, item.stress) != (first.model, first.w, first.l, first.stress)
            for item in devices):
         raise StackError(f"devices {', '.join(item.name for item in devices)} stand in parallel with unlike sizes")
-    stress = dict(zip(("spacing_a", "spacing_b", "spacing_fingers", "multiplier"), device.STRESS_NONE))
-    stress.update({device.STRESS_KEYS[key]: value for key, value in first.stress})
-    return Position(first.model, first.w, first.l, tuple(stress.values()), len(devices))
+    return Position(first.model, first.w, first.l, device.transistor_stress(first), len(devices))
 
 
 def positions_of(chain: states.Chain) -> tuple:

@@ -1,11 +1,11 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from elvt import decks, device, fit, pool, stack
-from elvt.engine import EngineError, Session
+from elvt import decks, device, fit, leakage, netlist, pool, stack, states
+from elvt.engine import Cache, EngineError, Session
 
 SAMPLES = 200
 SEED = 1
@@ -211,11 +211,10 @@ class StateSplit:
 def device_lambda(fits: dict, transistor, length: float | None = None) -> float:
     """The local lambda in um of the device's flavour and stress at its length, from the W = 1 um series."""
     fitted = fits[transistor.model]
-    stress = dict(zip(fit.STRESS_FIELDS, device.STRESS_NONE))
-    stress.update({device.STRESS_KEYS[key]: value for key, value in transistor.stress})
+    stress = device.transistor_stress(transistor)
     length = transistor.l if length is None else length
     for entry in fitted["geometries"]:
-        if fit.alike(entry, tuple(stress.values()), width=device.WIDTH, length=length) and \
+        if fit.alike(entry, stress, width=device.WIDTH, length=length) and \
                 "lambda_nm" in entry["quantities"]:
             return entry["quantities"]["lambda_nm"] / 1000
     raise VariationError(f"{transistor.model} has no local lambda at L = {length:g} um with its stress terms")
@@ -223,9 +222,7 @@ def device_lambda(fits: dict, transistor, length: float | None = None) -> float:
 
 def rail_devices(cell, state: dict, channel_type: str) -> list:
     """The off devices of the leaking network that touch its rail, once the on devices join their nodes."""
-    from elvt.netlist import node_levels
-
-    levels = {**node_levels(cell, state), **state}
+    levels = {**netlist.node_levels(cell, state), **state}
     conducting = 1 if channel_type == "n" else 0
     rail = "VGND" if channel_type == "n" else "VPWR"
     network = [item for item in cell.transistors if item.channel == channel_type]
@@ -243,7 +240,7 @@ def rail_devices(cell, state: dict, channel_type: str) -> list:
             and root(rail) in (root(item.drain), root(item.source))]
 
 
-def state_splits(cell, setting, fits: dict, sigma_of, folder: Path) -> list[StateSplit]:
+def state_splits(cell, setting, fits: dict, sigma_of, folder: Path, cache: Cache | None = None) -> list[StateSplit]:
     """Each state's net power, its channel share at the leaking network's rail and that share's mean factor.
 
     sigma_of(transistor) gives the length spread in um, and each device takes its local lambda. A state whose
@@ -251,14 +248,12 @@ def state_splits(cell, setting, fits: dict, sigma_of, folder: Path) -> list[Stat
     the elasticity of the chain's current to position k's and n_k its parallel devices, each drawn apart. Any
     other state takes each rail device's own exp(sigma^2 / (2 lambda^2)), weighted by its current.
     """
-    from elvt import leakage, states
-
     instances = {}
     for item in cell.transistors:
         flavour = device.read_device(item.model, setting.models.splitlines())
         instances[item.name] = f"@m.xdut.{item.name.lower()}.{flavour.instance}[id]"
     deck = leakage.state_deck(cell, setting).replace(".end", ".save all " + " ".join(instances.values()) + "\n.end")
-    session = Session(deck, Path(folder))
+    session = Session(deck, Path(folder), cache)
     supplies = [f"v{pin.lower()}#branch" for pin in decks.SUPPLIES]
     (output,) = cell.outputs
     found = []
@@ -303,10 +298,6 @@ COPY_CELLS = ("nand3_1", "nand2_1", "inv_1")
 
 def copy_cell(cell, lengths) -> object:
     """The cell with each transistor at its own length, in its text and in its transistors."""
-    from dataclasses import replace
-
-    from elvt.netlist import Cell
-
     lines = cell.text.splitlines()
     names = {item.name: length for item, length in zip(cell.transistors, lengths)}
     written = []
@@ -317,35 +308,26 @@ def copy_cell(cell, lengths) -> object:
             line = " ".join(words)
         written.append(line)
     transistors = [replace(item, l=float(length)) for item, length in zip(cell.transistors, lengths)]
-    return Cell(cell.name, list(cell.ports), transistors, "\n".join(written) + "\n", list(cell.others))
+    return netlist.Cell(cell.name, list(cell.ports), transistors, "\n".join(written) + "\n", list(cell.others))
 
 
 def cell_sample_job(task, folder: Path):
     """One sample of the test copy in a deck of its own: the cell's mean power over its states."""
-    from elvt import leakage, states
-
     number, cell, models, temperature, vdd = task
     folder = Path(folder) / f"cell_sample_{number}"
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "cell.spice"
     path.write_text(cell.text)
     setting = decks.Setting(models, path, temperature, vdd)
-    session = Session(leakage.state_deck(cell, setting), folder)
-    supplies = [f"v{pin.lower()}#branch" for pin in decks.SUPPLIES]
-    total = 0.0
-    for state in states.input_states(cell):
-        point = session.run(leakage.state_parameters(cell, state), "op", supplies)
-        if point.failed:
-            raise EngineError(f"cell sample {number} state {states.when(state)}: {point.message}")
-        total += leakage.net_power(leakage.supply_power(point.vectors, vdd))
-    return total / len(states.input_states(cell))
+    try:
+        return leakage.cell_leakage(leakage.direct(cell, setting, folder))
+    except EngineError as error:
+        raise EngineError(f"cell sample {number}: {error}") from error
 
 
 def cell_proof(point: Point, fits: dict, library, models: str, temperature: float, vdd: float, folder: Path,
                workers: int | None) -> list[str]:
     """The test copy's channel-only mean with its nominal drain-to-bulk term against its own Monte Carlo."""
-    from elvt import netlist
-
     for name in COPY_CELLS:
         cell = netlist.read_cell(library, name)
         noise = np.random.default_rng(SEED).standard_normal((SAMPLES, len(cell.transistors)))
