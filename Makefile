@@ -49,7 +49,7 @@ fit: $(FITS)
 # each sweep shares its geometries among all the cores, so one recipe runs them one after another
 $(SWEEPS) &: $(SOURCES) $(HD_CELLS) $(HDLL_CELLS) | $(SETUP)
 	for flavour in $(FLAVOURS); do \
-		$(ELVT) --build $(BUILD) sweep --device sky130_fd_pr__$$flavour --l-sweep --vsb 0,0.6 --vbs-fwd 0.45 \
+		$(ELVT) --build $(BUILD) sweep --device sky130_fd_pr__$$flavour --l-sweep --vbs-fwd 0.45 \
 			--cells $(HD_CELLS) --kit sky130hd --cells $(HDLL_CELLS) --kit sky130hdll --jobs $(JOBS) || exit 1; done
 
 $(FITS) &: $(SWEEPS) | $(SETUP)

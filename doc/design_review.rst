@@ -375,7 +375,26 @@ Every item not built stands on ``signoff/pending``.
        under Vdd, and a first try that took those nodes at the rail missed hd nor4_1 by up to 14 times and hd
        nand3_1 by 38% against direct runs.
      - high
-     - Not built. Those nodes need solving by current balance with the model's on region, which the fit does not
-       keep yet. The written leakage stays the direct run's, and ``elvt:leakage:method`` on ``signoff/pending``
-       holds the step.
-     - Issue 6, still open.
+     - Fixed. The fit keeps the swept gate axis up to 1.8 V, at 50 mV steps above the off region, and the sweep
+       takes reverse biases up to the supply, where the source of such an on device sits. ``leakage.py`` solves
+       every loose node of the cell by current balance with that model, and the method's states lie within 3.3%
+       of the direct runs in the first cells of both libraries.
+     - ``tests/test_leakage_method.py``, the ``states`` benches of ``signoff/hd.toml`` and ``signoff/hdll.toml``,
+       and the check of every state in ``elvt leak``.
+   * - 50
+     - The drain-to-bulk term read as one table of junction plus gate-induced current, linear in log between drain
+       voltages 0.3 V apart, put hd nor4_1's states with D low 6.2% over the direct runs. The junction current
+       dominates at 1.2 V and the gate-induced current tenfold more at 1.5 V, so their sum bends between the two.
+     - high
+     - Fixed. The fit keeps the two parts as separate tables, and the sweep steps 0.1 V from 1.2 to 1.8 V. The
+       same states now lie within 0.52%.
+     - ``tests/test_leakage_method.py``, and the ``states_nor4_1`` benches.
+   * - 51
+     - A node a few nanovolts from its rail, such as an output held by an on device, keeps its offset only to the
+       rail's rounding of 2e-16 V, a share of 1e-8 of the offset, and the Newton solution stalled there.
+       A line search on the balance shares also stalled a node whose share stays at 1 until it nears the
+       threshold at which an on pfet starts to pass.
+     - medium
+     - Fixed. Each node is held as a rail and an offset from it, the step is capped at 0.1 V with no line search,
+       and the balance bound is a share of 1e-6 of the currents through the node.
+     - ``tests/test_leakage_method.py``.

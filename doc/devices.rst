@@ -26,13 +26,15 @@ stored as a negative Vsb.
        set of stress terms that the cells' transistors carry. Then the (W, L) and stress terms of the flavour's
        transistors in the cells of each ``--cells``
    * - Vsb, reverse
-     - the values of ``--vsb``, with 0.002, 0.01, 0.05 and 0.15 V added for the off region and a stack's inner
-       nodes
+     - the values of ``--vsb``, by default 0 to 1.8 V in 0.3 V steps, with 0.002, 0.01, 0.05 and 0.15 V added
+       for the off region and a stack's inner nodes. The steps up to the supply serve an on device that passes a
+       level short of its rail, whose source then sits up to the supply less a threshold above its bulk
    * - Vsb, forward
      - -0.15 V, -0.30 V and so on, down to the last step of 0.15 V within ``--vbs-fwd``
    * - Vds
-     - 0.01, 0.025, 0.05, 0.1, 0.2, 0.4, 0.6, 0.9, 1.2, 1.5 and 1.8 V, dense enough that the off current's bend
-       with Vds can be interpolated, and low enough for the lower devices of a stack
+     - 0.01, 0.025, 0.05, 0.1, 0.2, 0.4, 0.6 and 0.9 V, then 1.2 to 1.8 V in 0.1 V steps, dense enough that the
+       off current's bend with Vds and the rise of the gate-induced drain current can be interpolated, and low
+       enough for the lower devices of a stack
    * - Vgs
      - -0.3 to 1.8 V in 0.01 V steps, 211 values
 
@@ -57,7 +59,8 @@ Each point stores five currents, each over the gate axis.
    * - ``channel``
      - ``source`` less ``ibs``
    * - ``drain_bulk``
-     - ``igidl`` plus ``isub`` less ``ibd``, the current from drain to bulk
+     - ``igidl`` less ``ibd``, the current from drain to bulk. Impact ionisation is left out, since in a cell's
+       off state an on device has microvolts across it where the sweep gives it the whole Vds
 
 Under forward body bias the source-bulk junction carries most of the source current ("Design review of the elvt
 plan", finding 7), so a threshold or a swing read from the source current would describe the junction. The sweep
@@ -97,7 +100,7 @@ The sweep deck
    * - ``.option gmin``
      - 1e-15 S
    * - saved vectors
-     - ``i(vsource)`` and the instance's ``ibs``, ``ibd``, ``igidl`` and ``isub``
+     - ``i(vsource)`` and the instance's ``ibs``, ``ibd`` and ``igidl``
 
 The sense is 1 for an nfet and -1 for a pfet.
 

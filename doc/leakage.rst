@@ -4,19 +4,81 @@ Leakage
 Design
 ------
 
-The leakage of a cell is written state by state. For each of the 2^n input states, elvt solves the DC operating
-point of the cell's transistor netlist with the supplies at their rails and reads the current of each supply
-source. The power that a supply pin draws is its voltage times the current that its source delivers. The states
-of one cell are points of one session on one loaded deck (see the engine page), in binary order with the first input
-as the most significant bit, and each state is named by its ``when`` string, such as ``A&!B&C``.
+The leakage of a cell is written state by state. For each of the 2^n input states, in binary order with the first
+input as the most significant bit and each named by its ``when`` string such as ``A&!B&C``, elvt takes the value
+from the method of the thesis (section 4.2.1): the cell's transistor network solved by current balance with the
+fitted model of each transistor at its own W, L and stress terms. The power that a supply pin draws is its voltage
+times the current that it delivers into the network. A direct transistor run of the same state, a DC operating
+point of the cell's netlist in ngspice, checks every state before the cell is written and again, on signoff's own
+header and netlist, in the states proof.
 
-Until the fitted model exists, the values that elvt writes are those of this direct run. The leakage from the
-method of the thesis (section 4.2.1) stands on ``signoff/pending`` as ``elvt:leakage:method``.
+The method
+----------
 
-The state deck
+``leakage.method`` builds the network from the cell's netlist. Supplies and inputs are held at their levels, and
+every other node is loose. Each transistor adds two kinds of current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Term
+     - Model
+   * - channel
+     - the fit's table of log10 of the channel current less the drain factor, over Vsb, Vds and Vgs, linear
+       between grid points, times 1 - e^(-Vds/vT). The terminal at the lower voltage in the device's sense is
+       the source, so the current runs either way.
+   * - each diffusion to the bulk
+     - the fit's gate-induced and junction tables of the sweep's drain, read at the diffusion's voltage above the
+       bulk and the gate's voltage above the bulk, each linear in log between grid points. Under the lowest swept
+       drain voltage, 10 mV, the sum scales with the junction's factor 1 - e^(-V/vT).
+
+The gate-induced current depends on the drain-to-gate and drain-to-bulk voltages, and the junction current on the
+drain-to-bulk voltage alone, so a diffusion at any place in a stack reads the same tables as the sweep's drain with
+its source at the bulk. Impact ionisation is left out, since an on device in an off state carries the leakage with
+microvolts across it. Below the swept gate axis, -0.3 V, the gate term goes on at the slope of its first interval.
+Every other bias outside the sweep, and a transistor whose geometry was not swept, stops the cell with an error.
+
+A damped Newton step on a difference Jacobian solves the loose nodes. The first guess is each node's switch level,
+and a node that reaches no level through on devices starts 20 mV inside its network's rail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Setting
+     - Value
+     - Reason
+   * - balance bound
+     - 1e-6
+     - the net current of each node as a share of the sum of the magnitudes of its currents
+   * - step cap
+     - 0.1 V
+     - the channel current grows tenfold in under 0.1 V, and a line search on the balance shares stalls while a
+       node's share stays at 1 below the level at which an on device starts to pass
+   * - Newton steps
+     - 400 at most
+     - a network that does not balance stops the cell with the worst node named
+   * - node form
+     - a rail and an offset
+     - near 1.8 V a double resolves 2e-16 V, too coarse for the offset of an output held by an on device
+
+An on nfet passes a high level only to a threshold under Vdd, and an on pfet a low level only to a threshold above
+ground. In the method, hd nor4_1 with A high and B, C and D low holds its pull-up nodes at 0.396, 0.423 and
+0.434 V, and the direct run holds them at 0.395, 0.422 and 0.433 V (both from a scratch script on the fits of
+``make fit``, 2026-12-23). Taking those nodes at the rail missed that cell's states by up to 14 times, which is
+why the fit keeps the on region and the sweep takes reverse biases up to the supply.
+
+``elvt leak`` prints each state's method value, direct value and error, and writes the method's values. A cell
+with any state outside 5% or 0.1 fW of its direct run, the tighter of the proof's two bounds, is not written, its
+earlier Liberty is removed, and the run ends with exit 1 naming each state that missed.
+
+The direct run
 --------------
 
-``decks/state.sp`` holds the cell as one instance with a voltage source on every supply pin and every input.
+The direct run solves the DC operating point of the cell's netlist and reads the current of each supply source.
+The states of one cell are points of one session on one loaded deck (see the engine page). ``decks/state.sp`` holds
+the cell as one instance with a voltage source on every supply pin and every input.
 
 .. list-table::
    :header-rows: 1
@@ -87,8 +149,8 @@ mean is 1.4766 pW, and reads the leakage of a one-cell design from OpenSTA's ``r
 state and pin, OpenSTA reported 0.1166 pW, the VPWR share alone. With one group a state, it reported 1.4766 pW.
 The test keeps both forms, so a change in OpenSTA's reading shows.
 
-The committed samples hold these values, written by ``make sample`` from ``make lib`` at tt_025C_1v80 on
-2026-12-23. Each row gives the cell's lowest and highest state and its mean over the states, in pW.
+The committed samples hold these values from the method, written by ``make sample`` from ``make lib`` at
+tt_025C_1v80 on 2026-12-23. Each row gives the cell's lowest and highest state and its mean over the states, in pW.
 
 .. list-table::
    :header-rows: 1
@@ -101,12 +163,12 @@ The committed samples hold these values, written by ``make sample`` from ``make 
      - Mean
    * - sky130_fd_sc_hd__inv_1
      - 2
-     - 0.2249 (``!A``)
+     - 0.2248 (``!A``)
      - 2.728 (``A``)
      - 1.476
    * - sky130_fd_sc_hd__nand2_1
      - 4
-     - 0.06198 (``!A&!B``)
+     - 0.06172 (``!A&!B``)
      - 5.456 (``A&B``)
      - 1.49
    * - sky130_fd_sc_hd__buf_1
@@ -116,24 +178,24 @@ The committed samples hold these values, written by ``make sample`` from ``make 
      - 2.791
    * - sky130_fd_sc_hd__nand3_1
      - 8
-     - 0.05932 (``!A&!B&!C``)
-     - 8.184 (``A&B&C``)
-     - 1.148
+     - 0.05919 (``!A&!B&!C``)
+     - 8.183 (``A&B&C``)
+     - 1.147
    * - sky130_fd_sc_hd__nor4_1
      - 16
-     - 0.1781 (``!A&B&C&!D``)
+     - 0.1776 (``!A&B&C&!D``)
      - 2.728 (``!A&!B&!C&D``)
-     - 1.502
+     - 1.501
    * - sky130_fd_sc_hdll__inv_1
      - 2
      - 0.1008 (``!A``)
      - 0.6303 (``A``)
-     - 0.3656
+     - 0.3655
    * - sky130_fd_sc_hdll__nand2_1
      - 4
-     - 0.04774 (``!A&!B``)
+     - 0.04707 (``!A&!B``)
      - 1.261 (``A&B``)
-     - 0.3827
+     - 0.3825
    * - sky130_fd_sc_hdll__buf_1
      - 2
      - 1.599 (``!A``)
@@ -141,14 +203,14 @@ The committed samples hold these values, written by ``make sample`` from ``make 
      - 1.599
    * - sky130_fd_sc_hdll__nand3_1
      - 8
-     - 0.04753 (``!A&!B&!C``)
+     - 0.04667 (``!A&!B&!C``)
      - 1.891 (``A&B&C``)
-     - 0.3144
+     - 0.3139
    * - sky130_fd_sc_hdll__nor4_1
      - 16
-     - 0.1065 (``A&B&C&!D``)
-     - 0.6302 (``!A&!B&!C&D``)
-     - 0.3941
+     - 0.106 (``A&B&C&!D``)
+     - 0.6303 (``!A&!B&!C&D``)
+     - 0.3939
 
 When the output is low, the off pfets' drain-to-bulk current flows from the n-well and carries nearly all the
 leakage. ``benchmarks/solver_noise.py`` prints the powers by pin, and at its default tolerances VPB draws 2.720 pW
@@ -218,7 +280,7 @@ nand3_1 at ``A&B&C`` on VPB (measured by ``benchmarks/solver_noise.py``). The gm
 more, by 3 to 12 fW when it goes from 1e-15 to 1e-16 S (measured with the state decks of inv_1 and nand3_1 at both
 values). The gmin is a setting of the specification, not noise, so the floor does not allow for it.
 
-While the written values come from the direct run, the proof checks the writer, meaning the ``when`` strings, the
-pins and the units, against runs on signoff's own header and netlist. The ``when_swap`` fault exchanges the
-``when`` strings of hd nand3_1's states with all inputs low (0.059 pW) and all high (8.18 pW) in the writer, and
-signoff's fault entry expects the ``state_worst_excess_nand3_1`` row to fail.
+The proof compares the method's written values with fresh runs, and so checks the method and the writer, meaning
+the ``when`` strings, the pins and the units, at once. The ``when_swap`` fault exchanges the ``when`` strings of hd
+nand3_1's states with all inputs low (0.059 pW) and all high (8.18 pW) in the writer, and signoff's fault entry
+expects the ``state_worst_excess_nand3_1`` row to fail.

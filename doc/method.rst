@@ -170,7 +170,7 @@ measured value on pfet_01v8_hvt at W = 1 um.
 Single terms fitted in the off region miss as well. Runs of 2026-12-22 with scratch scripts against the sweeps of
 ``make fit`` found a single forward body slope off by 12 to 18% at forward Vbs 0.3 V, a single drain slope off by up
 to 32% at Vds 0.5 V, and a gate term linear in log over Vgs -0.1 to 0.2 V off by 17% at Vgs -0.05 V on pfet_01v8
-at L = 0.165 um. The model therefore keeps the measured table, and the sweep takes eleven drain voltages and 25
+at L = 0.165 um. The model therefore keeps the measured table, and the sweep takes fifteen drain voltages and 25
 lengths at W = 1 um (see the device page) so that the steps between grid points stay short.
 
 The channel current under forward bias

@@ -25,3 +25,32 @@ def approx(expected, rel=None, abs=None, nan_ok=False):
 
 
 pytest.approx = approx
+
+
+# the hd inverter's and two-input NAND's flavours swept and fitted at their own geometries, for the flow's tests
+SMALL_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"]
+SMALL_BIASES = [0.0, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8]
+
+
+@pytest.fixture(scope="session")
+def small_fits(tmp_path_factory):
+    from elvt import device, fit
+
+    build = tmp_path_factory.mktemp("small_fits")
+    library = kit.resolve("sky130hd")
+    models, section = kit.models(None)
+    lines = kit.model_section(models, section)
+    for flavour in device.FLAVOURS:
+        name = device.netlist.DEVICE_PREFIX + flavour
+        sizes = device.cell_geometries(library, SMALL_CELLS, name)
+        if not sizes:
+            # a flavour that neither cell uses holds no geometry, and the method never asks for it
+            fit.write({"device": name, "vdd": device.VDD, "temperature_c": device.TEMPERATURE, "bins": [],
+                       "geometries": []}, build / "fit")
+            continue
+        flavour_device = device.read_device(name, lines)
+        plan = device.plan(flavour_device, False, SMALL_BIASES, 0.0, sizes)
+        device.write(plan, device.sweep(plan, build, None, len(plan.geometries)), build / "sweep")
+        tables = fit.read_sweep(build / "sweep" / f"{name}.npz")
+        fit.write(fit.fit_device(name, tables, flavour_device.bins, device.TEMPERATURE), build / "fit")
+    return build / "fit"

@@ -84,7 +84,7 @@ def test_biases(nfet):
     assert device.forward_biases(0) == []
     swept = device.plan(nfet, False, device.bias_list("0,0.6"), 0.45, [])
     assert swept.vsb == (-0.45, -0.3, -0.15, 0.0, 0.002, 0.01, 0.05, 0.15, 0.6)
-    assert swept.points == len(swept.vsb) * len(device.DRAIN_VOLTAGES) == 9 * 11
+    assert swept.points == len(swept.vsb) * len(device.DRAIN_VOLTAGES) == 9 * 15
 
 
 @pytest.mark.parametrize("text", ["0,x", "0,,0.6", "-0.3", "nan", "", "0,abc"])

@@ -302,6 +302,34 @@ def test_off_model_of_the_law():
         assert fit.channel_log(model, vgs, vds, vsb) == pytest.approx(expected, abs=1e-6)
 
 
+def test_off_model_keeps_the_on_region_and_both_diffusion_terms():
+    law = replace(LAW, with_drain_factor=True)
+    table = law.table()
+    table.currents["drain_bulk"] = table.currents["drain_bulk"] + 3e-15
+    model = fit.off_model(table, 25.0)
+    gates = np.array(model["vgs"])
+    assert gates[0] == -0.3 and gates[-1] == 1.8
+    assert np.allclose(np.diff(gates[gates <= 0.3]), 0.01)
+    assert np.allclose(np.diff(gates[gates >= 0.3]), 0.05)
+    # on the on region's coarser steps too the table holds the law, which is linear in log
+    for vgs, vds, vsb in ((0.875, 0.4, 0.6), (1.725, 1.65, 0.15)):
+        expected = math.log10(law.reference) + (vgs - law.vt0(vds, vsb)) / law.swing + math.log10(drain_factor(vds))
+        assert fit.channel_log(model, vgs, vds, vsb) == pytest.approx(expected, abs=1e-6)
+    zero_bias = int(np.flatnonzero(table.vsb == 0)[0])
+    kept = fit.kept_gates(table.vgs)
+    assert np.array(model["drain_junction_a"]) == pytest.approx(-table.currents["ibd"][zero_bias][:, kept])
+    assert np.array(model["gidl_a"]) == pytest.approx(np.full((len(table.vds), kept.sum()), 3e-15))
+
+
+def test_kept_gates_past_the_off_region():
+    gates = np.round(np.arange(-30, 181) * 0.01, 6)
+    kept = gates[fit.kept_gates(gates)]
+    assert len(kept) == 61 + 30
+    assert 0.31 not in kept and 0.35 in kept and 0.34 not in kept and 1.8 in kept
+    # an axis that stops between two coarse steps still keeps its last point
+    assert gates[:-2][fit.kept_gates(gates[:-2])][-1] == pytest.approx(1.78)
+
+
 def test_off_model_needs_a_channel_current():
     table = LAW.table()
     table.currents["channel"][3, -1] = 0.0

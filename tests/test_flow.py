@@ -30,14 +30,22 @@ def test_order_is_slowest_first_in_either_order(hd):
         assert [job.cost for job in ordered] == sorted((job.cost for job in jobs), reverse=True)
 
 
-def test_same_liberty_on_one_and_three_workers(hd, tmp_path):
+def with_fits(build: Path, fits: Path) -> Path:
+    build.mkdir(parents=True, exist_ok=True)
+    (build / "fit").symlink_to(fits, target_is_directory=True)
+    return build
+
+
+def test_same_liberty_on_one_and_three_workers(hd, tmp_path, small_fits):
     for workers in (1, 3):
+        with_fits(tmp_path / str(workers), small_fits)
         (result,) = flow.characterise(hd, [NAND2], tmp_path / str(workers), None, workers, SMALL)
         assert result.failures is None and result.arcs == 2 and result.states == 4
     assert written(tmp_path / "1", NAND2) == written(tmp_path / "3", NAND2)
 
 
-def test_a_failed_cell_is_not_written_and_the_next_is(hd, tmp_path, monkeypatch):
+def test_a_failed_cell_is_not_written_and_the_next_is(hd, tmp_path, monkeypatch, small_fits):
+    with_fits(tmp_path, small_fits)
     direct = leakage.direct
 
     def failing(cell, *arguments):
@@ -50,3 +58,28 @@ def test_a_failed_cell_is_not_written_and_the_next_is(hd, tmp_path, monkeypatch)
     assert failed.failures == [f"{INV} state A: planted failure"]
     assert not (tmp_path / "cells" / "sky130_fd_sc_hd" / "tt_025C_1v80" / f"{INV}.lib").exists()
     assert done.failures is None and done.target.exists()
+
+
+def test_the_method_is_written_and_a_cell_that_misses_is_left_out(hd, tmp_path, monkeypatch, small_fits):
+    with_fits(tmp_path, small_fits)
+    (result,) = flow.characterise(hd, [NAND2], tmp_path, None, 1, SMALL)
+    text = written(tmp_path, NAND2)
+    for item in result.comparisons:
+        assert item.written != item.direct
+        assert f"value : {item.written * 1e9:.6g};" in text
+    method = leakage.from_method
+
+    def raised(cell, *arguments):
+        found = method(cell, *arguments)
+        found[2].power["VPWR"] *= 1.06
+        return found
+
+    monkeypatch.setattr(leakage, "from_method", raised)
+    (missed,) = flow.characterise(hd, [NAND2], tmp_path, None, 1, SMALL)
+    assert len(missed.failures) == 1 and missed.failures[0].startswith(f"{NAND2} state {missed.comparisons[2].when}:")
+    assert not (tmp_path / "cells" / "sky130_fd_sc_hd" / "tt_025C_1v80" / f"{NAND2}.lib").exists()
+
+
+def test_a_missing_fit_fails_the_cell_with_its_path(hd, tmp_path):
+    (result,) = flow.characterise(hd, [INV], tmp_path, None, 1, SMALL)
+    assert len(result.failures) == 1 and "cannot read fit" in result.failures[0]

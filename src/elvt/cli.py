@@ -9,6 +9,8 @@ from elvt.engine import EngineError
 
 DEFAULT_KIT = "sky130hd"
 DEFAULT_CELLS = "tests/cases/first_cells.txt"
+# up to the supply, where the source of an on device that passes a high level to a node sits
+REVERSE_BIASES = "0,0.3,0.6,0.9,1.2,1.5,1.8"
 
 
 def share(text: str) -> float:
@@ -40,6 +42,11 @@ def command_leak(arguments) -> int:
     sigma = share(arguments.sigma_l) if arguments.sigma_l else None
     for result in flow.characterise(library, cells, Path(arguments.build), arguments.pdk_root, arguments.jobs,
                                     sigma_share=sigma):
+        if result.comparisons:
+            print(f"{result.name}\n{'state':<16} {'method pW':>12} {'direct pW':>12} {'error %':>9}")
+            for item in result.comparisons:
+                print(f"{item.when:<16} {item.written * 1e12:12.6f} {item.direct * 1e12:12.6f} "
+                      f"{100 * (item.written - item.direct) / item.direct:+9.3f}")
         if result.failures:
             for failure in result.failures:
                 print(f"elvt: {failure}; no Liberty written for {result.name}", file=sys.stderr)
@@ -283,7 +290,7 @@ def parser() -> argparse.ArgumentParser:
     devices = commands.add_parser("sweep", help="Id(Vgs) of one device over lengths, drain and body biases")
     devices.add_argument("--device", required=True, help="e.g. sky130_fd_pr__nfet_01v8")
     devices.add_argument("--l-sweep", action="store_true", help="the lengths from the minimum to 1 um")
-    devices.add_argument("--vsb", default="0,0.6", help="reverse body biases, V (default: 0,0.6)")
+    devices.add_argument("--vsb", default=REVERSE_BIASES, help=f"reverse body biases, V (default: {REVERSE_BIASES})")
     devices.add_argument("--vbs-fwd", type=float, default=0.45, help="largest forward body bias, V (default: 0.45)")
     devices.add_argument("--cells", action="append", default=[], help="cells whose transistor sizes join the sweep, "
                          f"repeated (default: {DEFAULT_CELLS})")

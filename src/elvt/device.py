@@ -17,8 +17,9 @@ WIDTH = 1.0
 SWEEP_LENGTHS = (0.15, 0.155, 0.16, 0.17, 0.175, 0.18, 0.19, 0.20, 0.21, 0.22, 0.23, 0.24, 0.25, 0.27, 0.29, 0.31, 0.33,
                  0.35, 0.40, 0.45, 0.50, 0.60, 0.75, 0.90, 1.0)
 # the off region's drain term bends, so it is swept densely enough to interpolate, and down to the few mV that a
-# stack's lower devices see; the proof runs at 0.3 and 1.0 V
-DRAIN_VOLTAGES = (0.01, 0.025, 0.05, 0.1, 0.2, 0.4, 0.6, 0.9, 1.2, 1.5, 1.8)
+# stack's lower devices see; the proof runs at 0.3 and 1.0 V. Above 1.2 V the gate-induced drain current grows
+# tenfold in 0.3 V and its log bends, so the steps there are 0.1 V.
+DRAIN_VOLTAGES = (0.01, 0.025, 0.05, 0.1, 0.2, 0.4, 0.6, 0.9, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8)
 # the small reverse biases hold the junction and body terms of a stack's inner nodes, which sit a few mV from the rail
 LOCAL_REVERSE = (0.002, 0.01, 0.05, 0.15)
 WIDTH_STEPS = 5
@@ -30,7 +31,7 @@ GATE_VOLTAGES = np.round(np.arange(round((GATE_STOP - GATE_START) / GATE_STEP) +
 OFF_DRAIN = 1.8
 TEMPERATURE = 25.0
 VDD = 1.8
-INSTANCE_VALUES = ("ibs", "ibd", "igidl", "isub")
+INSTANCE_VALUES = ("ibs", "ibd", "igidl")
 STORED = ("source", "ibs", "ibd", "channel", "drain_bulk")
 AXES = ("geometry", "vsb", "vds", "vgs")
 
@@ -293,7 +294,8 @@ class Sweeper:
             "ibs": raw["ibs"],
             "ibd": raw["ibd"],
             "channel": source - raw["ibs"],
-            "drain_bulk": raw["igidl"] + raw["isub"] - raw["ibd"],
+            # impact ionisation stays out: an on device in a cell sees a few uV across it, never the sweep's Vds
+            "drain_bulk": raw["igidl"] - raw["ibd"],
         }
         return Point(point.params, values, cached=point.cached)
 

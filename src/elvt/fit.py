@@ -2,6 +2,7 @@ import json
 import math
 import zipfile
 from dataclasses import dataclass, fields
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
@@ -15,9 +16,11 @@ VDD = 1.8
 BOLTZMANN_EV = 8.617333262e-5
 # the swing window, in decades under the criterion
 SWING_DECADES = (3.0, 1.0)
-# the off region's gate voltages that the model holds, and the window of its reported swing
+# the off region's gate voltages, kept at every swept step, and the window of its reported swing
 OFF_GATES = (-0.3, 0.3)
 OFF_GATE = (-0.1, 0.2)
+# above the off region the model keeps a gate step of 50 mV, enough for an on device that passes a level
+ON_GATE_STEP = 0.05
 # the local body slope of the off region, over reverse biases up to this
 LOCAL_REVERSE = 0.15
 # own bound on the stored channel current against the source current less ibs, as a share of its swing
@@ -221,12 +224,22 @@ def quantities(table: Table) -> dict:
 
 # the off-current model
 
+def kept_gates(vgs: np.ndarray) -> np.ndarray:
+    """The swept gate voltages that the model keeps: all of the off region, then every ON_GATE_STEP."""
+    off = (vgs >= OFF_GATES[0] - 1e-9) & (vgs <= OFF_GATES[1] + 1e-9)
+    steps = (vgs - OFF_GATES[1]) / ON_GATE_STEP
+    on = (vgs > OFF_GATES[1] + 1e-9) & np.isclose(steps, np.round(steps), atol=1e-6)
+    on[-1] = vgs[-1] > OFF_GATES[1]
+    return off | on
+
+
 def off_model(table: Table, temperature: float) -> dict:
     """The off-current model anchored at the measured off point.
 
     log10 I = T(Vgs, Vds, Vsb) + log10(1 - e^(-Vds/vT)), where T is the measured log of the channel current
-    less the drain's own factor, on the swept grid of the off region, and linear between grid points on every
-    axis. The gate, drain and body terms of the thesis (S_o, lambda_o and k_gamma_o) are thus local slopes on
+    less the drain's own factor, on the swept grid, and linear between grid points on every axis. The gate axis
+    keeps every swept step of the off region and a coarser step above it, so that a cell's on devices, which
+    pass a level to a node that an off device leaks into, are solved with the same model. The gate, drain and body terms of the thesis (S_o, lambda_o and k_gamma_o) are thus local slopes on
     each interval, and each keeps its dependence on the other biases. The anchor is the grid point at Vgs = 0,
     Vds = Vdd and Vsb = 0, where the model gives the measured off current.
     """
@@ -235,14 +248,14 @@ def off_model(table: Table, temperature: float) -> dict:
     off = abs(float(table.current("channel", 0.0, VDD)[zero]))
     if off <= 0:
         raise FitError(f"W {table.width:g} L {table.length:g}: no channel current at the off point")
-    gates = (table.vgs >= OFF_GATES[0] - 1e-9) & (table.vgs <= OFF_GATES[1] + 1e-9)
+    gates = kept_gates(table.vgs)
     logs = np.empty((len(table.vsb), len(table.vds), int(gates.sum())))
     for row, bias in enumerate(table.vsb):
         for column, drain in enumerate(table.vds):
             current = np.abs(table.current("channel", float(bias), float(drain))[gates])
             if (current <= 0).any():
                 raise FitError(f"W {table.width:g} L {table.length:g}: no channel current at Vsb {bias:g} V, "
-                               f"Vds {drain:g} V in the off region")
+                               f"Vds {drain:g} V")
             logs[row, column] = np.log10(current) - math.log10(1 - math.exp(-drain / thermal))
     zero_bias, high = index_of(table.vsb, 0.0, "Vsb"), index_of(table.vds, VDD, "Vds")
     window = (table.vgs[gates] >= OFF_GATE[0] - 1e-9) & (table.vgs[gates] <= OFF_GATE[1] + 1e-9)
@@ -266,8 +279,9 @@ def off_model(table: Table, temperature: float) -> dict:
         "lambda_o": list(map(float, np.diff(logs[zero_bias, :, at_zero]) / np.diff(table.vds) * swing_off)),
         "k_gamma_o_local": float(-np.sum(table.vsb[local] * shifts) / np.sum(table.vsb[local] ** 2) * swing_off),
         "junction_a": junctions,
-        "drain_bulk_a": [list(map(float, table.current("drain_bulk", 0.0, float(drain))[gates]))
-                         for drain in table.vds],
+        "gidl_a": [list(map(float, (table.current("drain_bulk", 0.0, float(drain))
+                                    + table.current("ibd", 0.0, float(drain)))[gates])) for drain in table.vds],
+        "drain_junction_a": [list(map(float, -table.current("ibd", 0.0, float(drain))[gates])) for drain in table.vds],
     }
 
 
@@ -479,9 +493,22 @@ def write(fitted: dict, folder: Path) -> Path:
 
 
 def read_all(folder: Path) -> dict:
-    """The fits of the four flavours, by device name."""
-    return {device.netlist.DEVICE_PREFIX + flavour: read(Path(folder) / f"{device.netlist.DEVICE_PREFIX}{flavour}.json")
-            for flavour in device.FLAVOURS}
+    """The fits of the four flavours, by device name. A worker reads them once while the files stay the same."""
+    paths = [Path(folder) / f"{device.netlist.DEVICE_PREFIX}{flavour}.json" for flavour in device.FLAVOURS]
+    stamps = []
+    for path in paths:
+        try:
+            found = path.stat()
+            stamps.append((str(path), found.st_mtime_ns, found.st_size))
+        except OSError:
+            stamps.append((str(path), None, None))
+    return _read_stamped(tuple(stamps))
+
+
+@lru_cache(maxsize=2)
+def _read_stamped(stamps: tuple) -> dict:
+    return {device.netlist.DEVICE_PREFIX + flavour: read(Path(path))
+            for flavour, (path, _, _) in zip(device.FLAVOURS, stamps)}
 
 
 def read(path: Path) -> dict:

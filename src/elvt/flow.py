@@ -3,7 +3,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from elvt import decks, fit, kit, leakage, liberty, netlist, pool, states, timing, variation
+from elvt import decks, fit, kit, leakage, liberty, netlist, pool, proof, states, timing, variation
 from elvt.engine import Cache
 
 
@@ -43,6 +43,7 @@ class CellResult:
     worst: dict | None = None
     stalls: int = 0
     failures: list | None = None
+    comparisons: list | None = None  # proof.Comparison of each state, the method's value against the direct run's
 
 
 def corner_name(header) -> str:
@@ -119,14 +120,18 @@ def run_job(task, folder: Path):
     folder = Path(folder) / cell.name / ("states" if job.number == 0 else f"arc_{job.number}")
     if job.number == 0:
         found = leakage.direct(cell, kit_setting, folder, cache)
+        try:
+            fits = fit.read_all(Path(work.build) / "fit")
+        except fit.FitError as error:
+            raise leakage.LeakageError(f"{cell.name}: {error}") from None
+        modelled = leakage.from_method(cell, fits, header.voltage)
         mean = None
         if work.sigma_share is not None:
-            fits = fit.read_all(Path(work.build) / "fit")
             splits = variation.state_splits(cell, kit_setting, fits, lambda device: work.sigma_share * device.l,
                                             folder / "variation", cache)
             mean = variation.cell_mean(splits)
         progress(f"{job.name}: {len(found)} states")
-        return found, mean
+        return (modelled, found), mean
     (output,) = cell.outputs
     runner = timing.ArcRunner(cell, output, kit_setting, header, folder, cache)
     tables = timing.characterise(runner, job.pin, dict(job.side), job.when, job.sense, drive(cell.name), work.grid)
@@ -135,10 +140,37 @@ def run_job(task, folder: Path):
     return tables, runner.stalls
 
 
+def state_comparisons(modelled: list, found: list) -> list:
+    """Each state's leakage from the method against the direct run of the same state."""
+    direct = {result.when: result for result in found}
+    if set(direct) != {result.when for result in modelled}:
+        raise ValueError("the method and the direct run hold different states")
+    empty = [result.when for result in found if result.total <= 0]
+    if empty:
+        raise ValueError(f"state {empty[0]}: the supplies deliver no net power in the direct run")
+    return [proof.Comparison(result.when, result.total, direct[result.when].total,
+                             " ".join(f"{pin} {value * 1e12:.6f}" for pin, value in sorted(result.power.items())
+                                      if value))
+            for result in modelled]
+
+
+def misses(comparisons: list) -> list:
+    """The states outside 5% or 0.1 fW of the direct run, the tighter of the proof's two bounds."""
+    return [item for item in comparisons if item.excess(proof.NOISE_FLOOR_W) > 0]
+
+
 def write_cell(library: kit.Library, name: str, results: list, build: Path) -> CellResult:
     header = kit.read_header(library.liberty)
     cell = netlist.read_cell(library, name)
-    states_power, variation_mean = results[0]
+    (states_power, found), variation_mean = results[0]
+    comparisons = state_comparisons(states_power, found)
+    target = cell_folder(build, library, header) / f"{cell.name}.lib"
+    missed = misses(comparisons)
+    if missed:
+        target.unlink(missing_ok=True)
+        return CellResult(name, comparisons=comparisons, failures=[
+            f"{name} state {item.when}: the method gives {item.written * 1e12:.6g} pW against "
+            f"{item.direct * 1e12:.6g} pW direct, {item.error_pct:.3g}% off" for item in missed])
     arcs = [tables for tables, _ in results[1:]]
     capacitance = {}
     for tables in arcs:
@@ -148,13 +180,13 @@ def write_cell(library: kit.Library, name: str, results: list, build: Path) -> C
     model = liberty.CellModel(cell.name, kit.area(library, cell.name), cell.inputs, output,
                               netlist.function(cell), states_power, arcs, capacitance, variation_mean)
     text = liberty.write_cell(model, header)
-    target = cell_folder(build, library, header) / f"{cell.name}.lib"
     target.parent.mkdir(parents=True, exist_ok=True)
     partial = target.with_suffix(".partial")
     partial.write_text(text)
     partial.replace(target)
     worst = {key: max(tables.between_share.get(key, 0.0) for tables in arcs) for key in timing.TABLES}
-    return CellResult(name, target, len(states_power), len(arcs), worst, sum(stalls for _, stalls in results[1:]))
+    return CellResult(name, target, len(states_power), len(arcs), worst, sum(stalls for _, stalls in results[1:]),
+                      comparisons=comparisons)
 
 
 def characterise(library: kit.Library, names: list[str], build: Path, pdk_root: str | None,
@@ -172,6 +204,8 @@ def characterise(library: kit.Library, names: list[str], build: Path, pdk_root: 
         failures = [done[job].message if done[job].message.startswith(name) else f"{job.name}: {done[job].message}"
                     for job in own if isinstance(done[job], pool.Failed)]
         if failures:
+            header = kit.read_header(library.liberty)
+            (cell_folder(build, library, header) / f"{name}.lib").unlink(missing_ok=True)
             results.append(CellResult(name, failures=failures))
         else:
             results.append(write_cell(library, name, [done[job] for job in own], build))

@@ -1,8 +1,26 @@
+import bisect
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from elvt import decks, states
+import numpy as np
+
+from elvt import decks, device, fit, netlist, states
 from elvt.engine import Cache, EngineError, Session
+
+# own bound on each node's current balance, as a share of the currents through the node
+BALANCE_TOLERANCE = 1e-6
+NEWTON_STEPS = 400
+# own cap on a Newton step, since the currents grow tenfold in well under 0.1 V
+STEP_LIMIT = 0.1
+# the difference step of the Jacobian, as a share of the node's offset from its rail
+DIFFERENCE = 1e-6
+# where a node reaches no level through on devices, a first guess this far inside its network's rail
+FLOATING_GUESS = 0.02
+
+
+class LeakageError(ValueError):
+    pass
 
 
 @dataclass
@@ -59,3 +77,240 @@ def cell_leakage(results: list[StateLeakage]) -> float:
     if not results:
         raise ValueError("no states")
     return sum(result.total for result in results) / len(results)
+
+
+# the method
+
+@dataclass(frozen=True)
+class Tables:
+    """One swept geometry of the fitted model, in the device's sense.
+
+    channel holds log10 of the channel current less the drain's factor over (Vsb, Vds, Vgs). The current from a
+    diffusion to the bulk is read from the sweep's drain with its source at the bulk, over (Vdb, Vgb), as its
+    gate-induced part and its junction part: each is nearly linear in log on its own, and their sum is not.
+    """
+
+    vsb: tuple
+    vds: tuple
+    vgs: tuple
+    channel: np.ndarray
+    gidl: np.ndarray
+    junction: np.ndarray
+    thermal: float
+
+    @classmethod
+    def of(cls, model: dict) -> "Tables":
+        missing = [key for key in ("vsb", "vds", "vgs", "log_channel", "gidl_a", "drain_junction_a", "temperature_c")
+                   if key not in model]
+        if missing:
+            raise LeakageError(f"the fit holds no {', '.join(missing)}; fit again")
+        return cls(tuple(model["vsb"]), tuple(model["vds"]), tuple(model["vgs"]),
+                   np.asarray(model["log_channel"], float), np.asarray(model["gidl_a"], float),
+                   np.asarray(model["drain_junction_a"], float), fit.thermal_voltage(model["temperature_c"]))
+
+    def channel_current(self, vgs: float, vds: float, vsb: float) -> float:
+        """The channel current from drain to source at Vds of 0 or more."""
+        if vds <= 0:
+            return 0.0
+        held = max(vds, self.vds[0])
+        bias, bias_share = place(self.vsb, vsb, "Vsb")
+        drain, drain_share = place(self.vds, held, "Vds")
+        # below the swept gate axis the gate term goes on at the slope of its first interval
+        gate, gate_share = place(self.vgs, vgs, "Vgs", extend_low=True)
+        table = self.channel
+        value = 0.0
+        for row, row_weight in ((bias, 1 - bias_share), (bias + 1, bias_share)):
+            for column, column_weight in ((drain, 1 - drain_share), (drain + 1, drain_share)):
+                low, high = table[row, column, gate], table[row, column, gate + 1]
+                value += row_weight * column_weight * (low + gate_share * (high - low))
+        return 10 ** value * -math.expm1(-vds / self.thermal)
+
+    def diffusion_bulk(self, vgb: float, vxb: float) -> float:
+        """The current from a diffusion at vxb above its bulk into the bulk, with the gate at vgb.
+
+        Under the lowest swept drain voltage the current scales with the junction's factor 1 - e^(-V/vT), which
+        also carries it past zero into forward bias while a Newton step crosses a rail.
+        """
+        held = max(vxb, self.vds[0])
+        drain, drain_share = place(self.vds, held, "Vdb")
+        gate, gate_share = place(self.vgs, vgb, "Vgb")
+        weights = np.outer((1 - drain_share, drain_share), (1 - gate_share, gate_share))
+        value = 0.0
+        for table in (self.gidl, self.junction):
+            corners = table[drain:drain + 2, gate:gate + 2]
+            if (corners > 0).all():
+                value += 10 ** float(np.sum(weights * np.log10(corners)))
+            else:
+                value += float(np.sum(weights * corners))
+        if vxb < self.vds[0]:
+            value *= math.expm1(-vxb / self.thermal) / math.expm1(-self.vds[0] / self.thermal)
+        return value
+
+
+def place(axis: tuple, value: float, name: str, extend_low: bool = False) -> tuple[int, float]:
+    """The lower index of the interval of axis that holds value, and value's share of the way across it."""
+    if value < axis[0] - 1e-9 and not extend_low or value > axis[-1] + 1e-9:
+        raise LeakageError(f"{name} {value:g} V lies outside the swept {axis[0]:g} to {axis[-1]:g} V")
+    lower = min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2)
+    return lower, (value - axis[lower]) / (axis[lower + 1] - axis[lower])
+
+
+@dataclass(frozen=True)
+class Placed:
+    """A transistor of the cell with its nodes as indices into the network's voltages."""
+
+    name: str
+    drain: int
+    gate: int
+    source: int
+    bulk: int
+    sense: float  # 1 for an nfet, -1 for a pfet, whose voltages are mirrored into the device's sense
+    tables: Tables
+
+
+def geometry_tables(fits: dict, transistor) -> Tables:
+    if transistor.model not in fits:
+        raise LeakageError(f"{transistor.name}: no fit of {transistor.model}")
+    entry = fit.geometry_entry(fits[transistor.model]["geometries"], transistor.w, transistor.l,
+                               device.transistor_stress(transistor))
+    if entry is None:
+        raise LeakageError(f"{transistor.name}: {transistor.model} W {transistor.w:g} L {transistor.l:g} was not swept; "
+                           f"the method reads every transistor at a swept geometry of its own")
+    return Tables.of(entry["model"])
+
+
+@dataclass
+class Voltages:
+    """Each node's voltage as a rail and an offset from it, so that a node microvolts from its rail keeps its
+    offset to full precision: near 1.8 V a double resolves only 2e-16 V, a share of 1e-8 of a 20 nV offset."""
+
+    rails: np.ndarray
+    offsets: np.ndarray
+
+    def between(self, first: int, second: int) -> float:
+        return (self.rails[first] - self.rails[second]) + (self.offsets[first] - self.offsets[second])
+
+    def moved(self, node: int, step: float) -> "Voltages":
+        offsets = self.offsets.copy()
+        offsets[node] += step
+        return Voltages(self.rails, offsets)
+
+    @property
+    def values(self) -> np.ndarray:
+        return self.rails + self.offsets
+
+
+def leaving(devices: tuple, voltages: Voltages, count: int) -> tuple[np.ndarray, np.ndarray]:
+    """The current that leaves each node into the devices, and the sum of the magnitudes of its terms."""
+    total = np.zeros(count)
+    scale = np.zeros(count)
+
+    def add(node: int, current: float) -> None:
+        total[node] += current
+        scale[node] += abs(current)
+
+    for item in devices:
+        sense = item.sense
+        across = sense * voltages.between(item.drain, item.source)
+        high, low = (item.drain, item.source) if across >= 0 else (item.source, item.drain)
+        current = sense * item.tables.channel_current(sense * voltages.between(item.gate, low), abs(across),
+                                                      sense * voltages.between(low, item.bulk))
+        add(high, current)
+        add(low, -current)
+        gate = sense * voltages.between(item.gate, item.bulk)
+        for node in (item.drain, item.source):
+            junction = sense * item.tables.diffusion_bulk(gate, sense * voltages.between(node, item.bulk))
+            add(node, junction)
+            add(item.bulk, -junction)
+    return total, scale
+
+
+@dataclass(frozen=True)
+class Network:
+    names: tuple  # every node, the fixed ones first
+    fixed: int  # how many of names are held at their given voltage
+    devices: tuple
+
+
+def network(cell, state: dict, fits: dict, vdd: float) -> tuple[Network, np.ndarray]:
+    """The cell's transistors on indexed nodes, and the first guess of every node's voltage."""
+    held = {pin: decks.supply_level(pin, vdd) for pin in decks.SUPPLIES}
+    held.update({pin: level * vdd for pin, level in state.items()})
+    nodes = {node for item in cell.transistors for node in (item.drain, item.gate, item.source, item.bulk)}
+    loose = sorted(nodes - set(held))
+    names = tuple(held) + tuple(loose)
+    index = {name: number for number, name in enumerate(names)}
+    devices = tuple(Placed(item.name, index[item.drain], index[item.gate], index[item.source], index[item.bulk],
+                           1.0 if item.channel == "n" else -1.0, geometry_tables(fits, item))
+                    for item in cell.transistors)
+    levels = netlist.node_levels(cell, dict(state))
+    guess = np.array([held[name] for name in held] + [0.0] * len(loose))
+    for name in loose:
+        level = levels.get(name)
+        if level is not None:
+            guess[index[name]] = level * vdd
+            continue
+        kinds = {item.channel for item in cell.transistors if name in (item.drain, item.source)}
+        guess[index[name]] = FLOATING_GUESS if kinds == {"n"} else vdd - FLOATING_GUESS if kinds == {"p"} else vdd / 2
+    return Network(names, len(held), devices), guess
+
+
+def solve(net: Network, guess: np.ndarray, vdd: float) -> Voltages:
+    """Every loose node's voltage by current balance, with a damped Newton step on a difference Jacobian."""
+    count = len(net.names)
+    loose = np.arange(net.fixed, count)
+    rails = np.where(guess < vdd / 2, 0.0, vdd)
+    voltages = Voltages(rails, guess - rails)
+    if not len(loose):
+        return voltages
+    low, high = -rails[loose], vdd - rails[loose]
+
+    def residual(values: Voltages) -> tuple[np.ndarray, np.ndarray]:
+        total, scale = leaving(net.devices, values, count)
+        scale = scale[loose]
+        return total[loose], np.divide(total[loose], scale, out=np.zeros(len(loose)), where=scale > 0)
+
+    currents, shares = residual(voltages)
+    for _ in range(NEWTON_STEPS):
+        if np.max(np.abs(shares)) < BALANCE_TOLERANCE:
+            return voltages
+        jacobian = np.empty((len(loose), len(loose)))
+        for column, node in enumerate(loose):
+            step = max(DIFFERENCE * abs(voltages.offsets[node]), 1e-14)
+            if voltages.offsets[node] + step > high[column]:
+                step = -step
+            jacobian[:, column] = (residual(voltages.moved(node, step))[0] - currents) / step
+        try:
+            change = np.linalg.solve(jacobian, -currents)
+        except np.linalg.LinAlgError:
+            change = np.linalg.lstsq(jacobian, -currents, rcond=None)[0]
+        largest = np.max(np.abs(change))
+        if largest > STEP_LIMIT:
+            change *= STEP_LIMIT / largest
+        offsets = voltages.offsets.copy()
+        offsets[loose] = np.clip(offsets[loose] + change, low, high)
+        trial = Voltages(rails, offsets)
+        trial_currents, trial_shares = residual(trial)
+        voltages, currents, shares = trial, trial_currents, trial_shares
+    worst = int(np.argmax(np.abs(shares)))
+    raise LeakageError(f"the node voltages do not balance within {NEWTON_STEPS} Newton steps; node "
+                       f"{net.names[net.fixed + worst]} is off by {abs(shares[worst]):.2g} of its currents")
+
+
+def method(cell, state: dict, fits: dict, vdd: float) -> StateLeakage:
+    """One state's leakage from the fitted model: the network solved for its node voltages, then the current that
+    each supply pin delivers, times its voltage."""
+    label = f"{cell.name} state {states.when(state)}"
+    try:
+        net, guess = network(cell, state, fits, vdd)
+        voltages = solve(net, guess, vdd)
+        total, _ = leaving(net.devices, voltages, len(net.names))
+    except (LeakageError, fit.FitError) as error:
+        raise LeakageError(f"{label}: {error}") from None
+    index = {name: number for number, name in enumerate(net.names)}
+    power = {pin: decks.supply_level(pin, vdd) * float(total[index[pin]]) for pin in decks.SUPPLIES}
+    return StateLeakage(dict(state), states.when(state), power)
+
+
+def from_method(cell, fits: dict, vdd: float) -> list[StateLeakage]:
+    return [method(cell, state, fits, vdd) for state in states.input_states(cell)]

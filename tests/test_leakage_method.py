@@ -1,0 +1,220 @@
+import math
+
+import numpy as np
+import pytest
+
+from elvt import fit, flow, leakage, proof, stack
+from elvt.netlist import Cell, Transistor
+from elvt.stack import Position
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8_hvt"
+VDD = 1.8
+ROOM = 25.0
+THERMAL = fit.thermal_voltage(ROOM)
+SUPPLIES = ["VGND", "VNB", "VPB", "VPWR"]
+
+# a pure exponential channel: off current 1e-12 A, DIBL 0.05, body slope 0.2, swing 90 mV a decade
+LAMBDA, BODY, SWING, OFF = 0.05, 0.2, 0.09, 1e-12
+# an axis a term, with the on region and the reverse biases up to the supply
+GATES = (-0.3, 0.0, 0.3, 0.9, 1.8)
+DRAINS = (0.01, 0.9, 1.8)
+BIASES = (0.0, 0.3, 1.8)
+
+
+def exponential(vgs: float, vds: float, vsb: float) -> float:
+    return OFF * 10 ** ((vgs + LAMBDA * (vds - VDD) - BODY * vsb) / SWING)
+
+
+def model(gidl: float = 0.0, junction: float = 0.0) -> dict:
+    """The exponential as the fit stores it; log-linear on each axis, so the grid holds it exactly."""
+    table = [[[math.log10(exponential(gate, drain, bias)) for gate in GATES] for drain in DRAINS] for bias in BIASES]
+    return {"temperature_c": ROOM, "vsb": list(BIASES), "vds": list(DRAINS), "vgs": list(GATES),
+            "log_channel": table, "gidl_a": [[gidl] * len(GATES) for _ in DRAINS],
+            "drain_junction_a": [[junction] * len(GATES) for _ in DRAINS]}
+
+
+def fits(**terms) -> dict:
+    entry = {"geometry": {"width": 1.0, "length": 0.15}, "quantities": {}, "model": model(**terms)}
+    return {name: {"device": name, "vdd": VDD, "temperature_c": ROOM, "bins": [], "geometries": [entry]}
+            for name in (NFET, PFET)}
+
+
+def nfet(name, drain, gate, source):
+    return Transistor(name, drain, gate, source, "VNB", NFET, 1.0, 0.15)
+
+
+def pfet(name, drain, gate, source):
+    return Transistor(name, drain, gate, source, "VPB", PFET, 1.0, 0.15)
+
+
+INVERTER = Cell("inverter", ["A", *SUPPLIES, "Y"], [nfet("N", "Y", "A", "VGND"), pfet("P", "Y", "A", "VPWR")], "")
+NAND2 = Cell("nand2", ["A", "B", *SUPPLIES, "Y"],
+             [nfet("NA", "Y", "A", "middle"), nfet("NB", "middle", "B", "VGND"),
+              pfet("PA", "Y", "A", "VPWR"), pfet("PB", "Y", "B", "VPWR")], "")
+
+
+# the network against hand figures and the stack step
+
+def test_one_off_device_draws_the_fitted_off_current():
+    found = leakage.method(INVERTER, {"A": 0}, fits(), VDD)
+    expected = fit.off_current(fits()[NFET], 1.0, 0.15, 0.0, VDD, 0.0)
+    assert expected == pytest.approx(OFF * -math.expm1(-VDD / THERMAL), rel=1e-12, abs=0)
+    assert found.power["VPWR"] == pytest.approx(VDD * expected, rel=1e-6, abs=0)
+    assert found.power["VPB"] == 0
+
+
+def test_a_two_stack_meets_the_stack_step():
+    found = leakage.method(NAND2, {"A": 0, "B": 0}, fits(), VDD)
+    solution = stack.solve(fits(), (Position(NFET, 1.0, 0.15),) * 2, VDD, junctions=False)
+    assert found.power["VPWR"] == pytest.approx(VDD * solution.channel, rel=1e-5, abs=0)
+    # a two-stack draws several times less than one device, so a network that joined the stack would show
+    assert found.power["VPWR"] < VDD * OFF / 3
+
+
+def test_diffusion_terms_reach_the_bulk_pins():
+    # each pfet diffusion under the well's 1.8 V adds its junction current to VPB: with A high the inverter's
+    # output sits at 0 and only that diffusion is reverse biased
+    junction = 2e-15
+    found = leakage.method(INVERTER, {"A": 1}, fits(junction=junction), VDD)
+    channel = fit.off_current(fits()[PFET], 1.0, 0.15, 0.0, VDD, 0.0)
+    assert found.power["VPB"] == pytest.approx(VDD * junction, rel=1e-6, abs=0)
+    assert found.power["VPWR"] == pytest.approx(VDD * channel, rel=1e-6, abs=0)
+    assert found.total == pytest.approx(VDD * (junction + channel), rel=1e-6, abs=0)
+
+
+def test_an_on_device_passes_a_level_short_of_its_rail():
+    # with A high and B low, the node between the nfets reaches only what NA passes down from Y: the node sits
+    # where NA's current, with its source raised, meets NB's leakage, far above ground
+    found = leakage.method(NAND2, {"A": 1, "B": 0}, fits(), VDD)
+    net, guess = leakage.network(NAND2, {"A": 1, "B": 0}, fits(), VDD)
+    voltages = leakage.solve(net, guess, VDD).values
+    middle = voltages[net.names.index("middle")]
+    assert 0.3 < middle < VDD - 0.3
+    leak = exponential(0.0, middle, 0.0) * -math.expm1(-middle / THERMAL)
+    assert found.power["VPWR"] == pytest.approx(VDD * leak, rel=1e-5, abs=0)
+
+
+# interpolation
+
+def distinct_tables() -> leakage.Tables:
+    rng = np.random.default_rng(7)
+    channel = rng.uniform(-16, -10, size=(3, 3, 3))
+    gidl = rng.uniform(1e-15, 9e-15, size=(3, 3))
+    junction = rng.uniform(1e-16, 9e-16, size=(3, 3))
+    return leakage.Tables((0.0, 0.5, 1.8), (0.01, 0.6, 1.8), (-0.3, 0.2, 1.8), channel, gidl, junction, THERMAL)
+
+
+def trilinear(table, axes, point):
+    value = 0.0
+    places = []
+    for axis, coordinate in zip(axes, point):
+        lower = max(0, min(np.searchsorted(axis, coordinate) - 1, len(axis) - 2))
+        places.append((lower, (coordinate - axis[lower]) / (axis[lower + 1] - axis[lower])))
+    for corner in np.ndindex(*(2,) * len(axes)):
+        weight = 1.0
+        for (lower, share), offset in zip(places, corner):
+            weight *= share if offset else 1 - share
+        value += weight * table[tuple(lower + offset for (lower, _), offset in zip(places, corner))]
+    return value
+
+
+@pytest.mark.parametrize("point", [(0.2, 0.3, -0.1), (1.1, 0.3, -0.1), (0.2, 1.2, -0.1), (0.2, 0.3, 1.0),
+                                   (1.7, 1.7, 1.7)])
+def test_channel_off_the_grid_in_each_axis_and_the_last_interval(point):
+    tables = distinct_tables()
+    vsb, vds, vgs = point
+    expected = 10 ** trilinear(tables.channel, (tables.vsb, tables.vds, tables.vgs), point) * -math.expm1(-vds / THERMAL)
+    assert tables.channel_current(vgs, vds, vsb) == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("point", [(0.3, -0.1), (1.2, -0.1), (0.3, 1.0), (1.7, 1.7)])
+def test_diffusion_term_off_the_grid_in_each_axis_and_the_last_interval(point):
+    tables = distinct_tables()
+    vdb, vgb = point
+    expected = sum(10 ** trilinear(np.log10(table), (tables.vds, tables.vgs), point)
+                   for table in (tables.gidl, tables.junction))
+    assert tables.diffusion_bulk(vgb, vdb) == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+def test_under_the_lowest_drain_voltage_the_factor_carries_the_current():
+    tables = distinct_tables()
+    low = tables.vds[0]
+    at_low = tables.channel_current(0.0, low, 0.1)
+    assert tables.channel_current(0.0, low / 4, 0.1) == pytest.approx(
+        at_low * math.expm1(-low / 4 / THERMAL) / math.expm1(-low / THERMAL), rel=1e-12, abs=0)
+    assert tables.channel_current(0.0, 0.0, 0.1) == 0
+    assert tables.diffusion_bulk(0.0, -0.01) < 0 < tables.diffusion_bulk(0.0, 0.001)
+
+
+def test_the_gate_axis_goes_on_at_its_first_slope_below_the_sweep():
+    tables = distinct_tables()
+    first = [tables.channel_current(gate, 0.6, 0.5) for gate in (-0.3, -0.2, -0.5)]
+    slope = math.log10(first[1] / first[0]) / 0.1
+    assert math.log10(first[2] / first[0]) == pytest.approx(-0.2 * slope, rel=1e-9)
+
+
+@pytest.mark.parametrize("vgs, vds, vsb, name", [(0.0, 0.6, 1.81, "Vsb"), (0.0, 1.81, 0.0, "Vds"),
+                                                 (1.81, 0.6, 0.0, "Vgs"), (0.0, 0.6, -0.01, "Vsb")])
+def test_a_bias_just_past_the_swept_range_fails(vgs, vds, vsb, name):
+    with pytest.raises(leakage.LeakageError, match=name):
+        distinct_tables().channel_current(vgs, vds, vsb)
+
+
+# missing and garbled inputs
+
+def test_a_geometry_that_was_not_swept_fails():
+    cell = Cell("inverter", INVERTER.ports, [nfet("N", "Y", "A", "VGND"),
+                                             Transistor("P", "Y", "A", "VPWR", "VPB", PFET, 1.0, 0.3)], "")
+    with pytest.raises(leakage.LeakageError, match="P: .*L 0.3 was not swept"):
+        leakage.method(cell, {"A": 0}, fits(), VDD)
+
+
+def test_a_device_without_a_fit_fails():
+    only = {NFET: fits()[NFET]}
+    with pytest.raises(leakage.LeakageError, match=f"no fit of {PFET}"):
+        leakage.method(INVERTER, {"A": 0}, only, VDD)
+
+
+def test_a_fit_without_the_diffusion_tables_fails():
+    broken = fits()
+    del broken[PFET]["geometries"][0]["model"]["gidl_a"]
+    with pytest.raises(leakage.LeakageError, match="gidl_a"):
+        leakage.method(INVERTER, {"A": 0}, broken, VDD)
+
+
+def test_a_network_that_cannot_balance_fails(monkeypatch):
+    monkeypatch.setattr(leakage, "NEWTON_STEPS", 1)
+    with pytest.raises(leakage.LeakageError, match="do not balance within 1 Newton steps"):
+        leakage.method(NAND2, {"A": 1, "B": 0}, fits(), VDD)
+
+
+# the bound of each state against the direct run
+
+def state(when: str, watts: float) -> leakage.StateLeakage:
+    return leakage.StateLeakage({}, when, {"VPWR": watts, "VPB": 0.0, "VGND": 0.0, "VNB": 0.0})
+
+
+@pytest.mark.parametrize("method, direct, missed", [
+    (1.0501e-12, 1e-12, True), (1.0499e-12, 1e-12, False), (0.9499e-12, 1e-12, True), (0.9501e-12, 1e-12, False),
+    # under 2 fW the floor of 0.1 fW is the larger bound
+    (1e-18 + 1.0001e-16, 1e-18, True), (1e-18 + 0.9999e-16, 1e-18, False)])
+def test_a_state_just_past_each_bound_misses(method, direct, missed):
+    comparisons = flow.state_comparisons([state("A", method)], [state("A", direct)])
+    assert bool(flow.misses(comparisons)) is missed
+
+
+def test_the_miss_is_found_in_either_order():
+    good, bad = ("A", 1.0e-12, 1.0e-12), ("!A", 2.0e-12, 1.0e-12)
+    for first, second in ((good, bad), (bad, good)):
+        comparisons = flow.state_comparisons([state(first[0], first[1]), state(second[0], second[1])],
+                                             [state(first[0], first[2]), state(second[0], second[2])])
+        assert [item.when for item in flow.misses(comparisons)] == ["!A"]
+        assert proof.worst(comparisons, proof.NOISE_FLOOR_W).when == "!A"
+
+
+def test_states_that_do_not_match_fail():
+    with pytest.raises(ValueError, match="different states"):
+        flow.state_comparisons([state("A", 1e-12)], [state("!A", 1e-12)])
+    with pytest.raises(ValueError, match="no net power"):
+        flow.state_comparisons([state("A", 1e-12)], [state("A", 0.0)])

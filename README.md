@@ -1,17 +1,17 @@
 # elvt
 
-elvt characterises sky130 standard cells in ngspice, which it drives through libngspice from Python. It will fit the
+elvt characterises sky130 standard cells in ngspice, which it drives through libngspice from Python. It fits the
 threshold and leakage parameters of the kit's devices by the method of the thesis "Effect of MOSFET Threshold
 Voltage Variation on High-Performance Circuits" (DIBL and body effect in section 3.1, leakage under length variation
 in section 4.1.2, the stack effect in section 4.2.1), and it writes the per-state leakage and NLDM timing of
 sky130_fd_sc_hd cells as Liberty that OpenSTA and Yosys read.
 
 This release builds inv_1, nand2_1, buf_1, nand3_1 and nor4_1 of sky130_fd_sc_hd and of sky130_fd_sc_hdll at
-tt_025C_1v80 end to end, with the leakage taken from direct transistor runs. It sweeps and fits the four device
-flavours and proves the fit, the stack factor of their chains and the mean off current under length variation
-against fresh runs. Each cell carries its mean leakage under length variation, and `elvt twins` compares the two
-libraries state by state. The leakage from the fitted model, the release list and the comparison with the kit's
-tables are not built yet. Each of them stands on `signoff/pending`, which `make pending` checks and prints.
+tt_025C_1v80 end to end. It sweeps and fits the four device flavours and proves the fit, the stack factor of their
+chains and the mean off current under length variation against fresh runs. Each state's leakage comes from the
+cell's network solved with the fitted model and is checked against a direct transistor run. Each cell carries its
+mean leakage under length variation, and `elvt twins` compares the two libraries state by state. The release list
+in both libraries and the comparison with the kit's tables are not built yet. Each of them stands on `signoff/pending`, which `make pending` checks and prints.
 
 ## The two commands
 
@@ -80,9 +80,9 @@ to every command.
 
 | command | options | what it does |
 |---|---|---|
-| `elvt leak` | `--cell NAME` or `--cells FILE` (one of the two), `--kit` (default `sky130hd`), `--jobs N` (default: the core count), `--sigma-l P%` (none by default; `make lib` gives 5%) | checks every listed cell against the kit, then writes the per-state leakage and NLDM tables of each as `build/cells/<library>/<corner>/<cell>.lib`, as jobs of a cell's states or of one arc under one side state, shared among the workers slowest first, printing a line to stderr as each job ends. With `--sigma-l` each cell also carries its mean leakage under that spread of drawn length as `elvt_mean_leakage_sigma_l`. A cell that fails is named with ngspice's message and gets no Liberty, the other cells go on, and the command exits 1 |
+| `elvt leak` | `--cell NAME` or `--cells FILE` (one of the two), `--kit` (default `sky130hd`), `--jobs N` (default: the core count), `--sigma-l P%` (none by default; `make lib` gives 5%) | checks every listed cell against the kit, then writes the per-state leakage from the method, which needs `build/fit`, and the NLDM tables of each as `build/cells/<library>/<corner>/<cell>.lib`, printing each state's method value, direct value and error, as jobs of a cell's states or of one arc under one side state, shared among the workers slowest first, printing a line to stderr as each job ends. With `--sigma-l` each cell also carries its mean leakage under that spread of drawn length as `elvt_mean_leakage_sigma_l`. A cell that fails, or that has a state outside 5% or 0.1 fW of its direct run, is named with the reason and gets no Liberty, the other cells go on, and the command exits 1 |
 | `elvt merge` | `--kit` (default `sky130hd`), `--cells FILE` (default: every cell file of the corner), `--output PATH` (default `build/lib/<library>__<corner>.lib`) | puts the kit's header (units, thresholds, operating condition) and the cell files into one library |
-| `elvt sweep` | `--device D` (required), `--l-sweep`, `--vsb LIST` (default `0,0.6`), `--vbs-fwd V` (default 0.45), `--cells FILE`, repeated (default `tests/cases/first_cells.txt`), `--kit`, one for all lists or one a list (default `sky130hd`), `--jobs N` | Id(Vgs) of one device flavour from -0.3 to 1.8 V at eleven drain voltages from 0.01 to 1.8 V, over lengths, reverse and forward body biases, with the channel current, ibs, ibd and the drain-to-bulk current, as `build/sweep/<device>.npz` with a JSON index. A reverse bias above the flavour's supply (1.8 V) or a forward bias past 0.55 V is refused before any run |
+| `elvt sweep` | `--device D` (required), `--l-sweep`, `--vsb LIST` (default `0,0.3,0.6,0.9,1.2,1.5,1.8`), `--vbs-fwd V` (default 0.45), `--cells FILE`, repeated (default `tests/cases/first_cells.txt`), `--kit`, one for all lists or one a list (default `sky130hd`), `--jobs N` | Id(Vgs) of one device flavour from -0.3 to 1.8 V at fifteen drain voltages from 0.01 to 1.8 V, over lengths, reverse and forward body biases, with the channel current, ibs, ibd and the drain-to-bulk current, as `build/sweep/<device>.npz` with a JSON index. A reverse bias above the flavour's supply (1.8 V) or a forward bias past 0.55 V is refused before any run |
 | `elvt fit` | `--device D`, repeated (default: the four flavours), `--plots` | reads `build/sweep/<device>.npz` and writes `build/fit/<device>.json`, with Vt, DIBL, body-effect slopes, gamma and 2phiF, swing and the local lambda of each geometry and its off-current model, and prints them as a table with their residuals. `--plots` draws Id(Vgs) and the Vt(L) roll-off under `build/plots/` |
 | `elvt proof devices` | `--header` (default `$SIGNOFF_HEADER`), `--jobs N` | compares the off-current model of each flavour with fresh ngspice runs at lengths, widths and hdll geometries that no fit used, at drain and body biases on and off the swept grid, reading the supply and temperature from `$SIGNOFF_VDD` and `$SIGNOFF_TEMP`, and prints the figure that `signoff/hd.toml` bounds |
 | `elvt twins --check` | `--list PATH` (default `release.txt`) | confirms each cell of the release list in the netlists of both libraries and names each cell that one of them lacks; a blank, repeated or malformed line, or a cell in neither library, stops it |
