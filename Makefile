@@ -8,17 +8,23 @@ PYTHON := $(CURDIR)/$(VENV)/bin/python
 ELVT := $(CURDIR)/$(VENV)/bin/elvt
 BUILD := build
 CORNER := tt_025C_1v80
-HD_CELLS := tests/cases/first_cells.txt
-HDLL_CELLS := tests/cases/hdll_first_cells.txt
+# the release list, the same cells in both libraries, and the first cells, which the committed samples hold
+RELEASE := release.txt
+HD_SAMPLE := tests/cases/first_cells.txt
+HDLL_SAMPLE := tests/cases/hdll_first_cells.txt
 # each kit with its library name and the list of its first cells
 KITS := sky130hd sky130hdll
 LIBRARY_sky130hd := sky130_fd_sc_hd
 LIBRARY_sky130hdll := sky130_fd_sc_hdll
-CELLS_sky130hd := $(HD_CELLS)
-CELLS_sky130hdll := $(HDLL_CELLS)
+CELLS_sky130hd := $(RELEASE)
+CELLS_sky130hdll := $(RELEASE)
+SAMPLE_sky130hd := $(HD_SAMPLE)
+SAMPLE_sky130hdll := $(HDLL_SAMPLE)
 library = $(BUILD)/lib/$(LIBRARY_$(1))__$(CORNER).lib
+sample_library = $(BUILD)/sample/$(LIBRARY_$(1))__$(CORNER).lib
 stamp = $(BUILD)/cells/$(LIBRARY_$(1))/$(CORNER)/cells.done
 LIBS := $(foreach kit,$(KITS),$(call library,$(kit)))
+SAMPLES := $(foreach kit,$(KITS),$(call sample_library,$(kit)))
 # the spread of drawn length behind each cell's elvt_mean_leakage_sigma_l
 SIGMA_L := 5%
 SOURCES := $(wildcard src/elvt/*.py src/elvt/decks/*.sp src/elvt/decks/*.py)
@@ -47,15 +53,15 @@ sweep: $(SWEEPS)
 fit: $(FITS)
 
 # each sweep shares its geometries among all the cores, so one recipe runs them one after another
-$(SWEEPS) &: $(SOURCES) $(HD_CELLS) $(HDLL_CELLS) | $(SETUP)
+$(SWEEPS) &: $(SOURCES) $(RELEASE) | $(SETUP)
 	for flavour in $(FLAVOURS); do \
 		$(ELVT) --build $(BUILD) sweep --device sky130_fd_pr__$$flavour --l-sweep --vbs-fwd 0.45 \
-			--cells $(HD_CELLS) --kit sky130hd --cells $(HDLL_CELLS) --kit sky130hdll --jobs $(JOBS) || exit 1; done
+			--cells $(RELEASE) --kit sky130hd --cells $(RELEASE) --kit sky130hdll --jobs $(JOBS) || exit 1; done
 
 $(FITS) &: $(SWEEPS) | $(SETUP)
 	$(ELVT) --build $(BUILD) fit
 
-lib: $(LIBS)
+lib: $(LIBS) $(SAMPLES)
 
 # elvt shares the states and arcs of every cell of a library among its own workers, one a core, so make runs it
 # once a library, after the fit, so that the sweeps and the cells do not share the cores
@@ -66,6 +72,9 @@ $(call stamp,$(1)): $(SOURCES) $(CELLS_$(1)) | $(SETUP) $(FITS)
 
 $(call library,$(1)): $(call stamp,$(1)) | $(SETUP)
 	$(ELVT) --build $(BUILD) merge --kit $(1) --cells $(CELLS_$(1)) --output $$@
+
+$(call sample_library,$(1)): $(call stamp,$(1)) $(SAMPLE_$(1)) | $(SETUP)
+	$(ELVT) --build $(BUILD) merge --kit $(1) --cells $(SAMPLE_$(1)) --output $$@
 endef
 $(foreach kit,$(KITS),$(eval $(call library_rules,$(kit))))
 
@@ -107,9 +116,9 @@ signoff: $(LIBS) $(FITS)
 	signoff run signoff/hd.toml
 	signoff run signoff/hdll.toml
 
-sample: $(LIBS)
+sample: $(SAMPLES)
 	@mkdir -p liberty
-	cp $(LIBS) liberty/
+	cp $(SAMPLES) liberty/
 
 pending: | $(SETUP)
 	@$(ELVT) pending

@@ -5,8 +5,9 @@ The design review of "elvt: architecture" worked concrete cases in ngspice on th
 existed and found eleven failures. A second review (issue 10) added four more cases, and building the first cells
 brought six of elvt's own. The cases from 22 on were found while building: the repairs of the first review
 (issue 13), transient steps (issue 14), the fit (issue 3), the hdll netlists (issue 15), the stack factor
-(issue 16), variation (issue 17) and the method's leakage (issue 6). The table gives each case once, with its
-severity, the fix or the reason why there is none yet, and the test or run that covers it, or the issue that will.
+(issue 16), variation (issue 17), the method's leakage (issue 6) and the release list (issue 7). The table gives
+each case once, with its severity, the fix or the reason why there is none yet, and the test or run that covers it,
+or the issue that will.
 Every item not built stands on ``signoff/pending``.
 
 .. list-table::
@@ -398,3 +399,10 @@ Every item not built stands on ``signoff/pending``.
      - Fixed. Each node is held as a rail and an offset from it, the step is capped at 0.1 V with no line search,
        and the balance bound is a share of 1e-6 of the currents through the node.
      - ``tests/test_leakage_method.py``.
+   * - 52
+     - With the release list built, a project folder of over 3 GB gets fault copies that lack the built files of
+       over 1 MB, so three fault builds found no sweep or fit and failed, which signoff counts as no catch.
+     - high
+     - Fixed. Each ``[[fault]]`` of ``signoff/hd.toml`` names the sweeps or fits that its build and its rows read in
+       ``needs``.
+     - The ``faults`` check of ``signoff/hd.toml``.

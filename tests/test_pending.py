@@ -12,10 +12,14 @@ COMMANDS = {"leak", "merge", "proof", "sweep", "pending"}
 
 
 @pytest.fixture
-def copy(tmp_path):
-    shutil.copy(ROOT / "signoff" / "pending", tmp_path / "pending")
-    shutil.copy(ROOT / "signoff" / "hd.toml", tmp_path / "hd.toml")
-    return tmp_path
+def copy(tmp_path, monkeypatch):
+    # a configuration names its includes from the project's root, so the copy is a root of its own
+    folder = tmp_path / "signoff"
+    folder.mkdir()
+    for name in ("pending", "hd.toml", "hd.cells.toml"):
+        shutil.copy(ROOT / "signoff" / name, folder / name)
+    monkeypatch.chdir(tmp_path)
+    return folder
 
 
 def plant(folder: Path, line: str) -> Path:

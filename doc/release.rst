@@ -1,0 +1,121 @@
+Release list
+============
+
+Design
+------
+
+``release.txt`` names the cells of the release, the same 26 in both libraries. elvt builds each of them in
+sky130_fd_sc_hd and in sky130_fd_sc_hdll with the same flow as any other cell: per-state leakage from the method,
+checked against a direct run of every state, and NLDM tables of every arc.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Family
+     - Drives
+     - Why
+   * - nand3, nor4, a21oi, o22ai, mux2i
+     - 1, 2 and 4
+     - stacks of two to four devices, series-parallel networks and a non-unate select pin
+   * - inv
+     - 1, 2, 4, 6 and 8
+     - leakage and delay against width
+   * - nand2, buf
+     - 1, 2 and 4
+     - ABC's mapper needs a two-input NAND and a buffer
+
+``elvt twins --check`` confirms every line of the list in both libraries' netlists and names each twin that only one
+library holds. hdll holds nor4_6 and nor4_8, which hd does not, and neither is on the list.
+
+Build and sign-off
+------------------
+
+The Makefile sweeps the four flavours at the geometries of the release list in both libraries, builds both
+libraries over the whole list with ``elvt leak``, and merges the first cells of ``tests/cases/first_cells.txt`` and
+``tests/cases/hdll_first_cells.txt`` apart under ``build/sample/``, which the committed samples under ``liberty/``
+must equal.
+
+Each sign-off configuration includes its per-cell part, ``signoff/hd.cells.toml`` or ``signoff/hdll.cells.toml``.
+``signoff/write_cells.py`` writes both parts from ``release.txt``, and ``tests/test_signoff_cells.py`` fails when a
+committed part no longer follows the list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Part
+     - Contents
+   * - ``[library]``
+     - the 26 cells, each judged by signoff's logic, liberty, arcs and reference checks
+   * - ``states_<cell>`` bench
+     - ``elvt proof states`` of the cell against fresh transistor runs (see the leakage page)
+   * - ``state_worst_excess_<cell>``
+     - at most 0 pW, every state within 5% or 1 pW
+   * - ``state_worst_excess_fw_<cell>``
+     - at most 0 fW, every state within 5% or 0.1 fW
+
+The twins table
+---------------
+
+``elvt twins`` reads both merged libraries and prints, for every state of each cell that both hold, the hd and hdll
+leakage and their ratio, then the lowest, highest and median ratio.
+
+On the libraries of ``make lib`` of 2026-12-23, the 196 states of the 26 cells give a median ratio hdll / hd of 0.448.
+The lowest is 0.229, at nor4_2 ``A&B&C&D``, where the output is low and the n-well's drain-to-bulk current of the
+pfets carries the state. The highest is 0.860, at nand3_4 ``A&!B&!C``, a state of two off nfets in series.
+
+Cost of the release list
+------------------------
+
+``benchmarks/release.py BUILD`` runs every step of the release list in ``BUILD/benchmarks/release/`` twice, first
+from an empty cache and then again over the same folder, and last times hd o22ai_4 alone from an empty cache with
+the first pass's fits. o22ai_4 is the drive-4 cell with the most arc jobs, twelve. A leak step's points are its
+transient points, and a sweep step's are its dc sweeps of 211 gate steps each. The figures below come from one run
+on 2026-12-23 on 8 cores, on the grid that passes signoff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Step
+     - Empty cache, s
+     - Points
+     - Points/s/core
+     - Full cache, s
+   * - sweep of the four flavours
+     - 92.6
+     - 36,960
+     - 49.9
+     - 16.0
+   * - fit
+     - 7.5
+     - none
+     - none
+     - 7.9
+   * - leak, sky130_fd_sc_hd
+     - 279.1
+     - 38,897
+     - 17.4
+     - 14.7
+   * - leak, sky130_fd_sc_hdll
+     - 190.0
+     - 25,850
+     - 17.0
+     - 13.9
+   * - merge, both
+     - 1.4
+     - none
+     - none
+     - 1.2
+   * - total
+     - 570.6
+     -
+     -
+     - 53.8
+
+The whole list thus takes 9.5 minutes from an empty cache and 54 s from a full one, inside the budget of 30 minutes
+and 1 minute on 8 cores. hd o22ai_4 alone took 80.2 s for 4,089 transient points, 6.4 points/s/core, since its 13
+jobs leave cores idle at the end. A leak step counts its states, its direct runs and the Monte Carlo split of
+``--sigma-l`` in its time but only transient points in its count, so its rate lies under the 50.7 points/s/core of
+``benchmarks/points.py``, which times arc points alone.

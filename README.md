@@ -6,27 +6,27 @@ Voltage Variation on High-Performance Circuits" (DIBL and body effect in section
 in section 4.1.2, the stack effect in section 4.2.1), and it writes the per-state leakage and NLDM timing of
 sky130_fd_sc_hd cells as Liberty that OpenSTA and Yosys read.
 
-This release builds inv_1, nand2_1, buf_1, nand3_1 and nor4_1 of sky130_fd_sc_hd and of sky130_fd_sc_hdll at
-tt_025C_1v80 end to end. It sweeps and fits the four device flavours and proves the fit, the stack factor of their
+This release builds the cells of `release.txt` in sky130_fd_sc_hd and in sky130_fd_sc_hdll at tt_025C_1v80 end to
+end. The list holds nand3, nor4, a21oi, o22ai and mux2i at drives 1, 2 and 4, inv at 1, 2, 4, 6 and 8, and nand2
+and buf at 1, 2 and 4, which ABC's mapper needs, 26 cells a library. It sweeps and fits the four device flavours and proves the fit, the stack factor of their
 chains and the mean off current under length variation against fresh runs. Each state's leakage comes from the
 cell's network solved with the fitted model and is checked against a direct transistor run. Each cell carries its
-mean leakage under length variation, and `elvt twins` compares the two libraries state by state. The release list
-in both libraries and the comparison with the kit's tables are not built yet. Each of them stands on `signoff/pending`, which `make pending` checks and prints.
+mean leakage under length variation, and `elvt twins` compares the two libraries state by state. The comparison
+with the kit's tables is not built yet. Each of them stands on `signoff/pending`, which `make pending` checks and prints.
 
 ## The two commands
 
 On a fresh machine with the tools of the next section, two commands do all the set-up and the work.
 
 ```sh
-make       # the main job on the default sample
+make       # the main job on the release list
 make ci    # the tests
 ```
 
 Both first make `.venv`, a virtual environment of Python 3.11 with elvt installed by `pip install -e '.[test]'`,
 and put it first on `PATH`. `PDK_ROOT` defaults to `/opt/pdk`, the folder that holds `sky130A`.
 
-`make` runs the main job on the default sample, the cells listed in `tests/cases/first_cells.txt` (hd) and
-`tests/cases/hdll_first_cells.txt` (hdll). It sweeps and fits the devices, builds the Liberty of each library, reads
+`make` runs the main job on the release list. It sweeps and fits the devices, builds the Liberty of each library, reads
 both in OpenSTA, maps a small design (`tests/cases/design.v`) onto each with Yosys, times the results with OpenSTA,
 and runs `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml`. `make ci` runs the unit tests, builds
 the same fits and libraries and repeats the OpenSTA and Yosys checks, without the sign-off.
@@ -44,13 +44,13 @@ too, and it passes on each line of output as it comes.
 | `make setup` | `.venv` with elvt and its Python dependencies |
 | `make sweep` | `elvt sweep` of the four flavours over the sweep's lengths and widths and the sizes of both cell lists, one flavour after another |
 | `make fit` | `make sweep`, then `elvt fit` of the four flavours under `build/fit/` |
-| `make lib` | `elvt leak` over each library's cell list, one Liberty a cell under `build/cells/`, then the merged libraries under `build/lib/` |
+| `make lib` | `elvt leak` over the release list in each library, one Liberty a cell under `build/cells/`, then the merged libraries under `build/lib/`, and the first cells of `tests/cases/first_cells.txt` and `tests/cases/hdll_first_cells.txt` merged as samples under `build/sample/` |
 | `make sta` | OpenSTA reads both merged libraries (`sta/read_libs.tcl`) and must print no warning or error |
 | `make yosys` | for each library in `build/yosys/<library>/`, Yosys maps `tests/cases/design.v` onto it with ABC (`abc -liberty` in `yosys/map.ys`) and fails naming nand2_1 or buf_1 when the library lacks it, since ABC's mapper needs both; OpenSTA times the mapped netlist (`sta/time_design.tcl`) with no warning, error, unconstrained path or missing path, and the cells placed are counted |
 | `make signoff` | `signoff run signoff/hd.toml`, then `signoff run signoff/hdll.toml` |
 | `make ci` | the test command: `test`, `fit`, `lib`, `sta`, `yosys` and `pending`, without the sign-off |
 | `make test` | `python3 -m pytest -q tests` |
-| `make sample` | copies the merged library to `liberty/` |
+| `make sample` | copies the merged samples of `build/sample/` to `liberty/` |
 | `make pending` | `elvt pending`: checks `signoff/pending` against the accuracy gates, then prints it |
 | `make clean` | removes `build/` |
 
@@ -117,11 +117,13 @@ Everything that elvt writes goes under `build/`, which is never committed.
 | `build/benchmarks/solver_noise/` | the runs of `benchmarks/solver_noise.py` |
 | `build/benchmarks/forward_bias/` | the runs of `benchmarks/forward_bias.py` |
 | `build/benchmarks/points/` | the runs of `benchmarks/points.py`, which times the step controls of the arc runner |
+| `build/benchmarks/release/`, `build/benchmarks/drive_four/` | the runs of `benchmarks/release.py`, which times the release list from an empty and a full cache |
 
 The merged library of each library's first cells is committed as a sample, `liberty/sky130_fd_sc_hd__tt_025C_1v80.lib`
 and `liberty/sky130_fd_sc_hdll__tt_025C_1v80.lib`, written by `make sample`. Its `[[rebuilt]]` row in
-`signoff/hd.toml` or `signoff/hdll.toml` compares it with the library built afresh, so that a
+`signoff/hd.toml` or `signoff/hdll.toml` compares it with the same cells merged afresh under `build/sample/`, so that a
 change which moves a committed value shows in the sign-off until the sample is written again.
 
 The design of the engine, the leakage, the timing, the device sweep with its limits on the body bias, the fit with
-its proof, the stack factor and variation, and the project's own review table, are in the reference pages under `doc/`.
+its proof, the stack factor, variation, the release list with its cost, and the project's own review table, are in
+the reference pages under `doc/`.
