@@ -20,14 +20,14 @@ def powers(cell, deck: str, folder: Path) -> dict:
     return found
 
 
-def main(build: str = "build") -> None:
+def main(build: str = "build", *names: str) -> None:
     library = kit.resolve("sky130hd")
     models, section = kit.models()
-    folder = Path(build) / "benchmarks" / "solver_noise"
+    folder = Path(build).resolve() / "benchmarks" / "solver_noise"
     folder.mkdir(parents=True, exist_ok=True)
     largest = (0.0, "")
     print(f"{'cell':<26} {'state':<10} {'pin':<5} {'default fW':>12} {'tight - default fW':>19}")
-    for name in CELLS:
+    for name in [kit.full_name(library, name) for name in names] or CELLS:
         cell = netlist.read_cell(library, name)
         path = (folder / f"{name}.spice").resolve()
         path.write_text(cell.text)

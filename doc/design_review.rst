@@ -406,3 +406,11 @@ Every item not built stands on ``signoff/pending``.
      - Fixed. Each ``[[fault]]`` of ``signoff/hd.toml`` names the sweeps or fits that its build and its rows read in
        ``needs``.
      - The ``faults`` check of ``signoff/hd.toml``.
+   * - 53
+     - The rise slews of o22ai with the side state ``A1&!A2&!B1`` read up to 4.9% under signoff's runs, hd o22ai_4
+       B2 to Y between grid points at 77.45 ps against 81.46 ps, the nearest of the release list's 1,649 timing
+       items to the bound of 5%. The same arcs of o22ai_1 read 4.4% under at a grid point.
+     - medium
+     - None yet. The cause has not been traced. The arc passes, and a change in either runner's settling of the
+       pfet stack's inner node before the edge could put it past the bound.
+     - The ``arcs`` check of ``signoff/hd.toml`` and ``signoff/hdll.toml``.

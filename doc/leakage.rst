@@ -280,6 +280,14 @@ nand3_1 at ``A&B&C`` on VPB (measured by ``benchmarks/solver_noise.py``). The gm
 more, by 3 to 12 fW when it goes from 1e-15 to 1e-16 S (measured with the state decks of inv_1 and nand3_1 at both
 values). The gmin is a setting of the specification, not noise, so the floor does not allow for it.
 
+A second run of ``benchmarks/solver_noise.py build nor4_1 o22ai_1 a21oi_1 mux2i_1 nand3_1 inv_1`` on 2026-12-23
+checked the floor on the pfet stacks of the release list. Where a pin draws under 2 fW, where the floor binds, the
+largest change was 0.0125 fW, on VPB of nor4_1 and o22ai_1. On larger pins the change reached 0.25 fW, on VPB of
+nor4_1 at ``A&B&C&D`` out of 2.73 pW, a share of 1e-4 that the bound of 5% covers. mux2i_1 under the tight
+options settled in two of its eight states at operating points drawing up to 0.22 mW, where the default deck, the
+method and signoff's leakage check all agree on picowatts. The run does not show why. The tight options are no
+setting of elvt's decks, and the floor rests on the other five cells.
+
 The proof compares the method's written values with fresh runs, and so checks the method and the writer, meaning
 the ``when`` strings, the pins and the units, at once. The ``when_swap`` fault exchanges the ``when`` strings of hd
 nand3_1's states with all inputs low (0.059 pW) and all high (8.18 pW) in the writer, and signoff's fault entry
