@@ -12,7 +12,8 @@ and buf at 1, 2 and 4, which ABC's mapper needs, 26 cells a library. It sweeps a
 chains and the mean off current under length variation against fresh runs. Each state's leakage comes from the
 cell's network solved with the fitted model and is checked against a direct transistor run. Each cell carries its
 mean leakage under length variation, and `elvt twins` compares the two libraries state by state. The comparison
-with the kit's tables is not built yet. It stands on `signoff/pending`, which `make pending` checks and prints.
+with the kit's tables stands on the branch `kit-comparison`, since its gate misses. `signoff/pending`, which
+`make pending` checks and prints, gives its figures.
 
 ## The two commands
 
