@@ -325,8 +325,9 @@ Every item not built stands on ``signoff/pending``.
        table's 305.6 ps, 4.1% of its 5%, and hdll nor4_1 from B 3.1%. The pfet stack's inner nodes start where the
        arc deck's earlier edge left them, and signoff, which tries several histories, finds a slower one.
      - medium
-     - None yet. The margin to signoff's bound is 0.8 of it on hd nor4_1, and a cell with a deeper stack may pass
-       it. The arc deck would need to set the stack's inner nodes to their slowest start before each edge.
+     - Fixed. ``timing.ArcRunner`` runs each input edge in a transient of its own from the DC state that the side
+       inputs give, so no edge starts from another's history. After the change hd nor4_1's rise delay from A
+       reads 318.5 ps at that point against signoff's 318.5 ps.
      - ``signoff run signoff/hd.toml``, arcs item nor4_1 A-Y rise.
    * - 43
      - ngspice resolves a voltage source's branch current only to about 1e-18 A, in steps of 2^-59 and 2^-58 A,
@@ -411,6 +412,8 @@ Every item not built stands on ``signoff/pending``.
        B2 to Y between grid points at 77.45 ps against 81.46 ps, the nearest of the release list's 1,649 timing
        items to the bound of 5%. The same arcs of o22ai_1 read 4.4% under at a grid point.
      - medium
-     - None yet. The cause has not been traced. The arc passes, and a change in either runner's settling of the
-       pfet stack's inner node before the edge could put it past the bound.
+     - Fixed with case 42. The rise edge had started from the node that the preceding fall left, and from DC
+       hd o22ai_1 A1 to Y reads a rise slew of 92.72 ps at that grid point against signoff's 92.73 ps. The worst
+       arcs items after the change are 0.423 of the bound in hd (o22ai_2 A1 to Y fall between grid points) and
+       0.483 in hdll (o22ai_1 A2 to Y fall between grid points).
      - The ``arcs`` check of ``signoff/hd.toml`` and ``signoff/hdll.toml``.

@@ -7,8 +7,8 @@ Design
 elvt writes NLDM tables of delay, output transition and internal energy for every arc of a cell, indexed by input
 slew and output load. All the points of one arc under one side state run on one loaded arc deck, in one session,
 with the slew, the load and the side inputs as parameters, and the arcs of a cell run as jobs of their own on the
-workers (see the engine page). Each point ramps one input up and back down, so one
-transient run gives both output edges of the arc. The tables start on a fixed grid, and elvt adds index points
+workers (see the engine page). Each point takes two transient runs, one for each edge of the input, and each
+starts from the DC state before its edge. The tables start on a fixed grid, and elvt adds index points
 until a bilinear lookup between grid points agrees with a simulation there within its bound.
 
 Arcs
@@ -36,7 +36,7 @@ control. It sets no gmin, so ngspice's default applies.
    * - Parameter
      - Meaning
    * - ``start``
-     - the time at which the input starts to rise, 0.1 ns
+     - the time at which the edge starts, 0.1 ns
    * - ``ramp_rise``, ``ramp_fall``
      - the full-swing times of the input's rising and falling ramps
    * - ``settle``
@@ -44,12 +44,22 @@ control. It sets no gmin, so ngspice's default applies.
    * - ``load``
      - the output capacitor
    * - ``level_<pin>``
-     - the input's resting level, 0 or 1. The side inputs rest at their side state and the switching input at 0.
+     - the input's resting level, 0 or 1. The side inputs rest at their side state. The switching input rests at 0
+       in the run of its rising edge and at 1 in the run of its falling edge.
    * - ``switch_<pin>``
-     - 1 for the switching input and 0 for the others
+     - for the switching input 1 in the run of its rising edge and -1 in the run of its falling edge, and 0 for the
+       others
 
-The switching input therefore rests low until ``start``, ramps up over ``ramp_rise``, holds for ``settle``, ramps
-down over ``ramp_fall`` and holds for ``settle`` again. The middle of the run is the end of the first hold. The
+The switching input therefore rests at its first level until ``start``, ramps to the other level over the edge's
+ramp, and holds for ``settle``, after which the run ends. Both ramp parameters take the edge's own ramp. The
+measurements end at the end of the hold.
+
+The deck's source would then ramp back. A run ends 20 time steps past the end of the hold, and nothing after the
+hold is read. A second edge in the same run would start
+from the history of the first: a stack's inner node that an off device leaves floating settles over microseconds,
+not over the hold. hd o22ai_1's A1 to Y rise with A2 low, B1 high and B2 low at 10 ps and 0.95 fF read a
+transition of 88.64 ps with both edges in one run, where signoff, which starts each edge from its DC state, read
+92.73 ps. A run of its own gives 92.72 ps (both runs of elvt on 2026-12-23). The
 ramps are straight, so that the time between the slew thresholds of a ramp equals the table's index slew times
 ``slew_derate_from_library``. The full-swing time of a ramp is the index slew times the derate, divided by the
 distance between the lower and the upper slew threshold.
@@ -78,9 +88,8 @@ Measurements
 ------------
 
 The delay of an edge is the time from the input's crossing of its threshold to the output's crossing of its own,
-each found by linear interpolation between samples and searched from the start of the edge's half of the run. The
-transition is the time between the output's lower and upper slew thresholds, divided by the derate. The first edge
-is read from ``start`` and the second from the middle of the run.
+each found by linear interpolation between samples and searched from ``start``. The transition is the time between
+the output's lower and upper slew thresholds, divided by the derate.
 
 Step control
 ------------
@@ -160,11 +169,11 @@ change within that quarter, and tests ``timing.step_change`` just past a quarter
 Settling
 --------
 
-Each hold starts at the length that the step control gives. The output must
-lie within 0.1% of the swing of a rail at the middle and at the end of the run, since the energy takes off the
-leakage read at the end of each half. When it does not, the holds are doubled and the point is run again. A point has
-at most ``SETTLE_TRIES`` (5) runs in all, and a point without a clean run in that many stops the cell with the
-messages of every try. An output that does not change between the start and the middle stops the cell too.
+Each hold starts at the length that the step control gives. The output must lie within 0.1% of the swing of a rail
+at the end of the hold, since the energy takes off the leakage read there. When it does not, the hold is doubled and
+the edge is run again. An edge has at most ``SETTLE_TRIES`` (5) runs, and an edge without a clean run in that many
+stops the cell with the messages of every try. An output that does not change between ``start`` and the end of the
+hold stops the cell too.
 
 The ngspice 45 stall
 --------------------
@@ -260,16 +269,16 @@ Pin capacitance
 ---------------
 
 The capacitance of an input is the charge that its source delivers over the swing, read at the middle slew of the
-final grid and its smallest load. The rising value takes the charge from ``start`` to the middle of the run, and the
-falling value the charge from the middle to the end. A pin's ``rise_capacitance`` and ``fall_capacitance`` are the
+final grid and its smallest load. Each value takes the charge from ``start`` to the end of the hold in the run of
+its own edge. A pin's ``rise_capacitance`` and ``fall_capacitance`` are the
 largest over its arcs, and its ``capacitance`` is their mean. The output's ``max_capacitance`` is the largest load
 of any of the cell's tables.
 
 Internal power
 --------------
 
-The energy of an edge is the energy that VPWR and VPB deliver over that half of the run, less the leakage power read
-at the end of the half times its length, and less the load's C V^2 on the half in which the output rises. The
+The energy of an edge is the energy that VPWR and VPB deliver from ``start`` to the end of the hold in its run, less
+the leakage power read at the end of the hold times that length, and less the load's C V^2 when the output rises. The
 tables ``rise_power`` and ``fall_power`` follow the output's edge and are written in ``internal_power`` groups of the
 output pin, one for each arc and side state, in the library's capacitance unit times its voltage unit squared,
 1 pJ.

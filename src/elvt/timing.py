@@ -208,18 +208,29 @@ class ArcRunner:
         return commands
 
     def point(self, pin: str, side: dict, slew: float, load: float) -> dict:
-        """One ramp up and down on pin at slew (library time unit) into load (library capacitance unit)."""
+        """Both input edges on pin at slew (library time unit) into load (library capacitance unit), each in a run
+        of its own that starts from the DC state before it.
+
+        A stack's inner node that an off device leaves floating settles over microseconds, so a second edge in the
+        same run would start from the first edge's history rather than from the state that its side inputs give.
+        """
         ramp_rise = self.thresholds.ramp(slew * self.time_unit, True)
         ramp_fall = self.thresholds.ramp(slew * self.time_unit, False)
         load_farads = load * self.capacitance_unit
-        settle = self.steps.hold(max(ramp_rise, ramp_fall), load_farads)
+        results = {}
+        for rising, ramp in ((True, ramp_rise), (False, ramp_fall)):
+            results.update(self._edge(pin, side, slew, load, rising, ramp, load_farads))
+        return results
+
+    def _edge(self, pin, side, slew, load, rising, ramp, load_farads) -> dict:
+        settle = self.steps.hold(ramp, load_farads)
         messages = []
         for _ in range(SETTLE_TRIES):
             try:
-                result = self._try(pin, side, ramp_rise, ramp_fall, load_farads, settle)
+                result = self._try(pin, side, rising, ramp, load_farads, settle)
             except StalledStep as error:
                 # a net for the stall that the hold's bound on tmax removes: a longer window moves the
-                # breakpoints and leaves the measured edges as they were
+                # breakpoints and leaves the measured edge as it was
                 messages.append(str(error))
                 self.stalls += 1
                 settle *= 1.17
@@ -231,16 +242,19 @@ class ArcRunner:
         raise EngineError(f"{self.cell.name} {pin}->{self.output} at slew {slew:g} load {load:g}: "
                           f"no clean run in {SETTLE_TRIES} tries: {'; '.join(messages)}")
 
-    def _try(self, pin, side, ramp_rise, ramp_fall, load_farads, settle):
+    def _try(self, pin, side, rising, ramp, load_farads, settle):
         start = 0.1e-9
-        params = {"ramp_rise": ramp_rise, "ramp_fall": ramp_fall, "load": load_farads, "start": start,
-                  "settle": settle}
+        # the deck's first ramp is the edge: a falling edge starts the pin high and switches it by -1
+        params = {"ramp_rise": ramp, "ramp_fall": ramp, "load": load_farads, "start": start, "settle": settle}
         for other in self.cell.inputs:
-            params[decks.parameter(other, "level")] = float(side.get(other, 0)) if other != pin else 0.0
-            params[decks.parameter(other, "switch")] = 1.0 if other == pin else 0.0
-        middle = start + ramp_rise + settle
-        ramp = max(ramp_rise, ramp_fall)
-        stop = float(f"{middle + ramp_fall + settle + 20 * self.steps.step(ramp):.4g}")
+            if other == pin:
+                params[decks.parameter(other, "level")] = 0.0 if rising else 1.0
+                params[decks.parameter(other, "switch")] = 1.0 if rising else -1.0
+            else:
+                params[decks.parameter(other, "level")] = float(side.get(other, 0))
+                params[decks.parameter(other, "switch")] = 0.0
+        middle = start + ramp + settle
+        stop = float(f"{middle + 20 * self.steps.step(ramp):.4g}")
         names = ["time", pin.lower(), self.output.lower(), f"v{pin.lower()}#branch", "vvpwr#branch", "vvpb#branch"]
         point = self.session.run(params, self.steps.analysis(ramp, settle, stop), names)
         if point.failed:
@@ -251,37 +265,25 @@ class ArcRunner:
         time, source, output = vectors["time"], vectors[pin.lower()], vectors[self.output.lower()]
         before = float(np.interp(start, time, output))
         at_middle = float(np.interp(middle, time, output))
-        at_end = float(output[-1])
         # settle to 0.1% of the swing, since the energy takes off the leakage read at the window's end
         rail = 0.001 * self.vdd
-        settled = [abs(v - round(v / self.vdd) * self.vdd) < rail for v in (before, at_middle, at_end)]
-        if not all(settled[1:]):
+        if abs(at_middle - round(at_middle / self.vdd) * self.vdd) >= rail:
             return None
-        output_high_first = at_middle > self.vdd / 2
-        if (before > self.vdd / 2) == output_high_first:
+        output_rising = at_middle > self.vdd / 2
+        if (before > self.vdd / 2) == output_rising:
             raise EngineError(f"{self.cell.name}: {self.output} does not switch with {pin} under {side}")
-        first = edge(time, source, output, self.vdd, self.thresholds, True, output_high_first, start)
-        second = edge(time, source, output, self.vdd, self.thresholds, False, not output_high_first, middle)
-        charge_rise = _integrate(time, -vectors[f"v{pin.lower()}#branch"], start, middle)
-        charge_fall = _integrate(time, vectors[f"v{pin.lower()}#branch"], middle, stop)
+        delay, transition = edge(time, source, output, self.vdd, self.thresholds, rising, output_rising, start)
+        # the pin's source delivers the charge of a rising edge and takes it back on a falling one
+        charge = _integrate(time, (-1 if rising else 1) * vectors[f"v{pin.lower()}#branch"], start, middle)
         supply = -self.vdd * (vectors["vvpwr#branch"] + vectors["vvpb#branch"])
-        energy_first = _integrate(time, supply, start, middle) - supply[np.searchsorted(time, middle) - 1] * (middle - start)
-        energy_second = _integrate(time, supply, middle, stop) - supply[-1] * (stop - middle)
-        load_energy = load_farads * self.vdd ** 2
-        if output_high_first:
-            energy_first -= load_energy
-        else:
-            energy_second -= load_energy
-        results = {}
-        for (delay, transition), energy, rising in ((first, energy_first, output_high_first),
-                                                    (second, energy_second, not output_high_first)):
-            word = "rise" if rising else "fall"
-            results[f"cell_{word}"] = delay / self.time_unit
-            results[f"{word}_transition"] = transition / self.time_unit
-            results[f"{word}_power"] = energy / self.energy_unit
-        results["rise_capacitance"] = charge_rise / self.vdd / self.capacitance_unit
-        results["fall_capacitance"] = charge_fall / self.vdd / self.capacitance_unit
-        return results
+        at_end = supply[np.searchsorted(time, middle) - 1]
+        energy = _integrate(time, supply, start, middle) - at_end * (middle - start)
+        if output_rising:
+            energy -= load_farads * self.vdd ** 2
+        word = "rise" if output_rising else "fall"
+        return {f"cell_{word}": delay / self.time_unit, f"{word}_transition": transition / self.time_unit,
+                f"{word}_power": energy / self.energy_unit,
+                f"{'rise' if rising else 'fall'}_capacitance": charge / self.vdd / self.capacitance_unit}
 
 
 def _integrate(time, values, start, stop) -> float:
