@@ -49,8 +49,8 @@ def steps(build: Path, jobs: int, again: bool) -> list[tuple[str, float, int, in
 
 
 def report(title: str, found: list, jobs: int) -> None:
-    """A leak step's points are its transient points, simulated on the first pass and read from the cache on the
-    second; a sweep step's are its dc sweeps of 211 gate steps, split by the sweep's own count."""
+    """A leak step's points are its arc points, two transient runs each, simulated on the first pass and read from
+    the cache on the second; a sweep step's are its dc sweeps of 211 gate steps, split by the sweep's own count."""
     print(title)
     print(f"{'step':<26} {'seconds':>9} {'points':>9} {'cached':>9} {'points/s/core':>14}")
     for name, seconds, points, cached in found:
@@ -73,7 +73,7 @@ def main(build: Path) -> None:
     kit, cell = DRIVE_FOUR
     seconds, _, err = elvt(alone, "leak", "--kit", kit, "--cell", cell, "--jobs", str(jobs))
     points = sum(int(count) for count in ARC_POINTS.findall(err))
-    print(f"{kit} {cell} alone, empty cache, {jobs} cores: {seconds:.1f} s, {points} transient points, "
+    print(f"{kit} {cell} alone, empty cache, {jobs} cores: {seconds:.1f} s, {points} arc points, "
           f"{points / seconds / jobs:.1f} points/s/core")
 
 

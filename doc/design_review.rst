@@ -323,11 +323,11 @@ Every item not built stands on ``signoff/pending``.
    * - 42
      - On nor4_1, signoff's rise delay from A at a grid point (slew 92 ps, 4.95 fF) reads 318.6 ps against the
        table's 305.6 ps, 4.1% of its 5%, and hdll nor4_1 from B 3.1%. The pfet stack's inner nodes start where the
-       arc deck's earlier edge left them, and signoff, which tries several histories, finds a slower one.
+       arc deck's earlier edge left them, and signoff's run starts from a slower state.
      - medium
      - Fixed. ``timing.ArcRunner`` runs each input edge in a transient of its own from the DC state that the side
-       inputs give, so no edge starts from another's history. After the change hd nor4_1's rise delay from A
-       reads 318.5 ps at that point against signoff's 318.5 ps.
+       inputs give, so no edge starts from another's history. In the fresh-clone run of ``.ci/run`` on 2026-12-23
+       after the change, hd nor4_1's rise delay from A reads 318.5 ps at that point in both.
      - ``signoff run signoff/hd.toml``, arcs item nor4_1 A-Y rise.
    * - 43
      - ngspice resolves a voltage source's branch current only to about 1e-18 A, in steps of 2^-59 and 2^-58 A,
@@ -412,8 +412,17 @@ Every item not built stands on ``signoff/pending``.
        B2 to Y between grid points at 77.45 ps against 81.46 ps, the nearest of the release list's 1,649 timing
        items to the bound of 5%. The same arcs of o22ai_1 read 4.4% under at a grid point.
      - medium
-     - Fixed with case 42. The rise edge had started from the node that the preceding fall left, and from DC
-       hd o22ai_1 A1 to Y reads a rise slew of 92.72 ps at that grid point against signoff's 92.73 ps. The worst
-       arcs items after the change are 0.423 of the bound in hd (o22ai_2 A1 to Y fall between grid points) and
-       0.483 in hdll (o22ai_1 A2 to Y fall between grid points).
+     - Fixed with case 42. The rise edge had started from the node that the preceding fall left. In the
+       fresh-clone run of ``.ci/run`` on 2026-12-23 after the change, hd o22ai_4 B2 to Y reads 81.44 ps against
+       signoff's 81.46 ps, and o22ai_1 A1 to Y 92.72 ps against 92.73 ps. The worst delay or slew items of that
+       run are 0.423 of the bound in hd (o22ai_2 A1 to Y fall between grid points) and 0.483 in hdll (o22ai_1 A2
+       to Y fall between grid points).
      - The ``arcs`` check of ``signoff/hd.toml`` and ``signoff/hdll.toml``.
+   * - 54
+     - With a run for each edge, ``benchmarks/release.py`` on 2026-12-23 took 71.9 s to rebuild the release list from
+       a full cache, past the budget of 1 minute on 8 cores. A profile of hd nand3_1's rebuild put about half of its
+       leak step in reading npz cache entries and a seventh in expanding the model library for each session's key.
+     - medium
+     - Fixed. The cache keeps each entry as a pickle of the dict of vectors, and a worker keeps each included file's
+       expansion with the stamps of every file under it. The next run of the benchmark took 46.6 s from a full cache.
+     - ``benchmarks/release.py`` and ``tests/test_engine.py``.

@@ -145,15 +145,21 @@ A result is stored under a SHA-256 key built from three parts.
        vectors asked for
 
 A session hashes the version and the expanded deck once, and the key of each point is the SHA-256 of that hash
-followed by the point's part. A result lives in
-``build/cache/<first two hex digits>/<key>.npz``, written to a temporary file and renamed into place, so that
-workers and make targets share one cache without locks. A changed netlist, model file, temperature, option or
+followed by the point's part. A worker keeps the expansion of each included file with the modification time and
+size of every file under it, and expands a file again only when one of them has changed, since every session of a
+worker includes the same model library. A result lives in ``build/cache/<first two hex digits>/<key>.pickle``, a
+pickle of the dict of vectors, written to a temporary file and renamed into place, so that workers and make targets
+share one cache without locks. Over 500 entries of the release list's cache, read on 2026-12-23 from a scratch
+script, a pickle took 0.033 ms and an npz of the same vectors 0.61 ms, which matters on a rebuild from a full
+cache. An entry that does not read as a dict of arrays stops the run with
+its path. A changed netlist, model file, temperature, option or
 parameter changes the key even where every path stays the same, and so does a new ngspice. A key on the deck's text
 alone would survive a changed netlist or a kit update at the same path ("Design review of the elvt plan", finding 8).
 
 ``tests/test_engine.py`` covers the cache. A second session on the same deck reads a stored point with no load and
-no simulation. A changed temperature line, and a changed included file, each give a new key that the cache does
-not hold. A changed parameter, analysis or vector list changes the key too. The states proof runs without the cache
+no simulation. A changed temperature line, a changed included file and a changed file included by an included
+file each give a new key that the cache does not hold. An empty, garbled or wrongly shaped entry fails with its
+path. A changed parameter, analysis or vector list changes the key too. The states proof runs without the cache
 (see the leakage page).
 
 Plots

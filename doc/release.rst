@@ -70,9 +70,9 @@ Cost of the release list
 
 ``benchmarks/release.py BUILD`` runs every step of the release list in ``BUILD/benchmarks/release/`` twice, first
 from an empty cache and then again over the same folder, and last times hd o22ai_4 alone from an empty cache with
-the first pass's fits. o22ai_4 is the drive-4 cell with the most arc jobs, twelve. A leak step's points are its
-transient points, and a sweep step's are its dc sweeps of 211 gate steps each. The figures below come from one run
-on 2026-12-23 on 8 cores, on the grid that passes signoff.
+the first pass's fits. o22ai_4 is the drive-4 cell with the most arc jobs, twelve. A leak step's points are its arc
+points, each two transient runs, and a sweep step's are its dc sweeps of 211 gate steps each. The figures below come
+from one run on 2026-12-23 on 8 cores, on the grid that passes signoff.
 
 .. list-table::
    :header-rows: 1
@@ -84,38 +84,42 @@ on 2026-12-23 on 8 cores, on the grid that passes signoff.
      - Points/s/core
      - Full cache, s
    * - sweep of the four flavours
-     - 92.6
+     - 107.3
      - 36,960
-     - 49.9
-     - 16.0
+     - 43.1
+     - 12.0
    * - fit
-     - 7.5
+     - 11.1
      - none
      - none
-     - 7.9
+     - 8.0
    * - leak, sky130_fd_sc_hd
-     - 279.1
-     - 38,897
-     - 17.4
-     - 14.7
+     - 404.7
+     - 38,925
+     - 12.0
+     - 12.5
    * - leak, sky130_fd_sc_hdll
-     - 190.0
+     - 245.2
      - 25,850
-     - 17.0
-     - 13.9
+     - 13.2
+     - 12.7
    * - merge, both
-     - 1.4
+     - 1.3
      - none
      - none
-     - 1.2
+     - 1.3
    * - total
-     - 570.6
+     - 769.6
      -
      -
-     - 53.8
+     - 46.6
 
-The whole list thus takes 9.5 minutes from an empty cache and 54 s from a full one, inside the budget of 30 minutes
-and 1 minute on 8 cores. hd o22ai_4 alone took 80.2 s for 4,089 transient points, 6.4 points/s/core, since its 13
-jobs leave cores idle at the end. A leak step counts its states, its direct runs and the Monte Carlo split of
-``--sigma-l`` in its time but only transient points in its count, so its rate lies under the 50.7 points/s/core of
-``benchmarks/points.py``, which times arc points alone.
+The whole list thus takes 12.8 minutes from an empty cache and 47 s from a full one, inside the budget of 30
+minutes and 1 minute on 8 cores. hd o22ai_4 alone took 99.2 s for 4,089 arc points, 5.2 points/s/core, since its
+13 jobs leave cores idle at the end. A leak step counts its states, its direct runs and the Monte Carlo split of
+``--sigma-l`` in its time but only arc points in its count.
+
+An earlier run on the same day, before each edge had a run of its own and while the cache was kept as npz files,
+took 570.6 s from an empty cache and 53.8 s from a full one. The change to two runs a point brought those to
+815.8 s and 71.9 s, past the minute. The pickle cache and a worker's kept expansion of the model library (see the
+engine page, the cache) brought the full-cache pass back to 46.6 s.

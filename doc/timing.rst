@@ -55,12 +55,15 @@ ramp, and holds for ``settle``, after which the run ends. Both ramp parameters t
 measurements end at the end of the hold.
 
 The deck's source would then ramp back. A run ends 20 time steps past the end of the hold, and nothing after the
-hold is read. A second edge in the same run would start
-from the history of the first: a stack's inner node that an off device leaves floating settles over microseconds,
-not over the hold. hd o22ai_1's A1 to Y rise with A2 low, B1 high and B2 low at 10 ps and 0.95 fF read a
-transition of 88.64 ps with both edges in one run, where signoff, which starts each edge from its DC state, read
-92.73 ps. A run of its own gives 92.72 ps (both runs of elvt on 2026-12-23). The
-ramps are straight, so that the time between the slew thresholds of a ramp equals the table's index slew times
+hold is read.
+
+Each edge has a run of its own because a stack's inner node that an off device leaves floating settles over
+microseconds, not over the hold, so a second edge in the same run would start from the history of the first. With
+both edges in one run, hd o22ai_1's A1 to Y rise with A2 low, B1 high and B2 low at 10 ps and 0.95 fF read a
+transition of 88.64 ps against signoff's 92.73 ps. A run of its own gives 92.72 ps (both runs of elvt on
+2026-12-23).
+
+The ramps are straight, so that the time between the slew thresholds of a ramp equals the table's index slew times
 ``slew_derate_from_library``. The full-swing time of a ramp is the index slew times the derate, divided by the
 distance between the lower and the upper slew threshold.
 
@@ -134,8 +137,8 @@ between points, so ``FINE`` has converged.
 ``benchmarks/points.py`` runs the 10 by 10 starting grid of inv_1's arc and nand3_1's three arcs under ``FIXED`` and
 ``EDGES``, each arc in a worker of its own with no cache, and nine points of each arc under all three controls. The
 nine are the corners, the centres of the edges and the centre of the grid, which give the smallest and the largest
-load at the smallest, the middle and the largest slew. It prints ``name = number`` lines. One run on 2026-12-22 on 8
-cores gave these figures.
+load at the smallest, the middle and the largest slew. It prints ``name = number`` lines. One run on 2026-12-23 on 8
+cores, with a run for each edge of a point, gave these figures.
 
 .. list-table::
    :header-rows: 1
@@ -145,11 +148,11 @@ cores gave these figures.
      - ``FIXED``
      - ``EDGES``
    * - points a second per core
-     - 8.97
-     - 50.7
+     - 8.02
+     - 45.3
    * - transient runs for 400 points
-     - 472
-     - 400
+     - 926
+     - 800
    * - stalled runs
      - 0
      - 0
@@ -158,7 +161,7 @@ cores gave these figures.
      - 0.103
    * - largest change of a slew against ``FINE``, as a share of the bound between points
      - 0.297
-     - 0.190
+     - 0.191
 
 ``EDGES`` runs 5.65 times the points a second of ``FIXED``, and every delay and slew lies within a quarter of the
 bound between points of the fine run (``timing.STEP_SHARE``). ``FIXED`` itself did not, at 0.297 for a slew, since its
@@ -290,4 +293,4 @@ Signoff holds pin capacitance and the sum of an arc's rise and fall energy withi
 runs. ``tests/test_second_simulation.py`` holds each edge apart: a deck written without elvt's templates drives
 inv_1 at a slew of 53 ps into 6.5 fF, and the written ``rise_power``, ``fall_power``, ``rise_capacitance`` and
 ``fall_capacitance`` at that grid point must lie within 5% of it, ``fall_power`` within 0.05 fJ besides. The two
-energies have opposite signs there (4.91 fJ and -1.64 fJ in the committed sample of 2026-12-22), so an exchange of the edges fails the test.
+energies have opposite signs there (4.91 fJ and -1.64 fJ in the committed sample of 2026-12-23), so an exchange of the edges fails the test.

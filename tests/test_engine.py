@@ -1,3 +1,4 @@
+import pickle
 import re
 import subprocess
 import sys
@@ -227,6 +228,31 @@ def test_changed_include_misses(tmp_path):
     assert Session(INCLUDING_DECK, tmp_path).key({}, "op", ["out"]) == before
     netlist.write_text(SUBCIRCUIT.format(width=2))
     assert Session(INCLUDING_DECK, tmp_path).key({}, "op", ["out"]) != before
+
+
+
+def test_changed_nested_include_misses(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "top.sp").write_text(".include inner.sp\n")
+    inner = tmp_path / "cells" / "inner.sp"
+    inner.write_text("r1 a b 1k\n")
+    deck = "* deck\n.include cells/top.sp\n"
+    before = Session(deck, tmp_path).key({}, "op", ["a"])
+    assert Session(deck, tmp_path).key({}, "op", ["a"]) == before
+    inner.write_text("r1 a b 22k\n")
+    assert Session(deck, tmp_path).key({}, "op", ["a"]) != before
+
+
+@pytest.mark.parametrize("content", [b"", b"\x80\x05garbled", pickle.dumps({"vd#branch": [1.0]}),
+                                     pickle.dumps(["vd#branch"])], ids=["empty", "garbled", "list", "not_a_table"])
+def test_unreadable_cache_entry_fails_with_its_path(tmp_path, content):
+    cache = Cache(tmp_path)
+    cache.put("ab" + "0" * 62, {"vd#branch": np.array([1e-9])})
+    (path,) = [item for item in tmp_path.rglob("*") if item.is_file()]
+    assert cache.get("ab" + "0" * 62)["vd#branch"][0] == 1e-9
+    path.write_bytes(content)
+    with pytest.raises(EngineError, match=re.escape(str(path))):
+        cache.get("ab" + "0" * 62)
 
 
 # resident memory
