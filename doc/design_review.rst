@@ -350,7 +350,7 @@ Every item not built stands on ``signoff/pending``.
      - medium
      - The proof holds to the bound only the chains whose direct rail current passes the project's floor of 0.1 fW
        at 1.8 V, 5.56e-17 A, and prints, names and counts the others. 22 of its 78 chains fell under it on
-       2026-12-23, and the seven above stand in the closing note of issue 16 as misses.
+       2026-12-23, and the five above miss 10% in the fresh-clone run of that day.
      - The stack proof's ``stack_chains_below_floor``.
    * - 47
      - ngspice settles a node only to within reltol times its voltage, so the inner nodes of a pfet chain with its
