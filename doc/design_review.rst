@@ -249,7 +249,7 @@ Every item not built stands on ``signoff/pending``.
      - Fixed. Under the step control ``EDGES`` ngspice takes long steps in the holds, and ``elvt leak`` hands out a
        job for each arc under each side state, slowest first. nor4_2 on 8 workers took 241 s with jobs by arc
        alone and 29.5 s with both.
-     - ``benchmarks/points.py`` (5.65 times the points a second), ``tests/test_timing.py`` and
+     - ``benchmarks/points.py`` (6.76 times the points a second on 2026-12-23), ``tests/test_timing.py`` and
        ``tests/test_flow.py``.
    * - 32
      - With long steps allowed, ngspice's default charge tolerance of 1e-14 C let one step cross a whole output edge
@@ -326,7 +326,8 @@ Every item not built stands on ``signoff/pending``.
        arc deck's earlier edge left them, and signoff's run starts from a slower state.
      - medium
      - Fixed. ``timing.ArcRunner`` runs each input edge in a transient of its own from the DC state that the side
-       inputs give, so no edge starts from another's history. In the fresh-clone run of ``.ci/run`` on 2026-12-23
+       inputs give, so no edge starts from another's history. The arc deck ramps its input once, so a run no longer
+       simulates the start of a return edge that nothing reads. In the fresh-clone run of ``.ci/run`` on 2026-12-23
        after the change, hd nor4_1's rise delay from A reads 318.5 ps at that point in both.
      - ``signoff run signoff/hd.toml``, arcs item nor4_1 A-Y rise.
    * - 43
@@ -426,3 +427,17 @@ Every item not built stands on ``signoff/pending``.
      - Fixed. The cache keeps each entry as a pickle of the dict of vectors, and a worker keeps each included file's
        expansion with the stamps of every file under it. The next run of the benchmark took 46.6 s from a full cache.
      - ``benchmarks/release.py`` and ``tests/test_engine.py``.
+   * - 55
+     - The ``rise_power`` tables of hd buf_1 dipped along a diagonal of the grid, to 0.17 fJ at a slew of 0.28 ns
+       and 0.15 pF where a hold eight times as long gives 2.80 fJ (runs of ``timing.ArcRunner`` on 2026-12-23).
+       There the output lay within 0.1% of its rail but the supply current was still falling, and the energy took
+       that current off the whole window as leakage. Signoff compares energy within a factor of 1.35 only, so it
+       passed.
+     - high
+     - Fixed. The energy takes off the static power of an operating point with the input at its final level, and a
+       rising output must owe its load under 1% or 0.01 fJ of the energy, or the hold is doubled. A first try that
+       instead held the energy to 1% against a window a quarter of the hold shorter failed hd nor4_1, whose pfet
+       stack keeps drawing from the supply for tens of nanoseconds. The point reads 2.816 fJ after the fix and
+       2.796 fJ with the hold eight times as long, and at 0.083 pF 2.634 fJ against 2.708 fJ.
+     - ``tests/test_timing.py``, buf_1 at that point against a hold eight times as long, and the unit cases of
+       ``timing.edge_energy`` and ``timing.energy_settled``.

@@ -37,8 +37,9 @@ libraries over the whole list with ``elvt leak``, and merges the first cells of 
 must equal.
 
 Each sign-off configuration includes its per-cell part, ``signoff/hd.cells.toml`` or ``signoff/hdll.cells.toml``.
-``signoff/write_cells.py`` writes both parts from ``release.txt``, and ``tests/test_signoff_cells.py`` fails when a
-committed part no longer follows the list.
+``signoff/write_cells.py`` writes both parts from ``release.txt``, read by elvt's own cell-list reader against each
+kit's netlist, so it runs under the project's Python (``.venv/bin/python signoff/write_cells.py``).
+``tests/test_signoff_cells.py`` fails when a committed part no longer follows the list.
 
 .. list-table::
    :header-rows: 1
@@ -84,42 +85,44 @@ from one run on 2026-12-23 on 8 cores, on the grid that passes signoff.
      - Points/s/core
      - Full cache, s
    * - sweep of the four flavours
-     - 107.3
+     - 72.6
      - 36,960
-     - 43.1
-     - 12.0
+     - 63.6
+     - 10.0
    * - fit
-     - 11.1
+     - 7.5
      - none
      - none
-     - 8.0
+     - 7.5
    * - leak, sky130_fd_sc_hd
-     - 404.7
+     - 261.9
      - 38,925
-     - 12.0
-     - 12.5
+     - 18.6
+     - 12.3
    * - leak, sky130_fd_sc_hdll
-     - 245.2
+     - 180.4
      - 25,850
-     - 13.2
-     - 12.7
+     - 17.9
+     - 11.7
    * - merge, both
-     - 1.3
+     - 1.2
      - none
      - none
-     - 1.3
+     - 1.2
    * - total
-     - 769.6
+     - 523.7
      -
      -
-     - 46.6
+     - 42.7
 
-The whole list thus takes 12.8 minutes from an empty cache and 47 s from a full one, inside the budget of 30
-minutes and 1 minute on 8 cores. hd o22ai_4 alone took 99.2 s for 4,089 arc points, 5.2 points/s/core, since its
-13 jobs leave cores idle at the end. A leak step counts its states, its direct runs and the Monte Carlo split of
+The whole list thus takes 8.7 minutes from an empty cache and 43 s from a full one, inside the budget of 30 minutes
+and 1 minute on 8 cores. hd o22ai_4 alone took 73.2 s for 4,089 arc points, 7.0 points/s/core, since its 13 jobs
+leave cores idle at the end. A leak step counts its states, its direct runs and the Monte Carlo split of
 ``--sigma-l`` in its time but only arc points in its count.
 
-An earlier run on the same day, before each edge had a run of its own and while the cache was kept as npz files,
-took 570.6 s from an empty cache and 53.8 s from a full one. The change to two runs a point brought those to
-815.8 s and 71.9 s, past the minute. The pickle cache and a worker's kept expansion of the model library (see the
-engine page, the cache) brought the full-cache pass back to 46.6 s.
+Earlier runs on the same day show what each change to the arc runner cost. Before each edge had a run of its own,
+and while the cache was kept as npz files, the list took 570.6 s from an empty cache and 53.8 s from a full one.
+Two runs a point brought those to 815.8 s and 71.9 s, past the minute. The pickle cache and a worker's kept
+expansion of the model library (see the engine page, the cache) brought them to 769.6 s and 46.6 s. The arc deck
+then lost the return ramp that each run had simulated in part, and the energy took its leakage from an operating
+point (see the timing page), which gave the figures above.

@@ -37,10 +37,8 @@ control. It sets no gmin, so ngspice's default applies.
      - Meaning
    * - ``start``
      - the time at which the edge starts, 0.1 ns
-   * - ``ramp_rise``, ``ramp_fall``
-     - the full-swing times of the input's rising and falling ramps
-   * - ``settle``
-     - the time that the input holds after each ramp
+   * - ``ramp``
+     - the full-swing time of the input's edge
    * - ``load``
      - the output capacitor
    * - ``level_<pin>``
@@ -50,12 +48,10 @@ control. It sets no gmin, so ngspice's default applies.
      - for the switching input 1 in the run of its rising edge and -1 in the run of its falling edge, and 0 for the
        others
 
-The switching input therefore rests at its first level until ``start``, ramps to the other level over the edge's
-ramp, and holds for ``settle``, after which the run ends. Both ramp parameters take the edge's own ramp. The
-measurements end at the end of the hold.
-
-The deck's source would then ramp back. A run ends 20 time steps past the end of the hold, and nothing after the
-hold is read.
+The switching input therefore rests at its first level until ``start``, ramps to the other level over ``ramp`` and
+then holds. The hold is no deck parameter. ``ArcRunner`` sets its length, the settle time, in the transient's stop
+time and its largest step. The measurements end at the end of the hold, and the run ends 20 time steps later, so
+that the stop time never falls on the end of the hold.
 
 Each edge has a run of its own because a stack's inner node that an off device leaves floating settles over
 microseconds, not over the hold, so a second edge in the same run would start from the history of the first. With
@@ -110,13 +106,13 @@ sources and the load, without the ``reset`` that ``alterparam`` needs.
    * - options
      - ``.option method=gear reltol=1e-4 trtol=1 chgtol=1e-17`` in the arc deck
    * - time step
-     - a twentieth of the longer ramp, at most 5 ps
+     - a twentieth of the edge's ramp, at most 5 ps
    * - largest step (tmax)
      - the hold over 50
    * - hold
-     - the larger of 1 ns and three times the longer ramp plus 40 kOhm times the load
+     - the larger of 1 ns and three times the edge's ramp plus 40 kOhm times the load
    * - stop
-     - 20 steps after the second hold, rounded to four significant digits
+     - 20 steps after the hold, rounded to four significant digits
    * - move between points
      - ``alter cload`` and ``alter @v<pin>[pwl]`` on every input, with the corners that the deck's parameters give
 
@@ -138,7 +134,8 @@ between points, so ``FINE`` has converged.
 ``EDGES``, each arc in a worker of its own with no cache, and nine points of each arc under all three controls. The
 nine are the corners, the centres of the edges and the centre of the grid, which give the smallest and the largest
 load at the smallest, the middle and the largest slew. It prints ``name = number`` lines. One run on 2026-12-23 on 8
-cores, with a run for each edge of a point, gave these figures.
+cores, with a run for each edge of a point and the energy settling of the section below, gave these figures. The
+simulator runs include the operating points that give each edge's static power.
 
 .. list-table::
    :header-rows: 1
@@ -148,11 +145,11 @@ cores, with a run for each edge of a point, gave these figures.
      - ``FIXED``
      - ``EDGES``
    * - points a second per core
-     - 8.02
-     - 45.3
-   * - transient runs for 400 points
-     - 926
-     - 800
+     - 7.57
+     - 51.2
+   * - simulator runs for 400 points
+     - 969
+     - 840
    * - stalled runs
      - 0
      - 0
@@ -163,7 +160,7 @@ cores, with a run for each edge of a point, gave these figures.
      - 0.297
      - 0.191
 
-``EDGES`` runs 5.65 times the points a second of ``FIXED``, and every delay and slew lies within a quarter of the
+``EDGES`` runs 6.76 times the points a second of ``FIXED``, and every delay and slew lies within a quarter of the
 bound between points of the fine run (``timing.STEP_SHARE``). ``FIXED`` itself did not, at 0.297 for a slew, since its
 5 ps step with linear interpolation across a 10 to 35 ps output edge sits further from the converged answer.
 ``tests/test_timing.py`` runs inv_1 at the four corners of the grid under ``EDGES`` and ``FINE`` and holds every
@@ -173,10 +170,12 @@ Settling
 --------
 
 Each hold starts at the length that the step control gives. The output must lie within 0.1% of the swing of a rail
-at the end of the hold, since the energy takes off the leakage read there. When it does not, the hold is doubled and
-the edge is run again. An edge has at most ``SETTLE_TRIES`` (5) runs, and an edge without a clean run in that many
-stops the cell with the messages of every try. An output that does not change between ``start`` and the end of the
-hold stops the cell too.
+at the end of the hold. A rising output must also owe its load no more than 1% (``ENERGY_SETTLE_PCT``) or 0.01 fJ
+(``ENERGY_SETTLE_FLOOR``) of the edge's energy, counted as the load times the output's distance from VPWR times the
+supply voltage, since on a large load 0.1% of the swing can be a tenth of the internal energy. When a test fails,
+the hold is doubled and the edge is run again. An edge has at most ``SETTLE_TRIES`` (5) runs, and an edge without a
+clean run in that many stops the cell with the messages of every try. An output that does not change between
+``start`` and the end of the hold stops the cell too.
 
 The ngspice 45 stall
 --------------------
@@ -281,7 +280,10 @@ Internal power
 --------------
 
 The energy of an edge is the energy that VPWR and VPB deliver from ``start`` to the end of the hold in its run, less
-the leakage power read at the end of the hold times that length, and less the load's C V^2 when the output rises. The
+the static power of the state after the edge times that length, and less the load's C V^2 when the output rises. The
+static power comes from an operating point of the arc deck with the switching input at its final level, one for each
+arc, side state and edge. A supply current read at the end of the hold can still be falling, and taking it off the
+whole window as leakage wrote a ``rise_power`` of 0.17 fJ for 2.8 fJ on hd buf_1 (design review case 55). The
 tables ``rise_power`` and ``fall_power`` follow the output's edge and are written in ``internal_power`` groups of the
 output pin, one for each arc and side state, in the library's capacitance unit times its voltage unit squared,
 1 pJ.
@@ -293,4 +295,5 @@ Signoff holds pin capacitance and the sum of an arc's rise and fall energy withi
 runs. ``tests/test_second_simulation.py`` holds each edge apart: a deck written without elvt's templates drives
 inv_1 at a slew of 53 ps into 6.5 fF, and the written ``rise_power``, ``fall_power``, ``rise_capacitance`` and
 ``fall_capacitance`` at that grid point must lie within 5% of it, ``fall_power`` within 0.05 fJ besides. The two
-energies have opposite signs there (4.91 fJ and -1.64 fJ in the committed sample of 2026-12-23), so an exchange of the edges fails the test.
+energies have opposite signs there (4.91 fJ and -1.64 fJ in the committed sample of 2026-12-23), so an exchange
+of the edges fails the test.

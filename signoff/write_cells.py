@@ -1,18 +1,17 @@
 import sys
 from pathlib import Path
 
+from elvt import kit
+
 ROOT = Path(__file__).resolve().parents[1]
-LIBRARIES = {"hd": "sky130_fd_sc_hd", "hdll": "sky130_fd_sc_hdll"}
+KITS = {"hd": "sky130hd", "hdll": "sky130hdll"}
 CORNER = "tt_025C_1v80"
 BOUNDS = (("state_worst_excess", "pW", "every state within 5% or 1 pW of a fresh transistor run"),
           ("state_worst_excess_fw", "fW", "every state within 5% or 0.1 fW of a fresh transistor run"))
 
 
-def release(path: Path) -> list[str]:
-    names = [line.strip() for line in path.read_text().splitlines()]
-    if not names or any(not name for name in names):
-        raise SystemExit(f"{path}: a blank line or no cell at all")
-    return names
+def release(path: Path, library: kit.Library) -> list[str]:
+    return [cell.removeprefix(library.prefix) for cell in kit.read_cell_list(path, library)]
 
 
 def cells_part(library: str, names: list[str]) -> str:
@@ -31,10 +30,11 @@ def cells_part(library: str, names: list[str]) -> str:
 
 
 def main() -> None:
-    names = release(ROOT / "release.txt")
-    for short, library in LIBRARIES.items():
+    for short, name in KITS.items():
+        library = kit.resolve(name)
+        names = release(ROOT / "release.txt", library)
         target = ROOT / "signoff" / f"{short}.cells.toml"
-        target.write_text(cells_part(library, names))
+        target.write_text(cells_part(library.name, names))
         print(f"{len(names)} cells -> {target.relative_to(ROOT)}", file=sys.stderr)
 
 

@@ -231,20 +231,63 @@ def test_step_change_lacking_a_table_fails():
         timing.step_change({"cell_rise": 0.1}, {name: 0.1 for name in timing.TABLES}, NS)
 
 
-def test_edges_against_the_fine_run_at_the_grid_corners(hd, tmp_path):
+def runners(library, name, output, folder, controls) -> dict:
     from elvt import decks, flow, kit, netlist
 
-    header = kit.read_header(hd.liberty)
-    cell = netlist.read_cell(hd, "inv_1")
+    header = kit.read_header(library.liberty)
+    cell = netlist.read_cell(library, name)
     models, section = kit.models()
-    setting = decks.kit_setting(models, section, flow.netlist_file(tmp_path, hd, cell), header.temperature,
+    setting = decks.kit_setting(models, section, flow.netlist_file(folder, library, cell), header.temperature,
                                 header.voltage)
-    runners = {steps.name: timing.ArcRunner(cell, "Y", setting, header, tmp_path / steps.name, None, steps)
-               for steps in (timing.EDGES, timing.FINE)}
+    return {steps.name: timing.ArcRunner(cell, output, setting, header, folder / steps.name, None, steps)
+            for steps in controls}
+
+
+def test_edges_against_the_fine_run_at_the_grid_corners(hd, tmp_path):
+    from elvt import kit
+
+    header = kit.read_header(hd.liberty)
+    found = runners(hd, "inv_1", "Y", tmp_path, (timing.EDGES, timing.FINE))
     worst = 0.0
     for slew in (timing.SLEWS_NS[0], timing.SLEWS_NS[-1]):
         for load in (timing.LOADS_PF_DRIVE_1[0], timing.LOADS_PF_DRIVE_1[-1]):
-            edges, fine = (runners[name].point("A", {}, slew, load) for name in ("edges", "fine"))
+            edges, fine = (found[name].point("A", {}, slew, load) for name in ("edges", "fine"))
             worst = max(worst, *timing.step_change(edges, fine, header.time_seconds).values())
     assert worst <= timing.STEP_SHARE
-    assert runners["edges"].stalls == 0
+    assert found["edges"].stalls == 0
+
+
+# energy settling
+
+def test_edge_energy_takes_off_the_static_power_over_the_window():
+    time = np.linspace(0, 10e-9, 1001)
+    # 2 uW of leakage and a 1 ns pulse of 100 uW more
+    supply = 2e-6 + np.where((time > 1e-9) & (time < 2e-9), 100e-6, 0.0)
+    assert timing.edge_energy(time, supply, 0.0, 10e-9, 2e-6) == pytest.approx(100e-6 * 1e-9, rel=0.02)
+
+
+def test_edge_energy_counts_a_falling_tail_rather_than_taking_it_off_as_leakage():
+    time = np.linspace(0, 10e-9, 10001)
+    supply = 2e-6 + 1e-6 * np.exp(-time / 2e-9)
+    expected = 1e-6 * 2e-9 * (1 - np.exp(-5))
+    assert timing.edge_energy(time, supply, 0.0, 10e-9, 2e-6) == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("owed, energy, settled", [
+    (0.0299e-15, 3e-15, True), (0.0301e-15, 3e-15, False),
+    (0.0299e-15, -3e-15, True), (0.0301e-15, -3e-15, False),
+    (0.99e-17, 0.0, True), (1.01e-17, 0.0, False), (-1.01e-17, 0.0, False),
+])
+def test_energy_settled_within_one_percent_or_a_hundredth_of_a_femtojoule(owed, energy, settled):
+    assert timing.energy_settled(owed, energy) is settled
+
+
+def test_buf_1_internal_energy_against_a_hold_eight_times_longer(hd, tmp_path):
+    import dataclasses
+
+    # the point where a hold that left the supply current falling once wrote a rise_power of 0.17 fJ for 2.8 fJ
+    longer = dataclasses.replace(timing.EDGES, name="longer", hold_resistance=8 * timing.EDGES.hold_resistance)
+    found = {name: runner.point("A", {}, 0.28, 0.15)
+             for name, runner in runners(hd, "buf_1", "X", tmp_path, (timing.EDGES, longer)).items()}
+    assert found["edges"]["rise_power"] == pytest.approx(found["longer"]["rise_power"], rel=0.02)
+    assert found["edges"]["fall_power"] == pytest.approx(found["longer"]["fall_power"], rel=0.02)

@@ -271,7 +271,7 @@ def _expand_file(path: Path, seen: tuple) -> tuple[str, list]:
     found = _expansions.get((path, seen))
     if found is not None and all(_stamp(item) == stamp for item, stamp in found[1]):
         return found
-    text, inner = _expand(_read_text(path), path.parent, seen)
+    text, inner = _expand(path.read_text(errors="replace"), path.parent, seen)
     found = (text, [(path, _stamp(path))] + inner)
     _expansions[(path, seen)] = found
     return found
@@ -280,17 +280,6 @@ def _expand_file(path: Path, seen: tuple) -> tuple[str, list]:
 def _stamp(path: Path) -> tuple:
     stat = path.stat()
     return stat.st_mtime_ns, stat.st_size
-
-
-_text_cache: dict = {}
-
-
-def _read_text(path: Path) -> str:
-    stat = path.stat()
-    key = (path, stat.st_mtime_ns, stat.st_size)
-    if key not in _text_cache:
-        _text_cache[key] = path.read_text(errors="replace")
-    return _text_cache[key]
 
 
 class Cache:
@@ -309,11 +298,11 @@ class Cache:
         if not path.exists():
             self.misses += 1
             return None
-        # store a pickle of the plain dict, since it reads about 20 times faster than an npz of the same vectors
+        # catch every exception, since a garbled pickle can raise almost any, and each means a bad entry
         try:
             with open(path, "rb") as stored:
                 vectors = pickle.load(stored)
-        except (OSError, EOFError, pickle.UnpicklingError, ValueError, TypeError) as error:
+        except Exception as error:
             raise EngineError(f"cache entry {path} does not read: {error}") from None
         if not isinstance(vectors, dict) or not all(isinstance(value, np.ndarray) for value in vectors.values()):
             raise EngineError(f"cache entry {path} does not hold a table of vectors")
@@ -326,6 +315,7 @@ class Cache:
         path = self._path(key)
         path.parent.mkdir(parents=True, exist_ok=True)
         partial = path.with_suffix(f".{os.getpid()}.tmp")
+        # store a pickle of the plain dict, since it reads about 20 times faster than an npz of the same vectors
         with open(partial, "wb") as stored:
             pickle.dump({name: np.asarray(value) for name, value in vectors.items()}, stored,
                         protocol=pickle.HIGHEST_PROTOCOL)

@@ -15,6 +15,9 @@ BETWEEN_PCT = 2.5
 BETWEEN_PS = 1.0
 REFINE_ROUNDS = 3
 SETTLE_TRIES = 5
+# a rising output is settled for its energy when the load's charge still to come is under 1% or 0.01 fJ of it
+ENERGY_SETTLE_PCT = 1.0
+ENERGY_SETTLE_FLOOR = 1e-17
 # own bound on a step control's change against the fine-step run, a share of the bound between points
 STEP_SHARE = 0.25
 
@@ -161,8 +164,7 @@ def arc_deck(cell, output: str, setting: decks.Setting, steps: StepControl = EDG
         low = f"{decks.parameter(pin, 'level')}*{setting.vdd}"
         high = f"({decks.parameter(pin, 'level')}+{decks.parameter(pin, 'switch')})*{setting.vdd}"
         lines.append(
-            f"v{pin.lower()} {pin} 0 pwl(0 {{{low}}} {{start}} {{{low}}} {{start+ramp_rise}} {{{high}}}"
-            f" {{start+ramp_rise+settle}} {{{high}}} {{start+ramp_rise+settle+ramp_fall}} {{{low}}})"
+            f"v{pin.lower()} {pin} 0 pwl(0 {{{low}}} {{start}} {{{low}}} {{start+ramp}} {{{high}}})"
         )
     return decks.render(
         "arc.sp", cell=cell.name, models=setting.models, temp=setting.temp, options=steps.options,
@@ -175,9 +177,8 @@ def input_corners(params: dict, pin: str, vdd: float) -> list[float]:
     """The corners of one input's source as the arc deck writes them, as time and level pairs."""
     low = params[decks.parameter(pin, "level")] * vdd
     high = (params[decks.parameter(pin, "level")] + params[decks.parameter(pin, "switch")]) * vdd
-    start, rise, settle, fall = params["start"], params["ramp_rise"], params["settle"], params["ramp_fall"]
-    return [0.0, low, start, low, start + rise, high, start + rise + settle, high,
-            start + rise + settle + fall, low]
+    start, ramp = params["start"], params["ramp"]
+    return [0.0, low, start, low, start + ramp, high]
 
 
 class ArcRunner:
@@ -197,6 +198,7 @@ class ArcRunner:
         self.session = Session(arc_deck(cell, output, setting, steps), folder, cache,
                                self.moves if steps.alter else None)
         self.stalls = 0
+        self._static = {}
 
     def moves(self, params: dict) -> list[str]:
         """The commands that take the loaded circuit to a point without a reset, which costs far more than the
@@ -237,15 +239,30 @@ class ArcRunner:
                 continue
             if result is not None:
                 return result
-            messages.append("output not settled")
+            messages.append("output or energy not settled")
             settle *= 2
         raise EngineError(f"{self.cell.name} {pin}->{self.output} at slew {slew:g} load {load:g}: "
                           f"no clean run in {SETTLE_TRIES} tries: {'; '.join(messages)}")
 
+    def _static_power(self, pin, side, rising, params) -> float:
+        """The power that the supplies deliver in the DC state after the edge, which is the leakage that the
+        edge's energy leaves out. A supply current read at the end of the hold may still be falling."""
+        key = (pin, tuple(sorted(side.items())), rising)
+        if key not in self._static:
+            levels = dict(params)
+            levels[decks.parameter(pin, "level")] = 1.0 if rising else 0.0
+            levels[decks.parameter(pin, "switch")] = 0.0
+            point = self.session.run(levels, "op", ["vvpwr#branch", "vvpb#branch"])
+            if point.failed:
+                raise EngineError(f"{self.cell.name} {pin}->{self.output}: operating point after the edge: "
+                                  f"{point.message}")
+            self._static[key] = -self.vdd * float(point.vectors["vvpwr#branch"][0] + point.vectors["vvpb#branch"][0])
+        return self._static[key]
+
     def _try(self, pin, side, rising, ramp, load_farads, settle):
         start = 0.1e-9
-        # the deck's first ramp is the edge: a falling edge starts the pin high and switches it by -1
-        params = {"ramp_rise": ramp, "ramp_fall": ramp, "load": load_farads, "start": start, "settle": settle}
+        # a falling edge starts the pin high and switches it by -1
+        params = {"ramp": ramp, "load": load_farads, "start": start}
         for other in self.cell.inputs:
             if other == pin:
                 params[decks.parameter(other, "level")] = 0.0 if rising else 1.0
@@ -265,7 +282,7 @@ class ArcRunner:
         time, source, output = vectors["time"], vectors[pin.lower()], vectors[self.output.lower()]
         before = float(np.interp(start, time, output))
         at_middle = float(np.interp(middle, time, output))
-        # settle to 0.1% of the swing, since the energy takes off the leakage read at the window's end
+        # settle to 0.1% of the swing, since the delay and slew need the whole edge
         rail = 0.001 * self.vdd
         if abs(at_middle - round(at_middle / self.vdd) * self.vdd) >= rail:
             return None
@@ -276,14 +293,26 @@ class ArcRunner:
         # the pin's source delivers the charge of a rising edge and takes it back on a falling one
         charge = _integrate(time, (-1 if rising else 1) * vectors[f"v{pin.lower()}#branch"], start, middle)
         supply = -self.vdd * (vectors["vvpwr#branch"] + vectors["vvpb#branch"])
-        at_end = supply[np.searchsorted(time, middle) - 1]
-        energy = _integrate(time, supply, start, middle) - at_end * (middle - start)
+        static = self._static_power(pin, side, rising, params)
+        energy = edge_energy(time, supply, start, middle, static)
         if output_rising:
             energy -= load_farads * self.vdd ** 2
+            # an output within 0.1% of its rail can still owe a large load a share of the internal energy
+            if not energy_settled(load_farads * (self.vdd - at_middle) * self.vdd, energy):
+                return None
         word = "rise" if output_rising else "fall"
         return {f"cell_{word}": delay / self.time_unit, f"{word}_transition": transition / self.time_unit,
                 f"{word}_power": energy / self.energy_unit,
                 f"{'rise' if rising else 'fall'}_capacitance": charge / self.vdd / self.capacitance_unit}
+
+
+def edge_energy(time, supply, start, end, static: float) -> float:
+    """The energy that the supplies deliver from start to end above the static power of the state after the edge."""
+    return _integrate(time, supply, start, end) - static * (end - start)
+
+
+def energy_settled(owed: float, energy: float) -> bool:
+    return abs(owed) <= max(ENERGY_SETTLE_PCT / 100 * abs(energy), ENERGY_SETTLE_FLOOR)
 
 
 def _integrate(time, values, start, stop) -> float:

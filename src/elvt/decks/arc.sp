@@ -1,9 +1,9 @@
-* delay and slew of {cell}: one input ramps up and back down, the others hold the side state
+* delay and slew of {cell}: one input ramps once, the others hold the side state
 {models}
 .temp {temp}
 {options}
 .include {netlist}
-.param ramp_rise=50p ramp_fall=50p load=5f start=100p settle=2n
+.param ramp=50p load=5f start=100p
 {parameters}
 xdut {ports} {cell}
 vvpwr VPWR 0 {vdd}

@@ -7,13 +7,13 @@ in section 4.1.2, the stack effect in section 4.2.1), and it writes the per-stat
 sky130_fd_sc_hd cells as Liberty that OpenSTA and Yosys read.
 
 This release builds the cells of `release.txt` in sky130_fd_sc_hd and in sky130_fd_sc_hdll at tt_025C_1v80 end to
-end. The list holds nand3, nor4, a21oi, o22ai and mux2i at drives 1, 2 and 4, inv at 1, 2, 4, 6 and 8, and nand2
-and buf at 1, 2 and 4, which ABC's mapper needs, 26 cells a library. It sweeps and fits the four device flavours and proves the fit, the stack factor of their
-chains and the mean off current under length variation against fresh runs. Each state's leakage comes from the
-cell's network solved with the fitted model and is checked against a direct transistor run. Each cell carries its
-mean leakage under length variation, and `elvt twins` compares the two libraries state by state. The comparison
-with the kit's tables stands on the branch `kit-comparison`, since its gate misses. `signoff/pending`, which
-`make pending` checks and prints, gives its figures.
+end. The list holds nand3, nor4, a21oi, o22ai and mux2i at drives 1, 2 and 4, inv at 1, 2, 4, 6 and 8, and nand2 and
+buf at 1, 2 and 4, which ABC's mapper needs, 26 cells a library. It sweeps and fits the four device flavours and
+proves the fit, the stack factor of their chains and the mean off current under length variation against fresh runs.
+Each state's leakage comes from the cell's network solved with the fitted model and is checked against a direct
+transistor run. Each cell carries its mean leakage under length variation, and `elvt twins` compares the two
+libraries state by state. The comparison with the kit's tables stands on the branch `kit-comparison`, since its gate
+misses. `signoff/pending`, which `make pending` checks and prints, gives its figures.
 
 ## The two commands
 
