@@ -438,6 +438,11 @@ Every item not built stands on ``signoff/pending``.
        rising output must owe its load under 1% or 0.01 fJ of the energy, or the hold is doubled. A first try that
        instead held the energy to 1% against a window a quarter of the hold shorter failed hd nor4_1, whose pfet
        stack keeps drawing from the supply for tens of nanoseconds. The point reads 2.816 fJ after the fix and
-       2.796 fJ with the hold eight times as long, and at 0.083 pF 2.634 fJ against 2.708 fJ.
+       2.796 fJ with the hold eight times as long, and at 0.083 pF 2.634 fJ against 2.708 fJ. A scan of every
+       energy table for a value under 0.8 of both its neighbours along the load axis, from a scratch script, found
+       10 such points in each library before the fix, some of the wrong sign, and after it one, hd a21oi_1's
+       ``fall_power`` at the eleventh slew and load, at 0.76. That point and the window dependence of nor4_1's
+       energy, 1.99 fJ with the default hold and 2.38 fJ with one 16 times as long at 10 ps and 0.5 fF, are
+       not fixed.
      - ``tests/test_timing.py``, buf_1 at that point against a hold eight times as long, and the unit cases of
        ``timing.edge_energy`` and ``timing.energy_settled``.
