@@ -6,9 +6,10 @@ and found eleven failures. A second review (issue 10) added four more cases, and
 six of elvt's own. The cases from 22 to 55 were found while building: the repairs of the first review (issue 13),
 transient steps (issue 14), the fit (issue 3), the hdll netlists (issue 15), the stack factor (issue 16), variation
 (issue 17), the method's leakage (issue 6) and the release list (issue 7). The cases from 56 on come from the third
-review, which measured the built project, from its repairs (issues 22, 23 and 24), from the timed paths
-(issue 25) and from the body-bias corners (issue 26). The table gives each case once, with its severity, the fix or the reason why there is none yet, and the
-test or run that covers it, or the issue that will. Every item not built stands on ``signoff/pending``.
+review, which measured the built project, from its repairs (issues 22, 23 and 24), from the timed paths (issue 25),
+from the body-bias corners (issue 26) and from a repair of two pages (issue 37). The table gives each case once,
+with its severity, the fix or the reason why there is none yet, and the test or run that covers it, or the issue
+that will. Every item not built stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -661,3 +662,9 @@ test or run that covers it, or the issue that will. Every item not built stands 
      - None yet. The cost is measured and CI's time is given on the release page. Storing the off region alone
        on the widened axes would cut the files.
      - ``benchmarks/sweep_cost.py``.
+   * - 77
+     - The timing and paths pages gave sky130_fd_sc_hd's slew derate of 1 for both libraries. The
+       sky130_fd_sc_hdll libraries carry their own header's 0.75.
+     - low
+     - Fixed in both pages.
+     - ``test_header_hdll_gzip`` of ``tests/test_kit.py``.

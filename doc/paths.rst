@@ -107,10 +107,10 @@ Runs
 Each chosen path is one job on the workers (see the engine page), longest first, one run folder a worker, with its
 vectors as runs of one loaded deck and no cache. Each run starts from the DC state of its vector. The start input
 rests at its first level until 0.1 ns and ramps to the other rail over the slew that OpenSTA gives it times
-``slew_derate_from_library`` over the distance between the slew thresholds, 83.3 ps for 0.05 ns between 20% and
-80%. The hold after the ramp is 1.5 times OpenSTA's arrival, at least 1 ns. The endpoint must lie within 0.1% of the
-swing of its final rail at the end of the hold, or the hold doubles and the run repeats, at most four runs. An
-endpoint that does not start at the rail that the functions give stops the proof.
+``slew_derate_from_library`` over the distance between the slew thresholds, 83.3 ps for 0.05 ns in
+sky130_fd_sc_hd, between 20% and 80%. The hold after the ramp is 1.5 times OpenSTA's arrival, at least 1 ns. The
+endpoint must lie within 0.1% of the swing of its final rail at the end of the hold, or the hold doubles and the run
+repeats, at most four runs. An endpoint that does not start at the rail that the functions give stops the proof.
 
 The arrival is the time from the start's crossing of its input threshold to the endpoint's last crossing of its
 output threshold in the named direction, both 50% in both libraries. The crossings of the endpoint are counted,

@@ -63,22 +63,22 @@ The ramps are straight, so that the time between the slew thresholds of a ramp e
 ``slew_derate_from_library``. The full-swing time of a ramp is the index slew times the derate, divided by the
 distance between the lower and the upper slew threshold.
 
-Thresholds and units come from the header of the kit's shipped Liberty, ``sky130_fd_sc_hd__tt_025C_1v80.lib``, at
-every corner, and the operating condition is the corner's (see the corners page). ``elvt merge`` writes that header
-into the merged library.
+Thresholds and units come from the header of each library's own shipped tt_025C_1v80 Liberty, at every corner, and
+the operating condition is the corner's (see the corners page). ``elvt merge`` writes that header into the merged
+library.
 
 .. list-table::
    :header-rows: 1
    :widths: 50 50
 
    * - Header attribute
-     - Value in the kit
+     - Value in the kits
    * - input and output thresholds, rise and fall
      - 50%
    * - lower and upper slew thresholds, rise and fall
      - 20% and 80%
    * - ``slew_derate_from_library``
-     - 1
+     - 1 in sky130_fd_sc_hd, 0.75 in sky130_fd_sc_hdll
    * - ``time_unit``, ``capacitive_load_unit``
      - 1 ns, 1 pF
    * - operating condition
